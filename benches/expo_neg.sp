@@ -1,0 +1,23 @@
+* HAVEL expo_neg bench: -6 V exponential pulse on VDD, 1 ns rise, 50 ns decay
+* ---------------------------------------------------------------------------
+* expo_neg.sp  Flag and latch time after a -6 V pulse
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/fixture.inc
+
+* stress
+* rise time constant 0.455 ns gives 1 ns from 10 to 90 %
+vstress_vdd  stress_vdd  supply_dc  exp(0 -6  1u 0.455n  1.0025u 50n)
+vstress_vss  stress_vss  0          0
+
+.tran 5n 12u 0 5n
+.control
+set num_threads=1
+save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+run
+let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+let isupply = -i(vsupply)
+set wr_singlescale wr_vecnames
+option numdgt=8
+wrdata waves.txt vdd vss flag iclamp isupply
+.endc
+.end

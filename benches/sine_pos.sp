@@ -1,0 +1,22 @@
+* HAVEL sine_pos bench: 10 MHz damped sinusoid, +3 V on VDD and +1 V on VSS
+* ---------------------------------------------------------------------------
+* sine_pos.sp  Flag and latch time after the positive sinusoid
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/fixture.inc
+
+* stress
+vstress_vdd  stress_vdd  supply_dc  sin(0 3  10meg  1u  1e7)
+vstress_vss  stress_vss  0          sin(0 1  10meg  1u  1e7)
+
+.tran 1n 12u 0 1n
+.control
+set num_threads=1
+save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+run
+let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+let isupply = -i(vsupply)
+set wr_singlescale wr_vecnames
+option numdgt=8
+wrdata waves.txt vdd vss flag iclamp isupply
+.endc
+.end

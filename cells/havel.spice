@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* havel.spice  HAVEL detector top level
+* ---------------------------------------------------------------------------
+.subckt havel vdd vss flag
+xtimer   vdd vss rc              havel_timer
+xdriver  vdd vss rc gate         havel_clamp_driver
+xclamp   vdd vss gate            havel_clamp
+xinv     vdd vss rc rcb          havel_input_inv
+xlatch   vdd vss rc rcb q        havel_latch
+xbuffer  vdd vss q flag          havel_buffer
+.ends havel

@@ -1,0 +1,119 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst  Review of the HAVEL plan and its coverage
+   ---------------------------------------------------------------------------
+
+======================
+HAVEL design review
+======================
+
+1 Result
+========
+
+The plan was reviewed before design by reviewers who had only the
+specification, the locked limits, the plan and the reference documents. Each
+finding below was shown by a concrete case worked by hand. A second reading of
+the plan added cases 9 and 10. The fix is now part of the plan or the design,
+and the last column names the test or run that covers it. A row that is still
+on the pending list says so.
+
+The table lists every finding with its severity and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The bias node vbp acts as a peak detector. MPB only pulls vbp up, so a
+       +5 V pulse pumps it about 0.5 V above VDD and R_B alone brings it back
+       in 7 to 9 us. Mp1 stops, and the expo_pos latch time reaches about
+       10 us at ss_cold.
+     - Breaks latch_expo_pos and latch_sine_pos at ss_cold
+     - vbp rides on VDD. R_B is drawn over an n-well on vdd (its body on vdd)
+       and a 10/10 pfet gate capacitance ties vbp to vdd.
+     - latch_expo_pos and latch_sine_pos at every corner (met on the
+       schematic, 1.44 to 1.99 us)
+   * - 2
+     - During the -6 V pulse the supply reverses and the buffer's drain
+       junctions hold a low flag above the half-supply level, so a reading
+       against half the supply sees a 50 ns flag with the latch dead.
+     - detect_expo_neg could pass with a dead latch
+     - The flag is read only where V(vdd) - V(vss) is at least 1.2 V, and
+       holds its last valid reading through a collapse.
+     - tests/test_measure.py, collapse with the flag held low;
+       detect_expo_neg at every corner
+   * - 3
+     - leak_ratio taken with node a low gives Mn1 no drain voltage, so the row
+       passes for any Mn1. At a ratio of 10, a 150 mV step raises Mn1's
+       leakage above I_P1 for about 0.3 us.
+     - leakage_ratio cannot fail; step_flag at ff_hot at risk
+     - leak_ratio is taken with rc at VSS and node a held at VDD and at its
+       trip level, and the smaller is printed. Mn1 has L = 0.5 um.
+     - leakage bench at ff_hot (2660 on the schematic); step_flag at every
+       corner
+   * - 4
+     - A 5 ns edge drives about 15 uA of displacement current through the
+       drain capacitance of the 1000 um array, so its drain lead reads more
+       than 10 uA with the clamp off.
+     - step_clamp fails falsely
+     - clamp_peak_ua is the array's channel current (the device's own drain
+       current, without junction and charge currents) above its idle value.
+     - tests/test_measure.py, step into an off clamp; step_clamp at every
+       corner
+   * - 5
+     - A diode from VSS to rc clips rc during the -6 V pulse, C_T loses its
+       charge, and rc returns at about +1.4 V, so the clamp holds VDD near
+       0.8 V for about 1 us.
+     - Degrades latch_expo_neg and latch_sine_neg; crowbars the supply
+     - No diode on rc. rc swings as low as -4.4 V for under 100 ns, a
+       transient overstress of the thin gates on rc noted in the README.
+     - latch_expo_neg and latch_sine_neg at every corner; project rows
+       clamp_release_expo_neg and clamp_release_sine_neg (at most 0.3 us)
+   * - 6
+     - The clamp gate cannot reach 1.6 V in 2 ns in the 50 ohm fixture,
+       because 1000 um sinks far more than the source delivers and the pin
+       collapses.
+     - A budget that no sizing can close
+     - The clamp regulates the pin. The driver's first stage trips at 0.6 to
+       0.9 V, above Mn1's threshold.
+     - project rows clamp_conducts_expo_pos and pin_peak_expo_pos; the
+       clamp loop's stability is still on the pending list
+   * - 7
+     - An idle current averaged in the 10 us after the flag clears falls
+       inside the 100 us ramp, where a circuit drawing 0.5 uA at 1.8 V reads
+       0.1 to 0.2 uA.
+     - idle_current could pass falsely
+     - idle_ua is the mean supply current from 10 to 20 us after VDD reaches
+       its nominal value, with the flag low throughout.
+     - idle bench; tests/test_measure.py, ramp before the idle window
+   * - 8
+     - The bias budget was not self-consistent. 20 Mohm gives 48 to 58 nA at
+       tt, and I_B rises 1.4 times to ff_hot.
+     - Degrades margin on the 100 nA bound
+     - R_B of 17 Mohm gives I_B of 53 nA at tt and 74 nA at ff_hot, with a
+       mirror ratio of 0.4.
+     - ib_na printed by the leakage bench at every corner
+   * - 9
+     - A clamp that never turns on passes every row, because the clamp
+       figures are maxima and detection needs only rc and the latch. The
+       driver threshold was also stated without a supply, and rises with it.
+     - A dead clamp goes unnoticed while the pin reaches 6.8 V
+     - expo_pos prints the clamp's peak channel current and the peak pin
+       voltage, bound as project rows at every corner. The first stage trips
+       at 0.76 V on 1.8 V and 1.01 V on 2.8 V (tt), so a 1 V spike (rc near
+       0.98 V) leaves the clamp off by design.
+     - project rows clamp_conducts_expo_pos (at least 20 mA) and
+       pin_peak_expo_pos (at most 4 V)
+   * - 10
+     - A false flag shorter than 40 ns passes the step immunity row, yet the
+       capture logic samples every 20 ns and counts it.
+     - step_flag could pass with a false flag
+     - In the step bench, asserted is 1 for any valid flag rise of any length
+       after the step starts, on either edge. The detection benches keep the
+       40 ns minimum.
+     - tests/test_measure.py, 30 ns flag; step_flag at every corner

@@ -1,0 +1,433 @@
+# ---------------------------------------------------------------------------
+# measure.py  Waveform figures for the HAVEL benches
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+# ---------------------------------------------------------------------------
+# Reading rules
+# ---------------------------------------------------------------------------
+
+VALID_SUPPLY     = 1.2      # V, least V(vdd) - V(vss) at which the flag is read
+MIN_ASSERTED     = 40e-9    # s, shortest high stretch that counts as asserted
+CLAMP_ON         = 1e-3     # A, channel current of a conducting clamp
+CLEAR_LEVEL      = 1.62     # V, power-up reference, capped at CLEAR_FRACTION
+CLEAR_FRACTION   = 0.99
+IDLE_FRACTION    = 0.999
+IDLE_WINDOW      = (10e-6, 20e-6)   # s after the supply reaches IDLE_FRACTION
+POWERUP_TAIL     = 0.1      # part of the run that sets the power-up idle clamp current
+END_TOLERANCE    = 1e-6     # relative, for the printed end time of a run
+
+DETECTION_BENCHES = ("spike", "small_spike", "expo_pos", "expo_neg",
+                     "sine_pos", "sine_neg")
+
+BENCH_COLUMNS = {
+    **{bench: ("vdd", "vss", "flag", "iclamp") for bench in DETECTION_BENCHES},
+    "train":   ("vdd", "vss", "flag"),
+    "step":    ("vdd", "vss", "flag", "iclamp"),
+    "powerup": ("vdd", "vss", "flag", "iclamp"),
+    "idle":    ("vdd", "vss", "flag", "isupply"),
+}
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+STRAY = re.compile(r"[^0-9eE.+\-\s]")
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give a figure."""
+
+
+# ---------------------------------------------------------------------------
+# Waveform file
+# ---------------------------------------------------------------------------
+
+def read_waves(path, needed):
+    """Read a wrdata file and return {name: array} for time and the needed columns."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+
+    rows = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path}: empty file")
+
+    # header
+    header_number, header = rows[0]
+    names = header.lower().split()
+    if names[0] != "time":
+        raise MeasureError(f"{path}:{header_number}: first column is '{names[0]}', "
+                           "expected time")
+    for name in needed:
+        count = names.count(name)
+        if count == 0:
+            raise MeasureError(f"{path}: no column '{name}' "
+                               f"(header has {' '.join(names)})")
+        if count > 1:
+            raise MeasureError(f"{path}: column '{name}' appears {count} times")
+    if len(rows) == 1:
+        raise MeasureError(f"{path}: header but no data rows")
+
+    # rows
+    width = len(names)
+    table = []
+    for number, line in rows[1:]:
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header "
+                               f"has {width} (truncated or garbled row)")
+        table.append(fields)
+
+    # Convert in one call, and scan field by field only to name a bad one;
+    # the character check keeps out nan, inf and the like, which float() takes.
+    try:
+        if any(STRAY.search(line) for _, line in rows[1:]):
+            raise ValueError
+        data = np.array(table, dtype=float)
+    except ValueError:
+        for number, line in rows[1:]:
+            for name, field in zip(names, line.split()):
+                if not NUMBER.fullmatch(field):
+                    raise MeasureError(f"{path}:{number}: '{field}' in column {name} "
+                                       "is not a number") from None
+        raise MeasureError(f"{path}: a field is not a number") from None
+
+    # time axis
+    time = data[:, 0]
+    backwards = np.flatnonzero(np.diff(time) <= 0)
+    if backwards.size:
+        number = rows[backwards[0] + 2][0]
+        raise MeasureError(f"{path}:{number}: time {time[backwards[0] + 1]:.9g} s does not "
+                           f"increase on {time[backwards[0]]:.9g} s")
+
+    return {name: data[:, names.index(name)] for name in ("time", *needed)}
+
+
+def check_reach(time, until):
+    """Fail when the run stops before the time that the bench needs."""
+    if time[-1] < until - END_TOLERANCE * abs(until):
+        raise MeasureError(f"run stops at {time[-1]:.9g} s, before {until:.9g} s "
+                           "(truncated)")
+
+
+def check_inside(time, moment, name):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{name} {moment:.9g} s lies outside the run "
+                           f"({time[0]:.9g} to {time[-1]:.9g} s)")
+
+
+# ---------------------------------------------------------------------------
+# Flag reading
+# ---------------------------------------------------------------------------
+
+@dataclass
+class FlagReading:
+    valid: np.ndarray   # supply high enough to read the flag, per sample
+    high: np.ndarray    # held logic reading, per sample
+    rises: np.ndarray   # s, low-to-high changes of the held reading
+    falls: np.ndarray   # s, high-to-low changes of the held reading
+    rise_reads: np.ndarray  # s, first sample read high after each rise
+
+    def rises_from(self, start):
+        """Mask of rises at or after start.
+
+        A rise counts when its first high sample lies at or after start, because
+        the interpolated edge can fall just ahead of start where the time step
+        is coarse and the flag rises within one step of the stress.
+        """
+        return (self.rises >= start) | (self.rise_reads >= start)
+
+
+def read_flag(time, vdd, vss, flag):
+    """Logic reading of the flag against the local rails, held through a collapse."""
+    supply = vdd - vss
+    level = (flag - vss) - supply / 2
+    valid = supply >= VALID_SUPPLY
+
+    # Hold the last valid reading, low before the first valid sample, because the
+    # buffer's drain junctions hold a low flag above the half-supply level while
+    # the rails are reversed.
+    last_valid = np.maximum.accumulate(np.where(valid, np.arange(time.size), -1))
+    high = np.where(last_valid >= 0, level[np.maximum(last_valid, 0)] > 0, False)
+
+    rises, falls, rise_reads = [], [], []
+    before = np.concatenate(([False], high[:-1]))
+    for i in np.flatnonzero(high != before):
+        if i > 0 and valid[i - 1]:
+            edge = time[i - 1] + (time[i] - time[i - 1]) * level[i - 1] / (level[i - 1] - level[i])
+        else:
+            edge = time[i]
+        (rises if high[i] else falls).append(edge)
+        if high[i]:
+            rise_reads.append(time[i])
+
+    return FlagReading(valid, high, np.array(rises), np.array(falls), np.array(rise_reads))
+
+
+def high_stretches(reading, end_time):
+    """Start and end of every high stretch; the last may run to the end."""
+    ends = np.append(reading.falls, end_time)[:reading.rises.size]
+    return reading.rises, ends
+
+
+def check_ends_low(reading):
+    if reading.high[-1]:
+        raise MeasureError("flag still high at the end of the run")
+
+
+# ---------------------------------------------------------------------------
+# Signal helpers
+# ---------------------------------------------------------------------------
+
+def first_reaching(time, values, level):
+    """First time values reach level, interpolated; None when they never do."""
+    above = np.flatnonzero(values >= level)
+    if not above.size:
+        return None
+    i = above[0]
+    if i == 0:
+        return time[0]
+    return time[i - 1] + (time[i] - time[i - 1]) * (level - values[i - 1]) / (values[i] - values[i - 1])
+
+
+def last_above(time, values, threshold, after):
+    """Last time after `after` at which values exceed threshold, or None."""
+    late = time > after
+    t = np.concatenate(([after], time[late]))
+    y = np.concatenate(([np.interp(after, time, values)], values[late]))
+    above = np.flatnonzero(y > threshold)
+    if not above.size:
+        return None
+    k = above[-1]
+    if k == t.size - 1:
+        return t[k]
+    return t[k] + (t[k + 1] - t[k]) * (y[k] - threshold) / (y[k] - y[k + 1])
+
+
+def window_mean(time, values, start, stop):
+    """Time-weighted (trapezoidal) mean of values from start to stop."""
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.concatenate(([np.interp(start, time, values)], values[inside],
+                        [np.interp(stop, time, values)]))
+    return np.trapezoid(y, t) / (stop - start)
+
+
+def plain(figures):
+    return {name: value if isinstance(value, int) else float(value)
+            for name, value in figures.items()}
+
+
+def idle_before(time, values, start):
+    before = time < start
+    if not before.any():
+        raise MeasureError(f"no sample before the stress start at {start:.9g} s "
+                           "to set the idle clamp current")
+    return values[before].mean()
+
+
+# ---------------------------------------------------------------------------
+# Figures by bench
+# ---------------------------------------------------------------------------
+
+def detection_figures(time, vdd, vss, flag, iclamp, start, end):
+    """asserted, latch_us, rearm_us, clamp and pin figures of a stress bench."""
+    check_inside(time, start, "stress start")
+    check_inside(time, end, "stress end")
+    if end < start:
+        raise MeasureError(f"stress end {end:.9g} s precedes its start {start:.9g} s")
+    reading = read_flag(time, vdd, vss, flag)
+    check_ends_low(reading)
+
+    rises, ends = high_stretches(reading, time[-1])
+    counted = reading.rises_from(start)
+    asserted = bool(np.any(ends[counted] - rises[counted] >= MIN_ASSERTED * (1 - 1e-9)))
+
+    figures = {"asserted": int(asserted)}
+    if asserted:
+        first_rise = max(rises[counted][0], start)
+        last_fall = reading.falls[-1]
+        figures["latch_us"] = (last_fall - first_rise) * 1e6
+        figures["rearm_us"] = (last_fall - start) * 1e6
+
+    idle = idle_before(time, iclamp, start)
+    stress = time >= start
+    clamp_off = last_above(time, iclamp, CLAMP_ON, end)
+    figures["clamp_on_us"] = 0.0 if clamp_off is None else (clamp_off - end) * 1e6
+    figures["clamp_peak_ma"] = (iclamp[stress].max() - idle) * 1e3
+
+    supply = (vdd - vss)[stress]
+    figures["pin_peak_v"] = supply.max()
+    figures["pin_min_v"] = supply.min()
+    return plain(figures)
+
+
+def train_figures(time, vdd, vss, flag, start):
+    """flags, the count of valid rises from the stress start."""
+    check_inside(time, start, "stress start")
+    reading = read_flag(time, vdd, vss, flag)
+    check_ends_low(reading)
+    return {"flags": int(np.count_nonzero(reading.rises_from(start)))}
+
+
+def step_figures(time, vdd, vss, flag, iclamp, start):
+    """asserted for any valid rise, and the clamp channel's peak."""
+    check_inside(time, start, "stress start")
+    reading = read_flag(time, vdd, vss, flag)
+
+    # Any rise counts, however short, because the capture logic samples
+    # every 20 ns and can catch a flag below the detection benches' 40 ns.
+    asserted = bool(np.any(reading.rises_from(start)))
+
+    idle = idle_before(time, iclamp, start)
+    peak = iclamp[time >= start].max() - idle
+    return plain({"asserted": int(asserted), "clamp_peak_ua": peak * 1e6})
+
+
+def powerup_figures(time, vdd, vss, flag, iclamp, vdd_nominal):
+    """clamp_peak_ua over the ramp and clear_us from the supply reference."""
+    level = min(CLEAR_LEVEL, CLEAR_FRACTION * vdd_nominal)
+    reached = first_reaching(time, vdd - vss, level)
+    if reached is None:
+        raise MeasureError(f"supply never reaches {level:.6g} V")
+    reading = read_flag(time, vdd, vss, flag)
+    check_ends_low(reading)
+
+    last_fall = reading.falls[-1] if reading.falls.size else time[0]
+    clear = max(0.0, last_fall - reached)
+
+    tail = time[-1] - POWERUP_TAIL * (time[-1] - time[0])
+    idle = window_mean(time, iclamp, tail, time[-1])
+    peak = iclamp.max() - idle
+    return plain({"clamp_peak_ua": peak * 1e6, "clear_us": clear * 1e6})
+
+
+def idle_figures(time, vdd, vss, flag, isupply, vdd_nominal):
+    """idle_ua, the settled supply current with the flag low."""
+    level = IDLE_FRACTION * vdd_nominal
+    reached = first_reaching(time, vdd - vss, level)
+    if reached is None:
+        raise MeasureError(f"supply never reaches {level:.6g} V")
+
+    # The window starts well after the 100 us ramp, because bias, leakage and
+    # displacement currents taken during the ramp read low.
+    start, stop = reached + IDLE_WINDOW[0], reached + IDLE_WINDOW[1]
+    if time[-1] < stop:
+        raise MeasureError(f"run stops at {time[-1]:.9g} s, before the idle window ends "
+                           f"at {stop:.9g} s (truncated)")
+
+    reading = read_flag(time, vdd, vss, flag)
+    first = max(np.searchsorted(time, start, side="right") - 1, 0)
+    last = np.searchsorted(time, stop, side="left")
+    window = slice(first, last + 1)
+    if not reading.valid[window].all():
+        raise MeasureError(f"supply below {VALID_SUPPLY} V inside the idle window "
+                           f"({start:.9g} to {stop:.9g} s)")
+    if reading.high[window].any():
+        raise MeasureError(f"flag not low throughout the idle window "
+                           f"({start:.9g} to {stop:.9g} s)")
+
+    return plain({"idle_ua": window_mean(time, isupply, start, stop) * 1e6})
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def _finite(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"not a finite number: {text}")
+    return value
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="python3 -m havel.measure",
+        description="Print the waveform figures of a HAVEL bench as 'name = number'.")
+    parser.add_argument("bench", choices=sorted(BENCH_COLUMNS))
+    parser.add_argument("--file", help="waveforms (default $SIGNOFF_DIR/waves.txt)")
+    parser.add_argument("--vdd", type=_finite, help="nominal supply, V (default $SIGNOFF_VDD)")
+    parser.add_argument("--start", type=_finite, default=0.0, help="stress start, s")
+    parser.add_argument("--end", type=_finite, help="stress end, s")
+    parser.add_argument("--until", type=_finite, required=True,
+                        help="time that the run must reach, s")
+    return parser
+
+
+def _nominal_supply(options):
+    if options.vdd is not None:
+        return options.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasureError("no --vdd and SIGNOFF_VDD is not set")
+    try:
+        return _finite(text)
+    except (ValueError, argparse.ArgumentTypeError):
+        raise MeasureError(f"SIGNOFF_VDD is not a number: '{text}'") from None
+
+
+def measure(options):
+    """Figures of one bench from parsed options, in print order."""
+    bench = options.bench
+    path = options.file
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if folder is None:
+            raise MeasureError("no --file and SIGNOFF_DIR is not set")
+        path = os.path.join(folder, "waves.txt")
+    if bench in DETECTION_BENCHES and options.end is None:
+        raise MeasureError(f"bench {bench} needs --end")
+    vdd_nominal = _nominal_supply(options) if bench in ("powerup", "idle") else None
+
+    waves = read_waves(path, BENCH_COLUMNS[bench])
+    time = waves["time"]
+    check_reach(time, options.until)
+    signals = {name: waves[name] for name in BENCH_COLUMNS[bench]}
+
+    if bench in DETECTION_BENCHES:
+        return detection_figures(time, **signals, start=options.start, end=options.end)
+    if bench == "train":
+        return train_figures(time, **signals, start=options.start)
+    if bench == "step":
+        return step_figures(time, **signals, start=options.start)
+    if bench == "powerup":
+        return powerup_figures(time, **signals, vdd_nominal=vdd_nominal)
+    return idle_figures(time, **signals, vdd_nominal=vdd_nominal)
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value:d}"
+    return f"{name} = {float(value) + 0.0:.6g}"
+
+
+def main(argv=None):
+    try:
+        options = _parser().parse_args(argv)
+    except SystemExit as stop:
+        return stop.code if isinstance(stop.code, int) else 2
+
+    try:
+        figures = measure(options)
+    except MeasureError as error:
+        print(f"havel.measure {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(format_figure(name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,567 @@
+# ---------------------------------------------------------------------------
+# test_measure.py  Bench measurements on known waveforms
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cases import waves
+from cases.waves import NS, US
+from havel import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+START = 1 * US
+SPIKE_END = START + 2.5 * NS
+IDLE = 50e-9
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+def parse(text):
+    figures = {}
+    for line in text.splitlines():
+        name, separator, value = line.partition(" = ")
+        assert separator, f"not a figure line: {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def run_cli(capsys, bench, path, *options):
+    code = measure.main([bench, "--file", str(path), *map(str, options)])
+    captured = capsys.readouterr()
+    return code, captured
+
+
+def figures_of(capsys, bench, path, *options):
+    code, captured = run_cli(capsys, bench, path, *options)
+    assert code == 0, captured.err
+    return parse(captured.out)
+
+
+def check_failure(capsys, bench, path, *options, message):
+    code, captured = run_cli(capsys, bench, path, *options)
+    assert code != 0
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def spike_options(until=5 * US, start=START, end=SPIKE_END):
+    return ("--start", start, "--end", end, "--until", until)
+
+
+def detect(run, start=START, end=SPIKE_END):
+    return measure.detection_figures(**run, start=start, end=end)
+
+
+def step_of(run, start=START):
+    signals = {name: run[name] for name in ("time", "vdd", "vss", "flag", "iclamp")}
+    return measure.step_figures(**signals, start=start)
+
+
+def train_of(run, start=START):
+    signals = {name: run[name] for name in ("time", "vdd", "vss", "flag")}
+    return measure.train_figures(**signals, start=start)
+
+
+def naive_high(run):
+    """Flag above half the local supply, read without the validity rule."""
+    return (run["flag"] - run["vss"]) > (run["vdd"] - run["vss"]) / 2
+
+
+# ---------------------------------------------------------------------------
+# Positive stresses
+# ---------------------------------------------------------------------------
+
+def spike_expected():
+    clamp_off = START + 1 * NS + 100 * NS * math.log(20e-3 / (1e-3 - IDLE))
+    return {"asserted": 1, "latch_us": 1.5, "rearm_us": 1.504,
+            "clamp_on_us": (clamp_off - SPIKE_END) / US, "clamp_peak_ma": 20.0,
+            "pin_peak_v": 2.8, "pin_min_v": 1.8}
+
+
+def test_spike_api():
+    figures = detect(waves.spike_run([(START + 4 * NS, START + 1504 * NS)]))
+    expected = spike_expected()
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-9), name
+
+
+def test_spike_cli(tmp_path, capsys):
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)])
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "spike", path, *spike_options())
+    expected = spike_expected()
+    assert list(figures) == list(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-9), name
+
+
+def test_columns_in_any_order_and_extra_ignored(tmp_path, capsys):
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)])
+    run["isense"] = -3 * run["iclamp"]
+    path = waves.write_waves(tmp_path / "waves.txt", run,
+                             order=["flag", "isense", "iclamp", "vss", "vdd"])
+    figures = figures_of(capsys, "spike", path, *spike_options())
+    assert figures["clamp_peak_ma"] == pytest.approx(20.0, rel=1e-5)
+    assert figures["latch_us"] == pytest.approx(1.5, rel=1e-5)
+    assert figures["pin_peak_v"] == pytest.approx(2.8, rel=1e-5)
+
+
+def test_expo_pos_clamp_on_time():
+    run = waves.expo_run([(START + 3 * NS, START + 1200 * NS)], amplitude=1.4, clamp=40e-3)
+    end = START + 250 * NS
+    figures = detect(run, end=end)
+    clamp_off = START + 1 * NS + 200 * NS * math.log(40e-3 / (1e-3 - IDLE))
+    assert figures["asserted"] == 1
+    assert figures["latch_us"] == pytest.approx(1.197, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx(1.2, rel=1e-9)
+    assert figures["clamp_on_us"] == pytest.approx((clamp_off - end) / US, rel=1e-5)
+    assert figures["clamp_peak_ma"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["pin_peak_v"] == pytest.approx(3.2, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Negative stresses and supply collapse
+# ---------------------------------------------------------------------------
+
+def test_expo_neg_asserts_after_recovery(tmp_path, capsys):
+    run = waves.expo_run([(START + 150 * NS, START + 1200 * NS)], amplitude=-2.5)
+    collapse = (run["time"] > START) & (run["time"] < START + 150 * NS)
+    assert naive_high(run)[collapse].any()
+
+    expected = {"asserted": 1, "latch_us": 1.05, "rearm_us": 1.2, "clamp_on_us": 0.0,
+                "clamp_peak_ma": 0.0, "pin_peak_v": 1.8, "pin_min_v": -0.7}
+    end = START + 250 * NS
+    figures = detect(run, end=end)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-12), name
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "expo_neg", path, *spike_options(end=end, until=4 * US))
+    for name, value in expected.items():
+        assert printed[name] == pytest.approx(value, rel=1e-5, abs=1e-9), name
+
+
+def test_collapse_with_low_flag_reads_no_rise(tmp_path, capsys):
+    run = waves.collapse_run([])
+    hold = (run["time"] > START + 1 * NS) & (run["time"] < START + 51 * NS)
+    assert naive_high(run)[hold].all()
+    assert (run["flag"] - run["vss"])[hold] == pytest.approx(-0.2)
+
+    figures = detect(run, end=START + 71 * NS)
+    assert figures == {"asserted": 0, "clamp_on_us": 0.0,
+                       "clamp_peak_ma": pytest.approx(0.0, abs=1e-12),
+                       "pin_peak_v": pytest.approx(1.8), "pin_min_v": pytest.approx(-0.7)}
+    assert train_of(run, start=0.5 * US) == {"flags": 0}
+    assert step_of(run)["asserted"] == 0
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "expo_neg", path,
+                         *spike_options(end=START + 71 * NS, until=4 * US))
+    assert list(printed) == ["asserted", "clamp_on_us", "clamp_peak_ma",
+                             "pin_peak_v", "pin_min_v"]
+    assert printed["asserted"] == 0
+
+
+def test_rise_across_collapse_placed_at_first_valid_sample():
+    run = waves.collapse_run([(START + 20 * NS, 2 * US)])
+    first_valid = waves.collapse_recovery() + 16 * NS
+    reading = measure.read_flag(run["time"], run["vdd"], run["vss"], run["flag"])
+    assert reading.rises == pytest.approx([first_valid], abs=1e-15)
+    assert reading.falls == pytest.approx([2 * US], abs=1e-15)
+
+    figures = detect(run, end=START + 71 * NS)
+    assert figures["latch_us"] == pytest.approx((2 * US - first_valid) / US, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_collapse_inside_high_stretch_is_one_flag():
+    run = waves.collapse_run([(START - 200 * NS, START + 1 * US)])
+    hold = (run["time"] > START + 1 * NS) & (run["time"] < START + 51 * NS)
+    assert not naive_high(run)[hold].any()
+
+    assert train_of(run, start=0.5 * US) == {"flags": 1}
+    figures = detect(run, start=0.5 * US, end=START + 71 * NS)
+    assert figures["latch_us"] == pytest.approx(1.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["sine_pos", "sine_neg"])
+def test_damped_sine_both_polarities(sign):
+    run = waves.sine_run([(START + 325 * NS, START + 1325 * NS)], sign)
+    _, (first, second) = waves.damped_sine_extrema(10e6, 1e7, 2)
+    swing = sorted([1.8 + sign * 2 * first, 1.8 + sign * 2 * second])
+    peak, least = max(swing[1], 1.8), min(swing[0], 1.8)
+
+    figures = detect(run, end=START + 600 * NS)
+    assert figures["asserted"] == 1
+    assert figures["latch_us"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx(1.325, rel=1e-9)
+    assert figures["pin_peak_v"] == pytest.approx(peak, rel=1e-9)
+    assert figures["pin_min_v"] == pytest.approx(least, rel=1e-9)
+    assert figures["clamp_peak_ma"] == pytest.approx(0.1 * (peak - 2.0) * 1e3, rel=1e-9)
+    assert figures["clamp_on_us"] == 0.0
+
+
+def test_flag_read_against_local_rails():
+    run = waves.bounce_run([])
+    lifted = (run["time"] > START + 5 * NS) & (run["time"] < START + 205 * NS)
+    assert (run["flag"] > (run["vdd"] - run["vss"]) / 2)[lifted].all()
+
+    assert detect(run, end=START + 210 * NS)["asserted"] == 0
+    assert train_of(run) == {"flags": 0}
+
+    lifted_flag = waves.bounce_run([(START + 50 * NS, START + 150 * NS)])
+    figures = detect(lifted_flag, end=START + 210 * NS)
+    assert figures["latch_us"] == pytest.approx(0.1, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx(0.15, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Short flags and the 40 ns rule
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, asserted", [(30, 0), (35, 0), (45, 1), (80, 1)])
+def test_short_flag(width, asserted):
+    run = waves.spike_run([(START + 4 * NS, START + (4 + width) * NS)])
+    figures = detect(run)
+    assert figures["asserted"] == asserted
+    assert ("latch_us" in figures) == bool(asserted)
+    assert step_of(run)["asserted"] == 1
+
+
+def test_30ns_flag_cli(tmp_path, capsys):
+    run = waves.spike_run([(START + 4 * NS, START + 34 * NS)])
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    spike = figures_of(capsys, "spike", path, *spike_options())
+    step = figures_of(capsys, "step", path, "--start", START, "--until", 5 * US)
+    assert spike["asserted"] == 0 and "latch_us" not in spike and "rearm_us" not in spike
+    assert step["asserted"] == 1
+
+
+@pytest.mark.parametrize("widths", [(30, 200), (200, 30)])
+def test_two_flags_both_orders(widths):
+    early = (0.3 * US, 0.4 * US)
+    first = (START + 4 * NS, START + (4 + widths[0]) * NS)
+    second = (START + 500 * NS, START + (500 + widths[1]) * NS)
+    figures = detect(waves.spike_run([early, first, second]))
+    assert figures["asserted"] == 1
+    assert figures["latch_us"] == pytest.approx((second[1] - first[0]) / US, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx((second[1] - START) / US, rel=1e-9)
+
+
+def test_flag_before_start_is_not_counted():
+    run = waves.spike_run([(0.3 * US, 0.4 * US), (START + 4 * NS, START + 34 * NS)])
+    assert detect(run)["asserted"] == 0
+    assert train_of(run) == {"flags": 1}
+    assert train_of(run, start=0.2 * US) == {"flags": 2}
+
+
+# ---------------------------------------------------------------------------
+# Greatest and last values, both orders
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_clamp_and_pin_peaks_both_orders(order):
+    spikes = (START, START + 3 * US)
+    heights, clamps = [1.0, 0.6], [12e-3, 30e-3]
+    if order:
+        heights.reverse()
+        clamps.reverse()
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)], spikes=spikes,
+                          height=heights, clamp=clamps, stop=6 * US)
+    end = spikes[1] + 2.5 * NS
+    figures = detect(run, end=end)
+    clamp_off = spikes[1] + 1 * NS + 100 * NS * math.log(clamps[1] / (1e-3 - IDLE))
+    assert figures["clamp_peak_ma"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["pin_peak_v"] == pytest.approx(2.8, rel=1e-9)
+    assert figures["clamp_on_us"] == pytest.approx((clamp_off - end) / US, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pin_min_both_orders(order):
+    heights = [-0.5, -0.3] if order == 0 else [-0.3, -0.5]
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)],
+                          spikes=(START, START + 3 * US), height=heights, stop=6 * US)
+    assert detect(run)["pin_min_v"] == pytest.approx(1.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("heights", [(3e-3, 1.5e-3), (1.5e-3, 3e-3)])
+def test_clamp_on_takes_last_excursion(heights):
+    end = START + 100 * NS
+    first = waves.trapezoid_corners(end + 10 * NS, 10 * NS, 80 * NS, 10 * NS)
+    second = waves.trapezoid_corners(end + 200 * NS, 10 * NS, 90 * NS, 10 * NS)
+    time = waves.time_grid(3 * US, 20 * NS, first + second + [START, end])
+    iclamp = (IDLE + heights[0] * waves.trapezoid(time, end + 10 * NS, 10 * NS, 80 * NS, 10 * NS)
+              + heights[1] * waves.trapezoid(time, end + 200 * NS, 10 * NS, 90 * NS, 10 * NS))
+    vdd, vss = np.full_like(time, 1.8), np.zeros_like(time)
+    figures = measure.detection_figures(time, vdd, vss, vss, iclamp, start=START, end=end)
+
+    above = heights[1] + IDLE - 1e-3
+    clamp_off = second[2] + 10 * NS * above / heights[1]
+    assert figures["asserted"] == 0
+    assert figures["clamp_on_us"] == pytest.approx((clamp_off - end) / US, rel=1e-9)
+    assert figures["clamp_peak_ma"] == pytest.approx(3.0, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Burst
+# ---------------------------------------------------------------------------
+
+def test_train_counts_three(tmp_path, capsys):
+    spikes = (START, START + 10 * US, START + 20 * US)
+    pulses = [(0.3 * US, 0.4 * US)] + [(s + 4 * NS, s + 1204 * NS) for s in spikes]
+    run = waves.spike_run(pulses, spikes=spikes, stop=30 * US)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "train", path, "--start", START, "--until", 30 * US)
+    assert figures == {"flags": 3}
+
+
+# ---------------------------------------------------------------------------
+# Step immunity
+# ---------------------------------------------------------------------------
+
+def test_step_into_off_clamp(tmp_path, capsys):
+    run = waves.step_run(start=2 * US)
+    assert run["idrain"].max() - 20e-9 == pytest.approx(15e-6, rel=1e-9)
+
+    figures = step_of(run, start=2 * US)
+    assert figures["asserted"] == 0
+    assert figures["clamp_peak_ua"] == pytest.approx(0.0, abs=1e-9)
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "step", path, "--start", 2 * US, "--until", 30 * US)
+    assert printed["asserted"] == 0
+    assert abs(printed["clamp_peak_ua"]) < 1e-6
+
+
+def test_step_channel_current_above_idle():
+    figures = step_of(waves.step_run(start=2 * US, channel=6e-6), start=2 * US)
+    assert figures["clamp_peak_ua"] == pytest.approx(6.0, rel=1e-9)
+
+
+# ---------------------------------------------------------------------------
+# Power-up
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd, level", [(1.8, 1.62), (1.62, 0.99 * 1.62), (1.98, 1.62)])
+def test_powerup_clear_and_clamp(tmp_path, capsys, vdd, level):
+    reached = 5 * US + 100 * US * level / vdd
+    run = waves.powerup_run(vdd, clear_at=reached + 7 * US, bump=(60 * US, 4e-6))
+    peak = 4e-6 + 10e-9 * 0.55 - 10e-9
+
+    figures = measure.powerup_figures(**run, vdd_nominal=vdd)
+    assert figures["clear_us"] == pytest.approx(7.0, rel=1e-9)
+    assert figures["clamp_peak_ua"] == pytest.approx(peak * 1e6, rel=1e-9)
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "powerup", path, "--vdd", vdd, "--until", 200 * US)
+    assert printed["clear_us"] == pytest.approx(7.0, rel=1e-5)
+    assert printed["clamp_peak_ua"] == pytest.approx(peak * 1e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("widths", [(3, 1), (1, 3)])
+def test_powerup_clear_takes_last_fall(widths):
+    reached = 95 * US
+    second = reached + 7 * US
+    pulses = [(5.5 * US, reached + widths[0] * US), (second - widths[1] * US, second)]
+    run = waves.powerup_run(1.8, pulses=pulses)
+    assert measure.powerup_figures(**run, vdd_nominal=1.8)["clear_us"] == pytest.approx(7.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("clear_at", [None, 92 * US])
+def test_powerup_already_clear(clear_at):
+    run = waves.powerup_run(1.8, clear_at=clear_at)
+    assert measure.powerup_figures(**run, vdd_nominal=1.8)["clear_us"] == 0.0
+
+
+def test_powerup_failures(tmp_path, capsys):
+    high = waves.write_waves(tmp_path / "high.txt", waves.powerup_run(1.8, clear_at=250 * US))
+    check_failure(capsys, "powerup", high, "--vdd", 1.8, "--until", 200 * US,
+                  message="flag still high")
+    short = waves.write_waves(tmp_path / "short.txt", waves.powerup_run(1.8, top=1.5))
+    check_failure(capsys, "powerup", short, "--vdd", 1.8, "--until", 200 * US,
+                  message="never reaches")
+
+
+# ---------------------------------------------------------------------------
+# Static current
+# ---------------------------------------------------------------------------
+
+def test_idle_gives_settled_current(tmp_path, capsys):
+    run = waves.idle_run()
+    ramp = (run["time"] > 40 * US) & (run["time"] < 60 * US)
+    assert run["isupply"][ramp].mean() == pytest.approx(0.12e-6)
+
+    assert measure.idle_figures(**run, vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "idle", path, "--vdd", 1.8, "--until", 140 * US)
+    assert printed == {"idle_ua": pytest.approx(0.32, rel=1e-5)}
+
+
+def test_idle_mean_is_time_weighted():
+    run = waves.idle_run(tilt=0.1e-6)
+    window = (run["time"] >= 109.9 * US) & (run["time"] <= 119.9 * US)
+    assert abs(run["isupply"][window].mean() - 0.32e-6) > 0.01e-6
+    assert measure.idle_figures(**run, vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
+
+
+def test_idle_failures(tmp_path, capsys):
+    late = waves.write_waves(tmp_path / "late.txt", waves.idle_run(clear_at=112 * US))
+    check_failure(capsys, "idle", late, "--vdd", 1.8, "--until", 140 * US,
+                  message="flag not low")
+    short = waves.write_waves(tmp_path / "short.txt", waves.idle_run(stop=115 * US))
+    check_failure(capsys, "idle", short, "--vdd", 1.8, "--until", 110 * US,
+                  message="idle window ends")
+
+
+# ---------------------------------------------------------------------------
+# Bad input
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def spike_file(tmp_path):
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)])
+    return waves.write_waves(tmp_path / "waves.txt", run)
+
+
+def rewrite(path, edit):
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(edit(lines)))
+    return path
+
+
+def garble(lines, text):
+    fields = lines[100].split()
+    fields[2] = text
+    lines[100] = " ".join(fields) + "\n"
+    return lines
+
+
+def drop_column(lines, column):
+    return [" ".join(field for i, field in enumerate(line.split()) if i != column) + "\n"
+            for line in lines]
+
+
+def swap_rows(lines):
+    lines[50], lines[51] = lines[51], lines[50]
+    return lines
+
+
+def stop_at(lines, time):
+    return [line for i, line in enumerate(lines) if i == 0 or float(line.split()[0]) <= time]
+
+
+BAD_INPUTS = {
+    "empty":         (lambda lines: [], "empty file"),
+    "header_only":   (lambda lines: lines[:1], "no data rows"),
+    "cut_mid_row":   (lambda lines: lines[:-1] + [lines[-1][:len(lines[-1]) // 2]], "fields"),
+    "cut_in_number": (lambda lines: lines[:-1] + [lines[-1].rstrip()[:-3]], "not a number"),
+    "stops_early":   (lambda lines: stop_at(lines, 3 * US), "truncated"),
+    "garbled_word":  (lambda lines: garble(lines, "abc"), "not a number"),
+    "garbled_nan":   (lambda lines: garble(lines, "nan"), "not a number"),
+    "garbled_digit": (lambda lines: garble(lines, "1.8e+0O"), "not a number"),
+    "no_iclamp":     (lambda lines: drop_column(lines, 4), "no column 'iclamp'"),
+    "time_reversed": (swap_rows, "does not increase"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_INPUTS))
+def test_bad_input_fails(spike_file, capsys, case):
+    edit, message = BAD_INPUTS[case]
+    rewrite(spike_file, edit)
+    check_failure(capsys, "spike", spike_file, *spike_options(), message=message)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    check_failure(capsys, "spike", tmp_path / "none.txt", *spike_options(),
+                  message="no such file")
+
+
+def test_flag_high_at_end_fails(tmp_path, capsys):
+    run = waves.spike_run([(START + 4 * NS, 6 * US)])
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    check_failure(capsys, "spike", path, *spike_options(), message="flag still high")
+    check_failure(capsys, "train", path, "--start", START, "--until", 5 * US,
+                  message="flag still high")
+
+
+def test_no_idle_sample_before_start_fails(spike_file, capsys):
+    check_failure(capsys, "spike", spike_file, *spike_options(start=0.0),
+                  message="no sample before")
+
+
+def test_stress_end_needed(spike_file, capsys):
+    check_failure(capsys, "spike", spike_file, "--start", START, "--until", 5 * US,
+                  message="needs --end")
+
+
+def test_until_needed(spike_file, capsys):
+    code = measure.main(["spike", "--file", str(spike_file), "--end", str(SPIKE_END)])
+    assert code != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_no_file_or_run_folder_fails(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["train", "--until", "1e-6"]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and "SIGNOFF_DIR" in captured.err
+
+
+# ---------------------------------------------------------------------------
+# Module run as a post command
+# ---------------------------------------------------------------------------
+
+def post_command(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8")
+    return subprocess.run([sys.executable, "-m", "havel.measure", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True,
+                          timeout=60)
+
+
+def test_post_command_reads_environment(tmp_path):
+    reached = 5 * US + 90 * US
+    waves.write_waves(tmp_path / "waves.txt",
+                      waves.powerup_run(1.8, clear_at=reached + 7 * US, bump=(60 * US, 4e-6)))
+    result = post_command(tmp_path, "powerup", "--until", "200e-6")
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["clear_us"] == pytest.approx(7.0, rel=1e-5)
+    assert figures["clamp_peak_ua"] == pytest.approx(3.9955, rel=1e-5)
+
+
+def test_post_command_failure(tmp_path):
+    waves.write_waves(tmp_path / "waves.txt", waves.idle_run(stop=115 * US))
+    result = post_command(tmp_path, "idle", "--until", "110e-6")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "truncated" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Coarse time step across the stress start
+# ---------------------------------------------------------------------------
+
+def test_rise_within_one_step_of_start_counts():
+    # The low sample lies 4 ns ahead of the start and the first high one 1.4 ns
+    # after it, so the interpolated edge falls ahead of the start.
+    time = np.array([0.0, 0.5, 0.996, 1.0014, 1.2, 1.4, 1.6, 2.0, 3.0]) * US
+    flag = np.array([0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0, 0.0])
+    zeros = np.zeros_like(time)
+    run = {"time": time, "vdd": zeros + 1.8, "vss": zeros, "flag": flag, "iclamp": zeros}
+    figures = measure.detection_figures(**run, start=START, end=SPIKE_END)
+    assert figures["asserted"] == 1
+    assert figures["latch_us"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["rearm_us"] == pytest.approx(0.5, rel=1e-9)
+    assert train_of(run) == {"flags": 1}
+    assert step_of(run)["asserted"] == 1
