@@ -11,6 +11,12 @@ vsupply      supply_dc   0     {vdd}
 rsource_vdd  stress_vdd  vdd   50
 rsource_vss  stress_vss  vss   50
 
+* time-step control: ngspice's default trtol of 7 let the 5 ns steps pass over
+* the 1 ns edge of the +5 V pulse and the clamp loop's 3 ns ringing (pin peak
+* read 3.0 V where 20 ps steps give 4.3 V, expo_pos at tt); with trtol=1 and
+* reltol=1e-4 the figures agree with 20 ps steps within 0.01 V
+.options trtol=1 reltol=1e-4
+
 * device under test
 xdut  vdd vss flag  havel
 

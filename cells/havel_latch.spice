@@ -25,6 +25,8 @@ XCB    vdd  vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=10  l=10  ad=2.9  as=2.9  
 * Timing current
 * ---------------------------------------------------------------------------
 * Mp1: two units of MPB, ratio 0.4, I_P1 = 21 nA at tt (15 to 30 nA)
+* gm/ID table, pfet L 2: w10 1.13 and dvth10 76 mV (tt); unit devices of
+* one size keep the mirror ratio free of that width effect
 XMP1A  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMP1B  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=2  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
@@ -34,6 +36,7 @@ XCA    a    vss       sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 * ---------------------------------------------------------------------------
 * Set and output devices
 * ---------------------------------------------------------------------------
+* gm/ID table (tt), nfet L 0.5: vth_sat 0.58 V, 7.9 uA/um at gm/ID 10
 * Mn1: 17 uA/um at Vgs 0.9 V empties node a within the spike; L = 0.5 keeps
 * its leakage near 10 pA at ff_hot, over 2000 times below I_P1
 XMN1   a    rc   vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58

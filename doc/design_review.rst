@@ -80,9 +80,11 @@ The table lists every finding with its severity and coverage.
        collapses.
      - A budget that no sizing can close
      - The clamp regulates the pin. The driver's first stage trips at 0.6 to
-       0.9 V, above Mn1's threshold.
-     - project rows clamp_conducts_expo_pos and pin_peak_expo_pos; the
-       clamp loop's stability is still on the pending list
+       0.9 V, above Mn1's threshold, and a 1 pF capacitor from vdd to the
+       gate turns the array on within a 1 ns edge and damps the loop.
+     - project rows clamp_conducts_expo_pos, pin_peak_expo_pos and
+       clamp_settles_expo_pos (pin ripple at most 0.1 V while the clamp
+       regulates) at every corner
    * - 7
      - An idle current averaged in the 10 us after the flag clears falls
        inside the 100 us ramp, where a circuit drawing 0.5 uA at 1.8 V reads
@@ -106,7 +108,8 @@ The table lists every finding with its severity and coverage.
      - expo_pos prints the clamp's peak channel current and the peak pin
        voltage, bound as project rows at every corner. The first stage trips
        at 0.76 V on 1.8 V and 1.01 V on 2.8 V (tt), so a 1 V spike (rc near
-       0.98 V) leaves the clamp off by design.
+       0.98 V) leaves the clamp off by design. The pin peak is read with a
+       time step that resolves the 1 ns edge.
      - project rows clamp_conducts_expo_pos (at least 20 mA) and
        pin_peak_expo_pos (at most 4 V)
    * - 10

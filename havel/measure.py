@@ -240,8 +240,13 @@ def idle_before(time, values, start):
 # Figures by bench
 # ---------------------------------------------------------------------------
 
-def detection_figures(time, vdd, vss, flag, iclamp, start, end):
-    """asserted, latch_us, rearm_us, clamp and pin figures of a stress bench."""
+def detection_figures(time, vdd, vss, flag, iclamp, start, end, settle=None):
+    """asserted, latch_us, rearm_us, clamp and pin figures of a stress bench.
+
+    settle, a (from, to) pair of times inside the stress, adds pin_ripple_v:
+    the peak-to-peak pin voltage while the clamp regulates, which a ringing
+    clamp loop raises.
+    """
     check_inside(time, start, "stress start")
     check_inside(time, end, "stress end")
     if end < start:
@@ -269,7 +274,21 @@ def detection_figures(time, vdd, vss, flag, iclamp, start, end):
     supply = (vdd - vss)[stress]
     figures["pin_peak_v"] = supply.max()
     figures["pin_min_v"] = supply.min()
+    if settle is not None:
+        figures["pin_ripple_v"] = ripple(time, vdd - vss, *settle)
     return plain(figures)
+
+
+def ripple(time, values, first, last):
+    """Peak-to-peak of values over [first, last], from at least two samples."""
+    check_inside(time, first, "settle window start")
+    check_inside(time, last, "settle window end")
+    if last <= first:
+        raise MeasureError(f"settle window end {last:.9g} s does not follow its start {first:.9g} s")
+    inside = (time >= first) & (time <= last)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples in the settle window {first:.9g} to {last:.9g} s")
+    return values[inside].max() - values[inside].min()
 
 
 def train_figures(time, vdd, vss, flag, start):
@@ -360,6 +379,8 @@ def _parser():
     parser.add_argument("--vdd", type=_finite, help="nominal supply, V (default $SIGNOFF_VDD)")
     parser.add_argument("--start", type=_finite, default=0.0, help="stress start, s")
     parser.add_argument("--end", type=_finite, help="stress end, s")
+    parser.add_argument("--settle", type=_finite, nargs=2, metavar=("FROM", "TO"),
+                        help="window of a stress bench for pin_ripple_v, s")
     parser.add_argument("--until", type=_finite, required=True,
                         help="time that the run must reach, s")
     return parser
@@ -388,6 +409,8 @@ def measure(options):
         path = os.path.join(folder, "waves.txt")
     if bench in DETECTION_BENCHES and options.end is None:
         raise MeasureError(f"bench {bench} needs --end")
+    if options.settle is not None and bench not in DETECTION_BENCHES:
+        raise MeasureError(f"bench {bench} has no settle window")
     vdd_nominal = _nominal_supply(options) if bench in ("powerup", "idle") else None
 
     waves = read_waves(path, BENCH_COLUMNS[bench])
@@ -396,7 +419,8 @@ def measure(options):
     signals = {name: waves[name] for name in BENCH_COLUMNS[bench]}
 
     if bench in DETECTION_BENCHES:
-        return detection_figures(time, **signals, start=options.start, end=options.end)
+        return detection_figures(time, **signals, start=options.start, end=options.end,
+                                 settle=options.settle)
     if bench == "train":
         return train_figures(time, **signals, start=options.start)
     if bench == "step":

@@ -295,6 +295,58 @@ def test_pin_min_both_orders(order):
     assert detect(run)["pin_min_v"] == pytest.approx(1.3, rel=1e-9)
 
 
+# ---------------------------------------------------------------------------
+# Pin ripple while the clamp regulates
+# ---------------------------------------------------------------------------
+
+SETTLE = (START + 20 * NS, START + 50 * NS)
+
+
+@pytest.mark.parametrize("ring", [0.05, 0.2])
+def test_pin_ripple_is_peak_to_peak(ring):
+    run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=ring)
+    figures = measure.detection_figures(**run, start=START, end=START + 62 * NS,
+                                        settle=SETTLE)
+    assert figures["pin_ripple_v"] == pytest.approx(2 * ring, rel=1e-6)
+    assert figures["pin_peak_v"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_pin_ripple_ignores_the_overshoot_before_the_window():
+    run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=0.0)
+    figures = measure.detection_figures(**run, start=START, end=START + 62 * NS,
+                                        settle=SETTLE)
+    assert figures["pin_ripple_v"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pin_ripple_cli(tmp_path, capsys):
+    run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=0.15)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    options = spike_options(until=4 * US, end=START + 62 * NS)
+    plain = figures_of(capsys, "expo_pos", path, *options)
+    assert "pin_ripple_v" not in plain
+    figures = figures_of(capsys, "expo_pos", path, *options, "--settle", *SETTLE)
+    assert list(figures)[-1] == "pin_ripple_v"
+    assert figures["pin_ripple_v"] == pytest.approx(0.3, rel=1e-5)
+
+
+@pytest.mark.parametrize("window, message", [
+    ((START + 50 * NS, START + 20 * NS), "does not follow"),
+    ((START + 20 * NS, 9 * US), "outside the run"),
+])
+def test_pin_ripple_bad_window_fails(tmp_path, capsys, window, message):
+    run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=0.1)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    check_failure(capsys, "expo_pos", path, *spike_options(until=4 * US, end=START + 62 * NS),
+                  "--settle", *window, message=message)
+
+
+def test_pin_ripple_only_for_stress_benches(tmp_path, capsys):
+    run = waves.step_run()
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    check_failure(capsys, "step", path, "--start", 2 * US, "--until", 30 * US,
+                  "--settle", 3 * US, 4 * US, message="no settle window")
+
+
 @pytest.mark.parametrize("heights", [(3e-3, 1.5e-3), (1.5e-3, 3e-3)])
 def test_clamp_on_takes_last_excursion(heights):
     end = START + 100 * NS

@@ -176,6 +176,29 @@ def expo_run(pulses, amplitude, start=1 * US, stop=4 * US, vdd=1.8, decay=50 * N
             "flag": flag_wave(supply, vss, logic(time, pulses)), "iclamp": iclamp}
 
 
+def clamped_run(pulses, ring, start=1 * US, stop=4 * US, vdd=1.8, level=3.0,
+                overshoot=4.0, period=4 * NS, hold=60 * NS, clamp=35e-3, idle=50e-9,
+                step=20 * NS):
+    """A pin held at level by a clamp, with a ring of amplitude ring on top.
+
+    The pin reaches overshoot 1 ns after start and falls to level 1 ns later;
+    the ring, ring * sin(2 pi (t - start) / period), runs from 2 ns after start
+    to the end of the hold, and the pin falls back to vdd in 10 ns. The window
+    is sampled every 0.5 ns from start, so the ring's crests fall on samples.
+    """
+    corners = [start, start + 1 * NS, start + 2 * NS, start + hold, start + hold + 10 * NS]
+    time = time_grid(stop, step, corners + logic_corners(pulses),
+                     [(start, start + 1.5 * US, 0.5 * NS)])
+    supply = np.interp(time, corners, [vdd, overshoot, level, level, vdd])
+    ringing = (time >= corners[2]) & (time <= corners[3])
+    supply = supply + np.where(ringing, ring * np.sin(2 * math.pi * (time - start) / period), 0.0)
+    held = np.interp(time, corners, [0.0, 1.0, 1.0, 1.0, 0.0])
+    vss = np.zeros_like(time)
+    return {"time": time, "vdd": supply, "vss": vss,
+            "flag": flag_wave(supply, vss, logic(time, pulses)),
+            "iclamp": idle + clamp * held}
+
+
 def sine_run(pulses, sign, start=1 * US, stop=4 * US, vdd=1.8, on_vdd=3.0, on_vss=1.0,
              frequency=10e6, damping=1e7, gain=0.1, clamp_level=2.0, idle=50e-9,
              step=20 * NS):

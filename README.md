@@ -33,7 +33,7 @@ The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/
 | Cell | Ports | Contents |
 |---|---|---|
 | havel_timer | vdd vss rc | C_T 2.05 pF cap_mim_m3_1, R_T 0.5 Mohm res_high_po (1 us) |
-| havel_clamp_driver | vdd vss rc gate | two inverters, first stage trips at 0.76 V (tt, 1.8 V) |
+| havel_clamp_driver | vdd vss rc gate | two inverters, first stage trips at 0.76 V (tt, 1.8 V); 1 pF MIM from vdd to the gate |
 | havel_clamp | vdd vss gate | nfet_01v8, 1000/0.15 um in 200 fingers |
 | havel_input_inv | vdd vss rc rcb | one inverter, 0.77 V threshold (tt) |
 | havel_latch | vdd vss rc rcb q | Mn1, Mn2, Mp1, Mp2, feedback pfet, MPB with R_B 17 Mohm, C_a 32 fF |
@@ -49,19 +49,19 @@ Every figure below is from the transistor schematic, with estimated wire loads, 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | function_tt, re-arm after a 1 V spike | at most 10 us | 1.84 us | tt | | met |
-| function, re-arm after a 1 V spike | at most 10 us | 2.11 us | ss_cold | 1.52 to 2.11 us | met |
+| function, re-arm after a 1 V spike | at most 10 us | 2.09 us | ss_cold | 1.52 to 2.09 us | met |
 | detect_spike, detect_expo_pos, detect_expo_neg, detect_sine_pos, detect_sine_neg | flag asserted | 1 | every corner | | met |
-| latch_spike_max | at most 9 us | 2.11 us | ss_cold | | met |
+| latch_spike_max | at most 9 us | 2.09 us | ss_cold | | met |
 | latch_spike_min | at least 0.04 us | 1.52 us | ff_hot | | met |
 | latch_expo_pos | 0.04 to 9 us | 1.44 us | ff_hot | 1.44 to 1.89 us | met |
-| latch_expo_neg | 0.04 to 9 us | 2.93 us | ss_cold | 1.65 to 2.93 us | met |
+| latch_expo_neg | 0.04 to 9 us | 2.82 us | ss_cold | 1.65 to 2.82 us | met |
 | latch_sine_pos | 0.04 to 9 us | 1.53 us | ff_hot | 1.53 to 1.99 us | met |
 | latch_sine_neg | 0.04 to 9 us | 1.50 us | ff_hot | 1.50 to 2.01 us | met |
 | latch_mismatch, 40 samples at tt | 0.04 to 9 us | 1.64 us | tt sample 21 | 1.64 to 2.03 us | met |
 | train_flags | 3 | 3 | every corner | | met |
-| powerup_clamp | at most 10 uA | 0.007 uA | sf | | met |
+| powerup_clamp | at most 10 uA | 0.63 uA | sf | | met |
 | step_flag | no flag | 0 | every corner | | met |
-| step_clamp | at most 10 uA | 0.008 uA | ff_hot | | met |
+| step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
 | powerup_clear | at most 20 us | 0 us | every corner | | met |
 | powerup_clear_mismatch, 40 samples at tt | at most 20 us | 0 us | every sample | | met |
 | idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
@@ -78,15 +78,17 @@ The project adds rows of its own for the clamp, at every corner. Their figures a
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 35.2 mA | fs |
-| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.33 V | ff_hot |
+| clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.3 mA | fs |
+| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.51 V | ff_hot |
+| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.043 V | ff_hot |
 | clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
 
 Every item that is not met or not built yet is listed in signoff/pending, which CI prints. The bias current I_B is 53 nA at tt and 74 nA at ff_hot (leakage bench, schematic), inside the specification's 100 nA.
 
 ## 4 Operating notes
 
-- During the -6 V pulse rc swings as low as -4.4 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse.
+- During the -6 V pulse rc swings as low as -4.5 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
+- The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.5 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
 - A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below Mn1's threshold, and the 150 mV step immunity rules out a lower one.
 
