@@ -23,9 +23,9 @@ XMN2  gate  x1  vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16  as=1
 * gate coupling capacitor, about 1 pF of MIM from vdd to the gate
 * With the array gate's 1.6 pF it lifts the gate by about 0.4 of a fast pin
 * edge, so the array conducts within the 1 ns rise of the +5 V pulse (pin
-* peak 3.2 V instead of 4.3 V at tt), and as a derivative path it damps the
-* clamp loop. A 150 mV step with 5 ns edges lifts the gate by about 55 mV,
-* which the 4 um pull-down removes.
+* peak 3.3 V instead of 4.3 V at tt), and as a derivative path it damps the
+* clamp loop. By the same divider a 150 mV step lifts the gate by about 55 mV
+* (estimate), which the 4 um pull-down removes.
 XCG   gate  vdd       sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 * estimated wire load

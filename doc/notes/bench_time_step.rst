@@ -10,8 +10,9 @@ The first stress benches ran with a 5 ns maximum step and ngspice's default
 truncation-error factor (trtol = 7). expo_pos printed a pin peak of 3.0 V at
 tt, and of 2.8 to 3.3 V over the corners. The same deck at tt with a 20 ps
 maximum step gave 4.35 V, above the project's 4 V row, and showed the clamp
-loop ringing by about 0.35 V at a period near 3 ns at every corner; the 5 ns
-steps had shown it only at ss_cold.
+loop ringing by about 0.35 V at a period near 3 ns. The 20 ps step was run at
+tt only; runs with the step control below showed the ringing at every corner,
+where the 5 ns steps had shown it only at ss_cold.
 
 The cause is the step control. With trtol = 7 the solver took steps of
 several nanoseconds across the 1 ns rise of the +5 V pulse, so the
