@@ -8,4 +8,9 @@ xclamp   vdd vss gate            havel_clamp
 xinv     vdd vss rc rcb          havel_input_inv
 xlatch   vdd vss rc rcb q        havel_latch
 xbuffer  vdd vss q flag          havel_buffer
+
+* estimated loads of the wires between blocks
+Cw_rc   rc   vss  4f
+Cw_rcb  rcb  vss  2f
+
 .ends havel

@@ -1,0 +1,377 @@
+# ---------------------------------------------------------------------------
+# havel_layout.py  gdstk drawing of the HAVEL core blocks
+# ---------------------------------------------------------------------------
+"""Draw the five core blocks of the HAVEL detector on sky130.
+
+Usage: python3 layout/havel_layout.py OUTDIR [CELL ...]
+Each block is written as its own top cell to OUTDIR/CELL.gds.
+"""
+
+import math
+import pathlib
+import sys
+
+import gdstk
+
+# ---------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ---------------------------------------------------------------------------
+
+NWELL    = (64, 20)
+DIFF     = (65, 20)
+TAP      = (65, 44)
+POLY     = (66, 20)
+POLY_RES = (66, 13)
+LICON    = (66, 44)
+LI       = (67, 20)
+MCON     = (67, 44)
+MET1     = (68, 20)
+VIA      = (68, 44)
+MET2     = (69, 20)
+VIA2     = (69, 44)
+MET3     = (70, 20)
+VIA3     = (70, 44)
+MET4     = (71, 20)
+CAPM     = (89, 44)
+NSDM     = (93, 44)
+PSDM     = (94, 20)
+NPC      = (95, 20)
+RPM      = (86, 20)
+BOUNDARY = (235, 4)
+
+LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PINS   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
+
+GRID = 0.005
+
+# ---------------------------------------------------------------------------
+# Rule values used by the drawing functions (um)
+# ---------------------------------------------------------------------------
+
+CONTACT      = 0.17     # licon and mcon
+LICON_PITCH  = 0.34
+MCON_PITCH   = 0.36
+SD_WIDTH     = 0.29     # diffusion beside a gate, one contact column
+GATE_EXT     = 0.13     # poly past diffusion
+GATE_CONTACT = 0.32     # diffusion edge to the gate contact
+IMPLANT      = 0.125    # implant past diffusion or tap
+WELL         = 0.18     # n-well past p diffusion or n tap
+TAP_HEIGHT   = 0.41
+RAIL         = 0.48     # met1 supply rail
+VIA_SIZE     = 0.15
+VIA2_SIZE    = 0.20
+VIA3_SIZE    = 0.20
+
+RES_WIDTH    = 0.35     # res_high_po_0p35
+RES_HEAD     = 2.08     # poly past the body at each end, holding the contact slot
+RES_PITCH    = 0.83
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABELS[layer][0], texttype=LABELS[layer][1]))
+
+
+def pin(cell, layer, text, x0, y0, x1, y1):
+    """A port: its metal, a pin shape and a label, in the block's top cell."""
+    rect(cell, layer, x0, y0, x1, y1)
+    rect(cell, PINS[layer], x0, y0, x1, y1)
+    label(cell, layer, text, (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def count_along(length, size, pitch, margin):
+    """How many cuts of one size fit in a length with a margin at each end."""
+    return max(1, int(math.floor((length - 2 * margin - size) / pitch + 1e-9)) + 1)
+
+
+def cut_row(cell, layer, size, pitch, x0, x1, y0, y1, margin_x, margin_y):
+    """Cuts centred in a rectangle, in rows and columns."""
+    columns = count_along(x1 - x0, size, pitch, margin_x)
+    rows = count_along(y1 - y0, size, pitch, margin_y)
+    span_x = (columns - 1) * pitch + size
+    span_y = (rows - 1) * pitch + size
+    start_x = (x0 + x1 - span_x) / 2
+    start_y = (y0 + y1 - span_y) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = snap(start_x + column * pitch)
+            y = snap(start_y + row * pitch)
+            rect(cell, layer, x, y, x + size, y + size)
+    return start_x, start_y, start_x + span_x, start_y + span_y
+
+
+# ---------------------------------------------------------------------------
+# Contact stacks
+# ---------------------------------------------------------------------------
+
+def via_stack(cell, x, y, bottom, top):
+    """Vias between two metals (1 to 4) centred at x, y, with landing pads."""
+    for level in range(bottom, top):
+        if level == 1:
+            half = VIA_SIZE / 2
+            rect(cell, VIA, x - half, y - half, x + half, y + half)
+            rect(cell, MET1, x - half - 0.055, y - half - 0.085, x + half + 0.055, y + half + 0.085)
+            rect(cell, MET2, x - half - 0.055, y - half - 0.085, x + half + 0.055, y + half + 0.085)
+        elif level == 2:
+            half = VIA2_SIZE / 2
+            rect(cell, VIA2, x - half, y - half, x + half, y + half)
+            rect(cell, MET2, x - half - 0.04, y - half - 0.085, x + half + 0.04, y + half + 0.085)
+            rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        elif level == 3:
+            half = VIA3_SIZE / 2
+            rect(cell, VIA3, x - half, y - half, x + half, y + half)
+            rect(cell, MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+            rect(cell, MET4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def li_to_met1(cell, x, y):
+    """mcon with its li and met1 pads, centred at x, y."""
+    half = CONTACT / 2
+    rect(cell, MCON, x - half, y - half, x + half, y + half)
+    rect(cell, LI, x - half, y - half - 0.08, x + half, y + half + 0.08)
+    rect(cell, MET1, x - half - 0.03, y - half - 0.06, x + half + 0.03, y + half + 0.06)
+
+
+# ---------------------------------------------------------------------------
+# MOS, one finger
+# ---------------------------------------------------------------------------
+
+def mos(cell, kind, w, l, x, y, gate="top", implant=True):
+    """One-finger MOS with its diffusion's lower left corner at x, y.
+
+    The gate runs vertically, the source is the left column and the drain the
+    right one. Each column gets a met1 strip; the gate gets a met1 pad above
+    (gate="top") or below the diffusion. Returns the terminals' centres and
+    the device's outline.
+    """
+    width = 2 * SD_WIDTH + l
+    rect(cell, DIFF, x, y, x + width, y + w)
+
+    # gate and its contact
+    gate_x = x + SD_WIDTH + l / 2
+    if gate == "top":
+        contact_y = y + w + GATE_CONTACT + CONTACT / 2
+        rect(cell, POLY, gate_x - l / 2, y - GATE_EXT, gate_x + l / 2, contact_y)
+    else:
+        contact_y = y - GATE_CONTACT - CONTACT / 2
+        rect(cell, POLY, gate_x - l / 2, contact_y, gate_x + l / 2, y + w + GATE_EXT)
+    pad = max(l, CONTACT + 2 * 0.08)
+    rect(cell, POLY, gate_x - pad / 2, contact_y - CONTACT / 2 - 0.08, gate_x + pad / 2, contact_y + CONTACT / 2 + 0.08)
+    half = CONTACT / 2
+    rect(cell, LICON, gate_x - half, contact_y - half, gate_x + half, contact_y + half)
+    rect(cell, NPC, gate_x - half - 0.1, contact_y - half - 0.1, gate_x + half + 0.1, contact_y + half + 0.1)
+    rect(cell, LI, gate_x - half - 0.08, contact_y - half - 0.08, gate_x + half + 0.08, contact_y + half + 0.08)
+    rect(cell, MCON, gate_x - half, contact_y - half, gate_x + half, contact_y + half)
+    rect(cell, MET1, gate_x - half - 0.03, contact_y - half - 0.06, gate_x + half + 0.03, contact_y + half + 0.06)
+
+    # source and drain columns
+    columns = {}
+    for name, left in (("s", x), ("d", x + SD_WIDTH + l)):
+        center = left + SD_WIDTH / 2
+        _, low, _, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, center - half, center + half,
+                                  y, y + w, 0, 0.04)
+        rect(cell, LI, center - half, low - 0.08, center + half, high + 0.08)
+        _, low, _, high = cut_row(cell, MCON, CONTACT, MCON_PITCH, center - half, center + half,
+                                  low - 0.08, high + 0.08, 0, 0)
+        rect(cell, MET1, center - half - 0.03, low - 0.06, center + half + 0.03, high + 0.06)
+        columns[name] = (center, (low + high) / 2, low - 0.06, high + 0.06)
+
+    # implant and well
+    select = NSDM if kind == "n" else PSDM
+    if implant:
+        rect(cell, select, x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+    if kind == "p":
+        rect(cell, NWELL, x - WELL, y - WELL, x + width + WELL, y + w + WELL)
+
+    return {
+        "s": columns["s"][:2], "d": columns["d"][:2], "g": (gate_x, contact_y),
+        "s_span": columns["s"][2:], "d_span": columns["d"][2:],
+        "box": (x, min(y, contact_y - 0.2), x + width, max(y + w, contact_y + 0.2)),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Taps, resistor segments and MIM plates
+# ---------------------------------------------------------------------------
+
+def tap(cell, kind, x0, x1, y, metal=True):
+    """Horizontal tap strip from x0 to x1 with its lower edge at y.
+
+    kind "p" ties the substrate, "n" an n-well (the well is drawn by the
+    caller). The li strip is covered by a met1 strip when metal is set.
+    """
+    top = y + TAP_HEIGHT
+    rect(cell, TAP, x0, y, x1, top)
+    rect(cell, PSDM if kind == "p" else NSDM, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+    left, low, right, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, x0, x1, y, top, 0.12, 0.12)
+    rect(cell, LI, left - 0.08, low, right + 0.08, high)
+    if metal:
+        left, low, right, high = cut_row(cell, MCON, CONTACT, MCON_PITCH, left - 0.08, right + 0.08, low, high, 0, 0)
+        rect(cell, MET1, left - 0.06, low - 0.03, right + 0.06, high + 0.03)
+    return (x0 + x1) / 2, (y + top) / 2
+
+
+def res_segment(cell, x, y, length):
+    """One straight res_high_po segment, body from y to y + length, centred on x.
+
+    Returns the met1 centres of the bottom and top contact heads.
+    """
+    half = RES_WIDTH / 2
+    bottom, top = y - RES_HEAD, y + length + RES_HEAD
+    rect(cell, POLY, x - half, bottom, x + half, top)
+    rect(cell, POLY_RES, x - half, y, x + half, y + length)
+    rect(cell, NPC, x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
+    rect(cell, RPM, x - half - 0.46, bottom - 0.2, x + half + 0.46, top + 0.2)
+    rect(cell, PSDM, x - half - 0.775, bottom - 0.775, x + half + 0.775, top + 0.775)
+    heads = []
+    for start, sign in ((y, -1), (y + length, 1)):
+        end = start + sign * 2.0
+        rect(cell, LICON, x - 0.095, start, x + 0.095, end)
+        rect(cell, LI, x - half, start - sign * 0.08, x + half, end + sign * 0.08)
+        low, high = sorted((start, end))
+        cut_row(cell, MCON, CONTACT, MCON_PITCH, x - half, x + half, low, high, 0, 0.02)
+        rect(cell, MET1, x - 0.125, low - 0.055, x + 0.125, high + 0.05)
+        heads.append((x, (low + high) / 2))
+    return heads
+
+
+def mim(cell, x, y, w, l):
+    """cap_mim_m3_1 of w by l um with its capm's lower left corner at x, y.
+
+    The top plate is brought up to a met4 plate over the capm, the bottom
+    plate is the met3 under it, which reaches 0.14 um past the capm on three
+    sides and 1.4 um on the right, where the caller lands on it.
+    Returns the met4 plate's and the met3 landing's centres.
+    """
+    rect(cell, CAPM, x, y, x + w, y + l)
+    rect(cell, MET3, x - 0.14, y - 0.14, x + w + 1.4, y + l + 0.14)
+    cut_row(cell, VIA3, VIA3_SIZE, 0.4, x, x + w, y, y + l, 0.3, 0.3)
+    rect(cell, MET4, x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    return (x + w / 2, y + l / 2), (x + w + 0.84, y + l / 2)
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire of a width between two centres."""
+    half = width / 2
+    if abs(y1 - y0) < 1e-9:
+        rect(cell, layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    elif abs(x1 - x0) < 1e-9:
+        rect(cell, layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    else:
+        raise ValueError("wires run straight")
+
+
+def input_inv():
+    """Input inverter: XMN 0.42/0.5 and XMP 4/0.5 on one gate line."""
+    cell = gdstk.Cell("havel_input_inv")
+    width = 4.0
+
+    # rails with their taps
+    rect(cell, MET1, 0, 0, width, RAIL)
+    tap(cell, "p", 0.3, width - 0.3, 0.035)
+    top = 8.6
+    rect(cell, MET1, 0, top - RAIL, width, top)
+    tap(cell, "n", 0.3, width - 0.3, top - RAIL + 0.035)
+    rect(cell, NWELL, 0, 3.2, width, top + 0.2)
+
+    # devices, gates facing each other
+    nmos = mos(cell, "n", 0.42, 0.5, 1.2, 1.2, gate="top")
+    pmos = mos(cell, "p", 4.0, 0.5, 1.2, 3.55, gate="bottom")
+
+    # sources to the rails
+    wire(cell, MET1, nmos["s"][0], nmos["s"][1], nmos["s"][0], RAIL / 2, 0.23)
+    wire(cell, MET1, pmos["s"][0], pmos["s"][1], pmos["s"][0], top - RAIL / 2, 0.23)
+
+    # gate line and output
+    wire(cell, MET1, nmos["g"][0], nmos["g"][1], pmos["g"][0], pmos["g"][1], 0.23)
+    wire(cell, MET1, nmos["d"][0], nmos["d"][1], pmos["d"][0], pmos["d"][1], 0.23)
+
+    # ports
+    pin(cell, MET1, "vss", 0, 0, width, RAIL)
+    pin(cell, MET1, "vdd", 0, top - RAIL, width, top)
+    gx, gy = nmos["g"]
+    rect(cell, MET1, 0.2, gy - 0.145, gx, gy + 0.145)
+    pin(cell, MET1, "rc", 0.2, gy - 0.145, 0.6, gy + 0.145)
+    dx, dy = nmos["d"]
+    rect(cell, MET1, dx, gy - 0.145, width - 0.2, gy + 0.145)
+    pin(cell, MET1, "rcb", width - 0.6, gy - 0.145, width - 0.2, gy + 0.145)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
+
+def timer():
+    """CR timer: R_T as 18 segments of 30 um, C_T a 32 um square MIM."""
+    cell = gdstk.Cell("havel_timer")
+    segments, length = 18, 30.0
+    x0, y0 = 1.5, 4.0
+
+    # R_T, joined bottom and top in turn
+    heads = [res_segment(cell, x0 + index * RES_PITCH, y0, length) for index in range(segments)]
+    for index in range(segments - 1):
+        end = 0 if index % 2 == 0 else 1
+        (xa, ya), (xb, _) = heads[index][end], heads[index + 1][end]
+        rect(cell, MET1, xa - 0.125, ya - 1.0, xb + 0.125, ya + 1.0)
+    right = x0 + (segments - 1) * RES_PITCH
+
+    # C_T, top plate on rc
+    cap_x, cap_y = right + 3.0, 2.0
+    plate, landing = mim(cell, cap_x, cap_y, 32.0, 32.0)
+
+    # rc: first head up to met4, over to the top plate
+    rc_x, rc_y = heads[0][1][0], heads[0][1][1] + 2.2
+    wire(cell, MET1, rc_x, heads[0][1][1], rc_x, rc_y, 0.25)
+    via_stack(cell, rc_x, rc_y, 1, 4)
+    wire(cell, MET4, rc_x, rc_y, cap_x + 1.0, rc_y, 0.6)
+    wire(cell, MET4, cap_x + 1.0, rc_y, cap_x + 1.0, cap_y + 16.0, 0.6)
+
+    # vss: last head to a substrate tap along the top
+    top = rc_y + 2.0
+    tap(cell, "p", x0 + 2 * RES_PITCH, right + 0.5, top)
+    xv, yv = heads[-1][1]
+    wire(cell, MET1, xv, yv, xv, top + TAP_HEIGHT / 2, 0.25)
+
+    # ports
+    pin(cell, MET1, "vss", x0 + 2 * RES_PITCH + 0.5, top, right + 0.2, top + TAP_HEIGHT)
+    pin(cell, MET4, "rc", rc_x - 0.3, rc_y - 0.3, rc_x + 0.3, rc_y + 0.3)
+    lx, ly = landing
+    pin(cell, MET3, "vdd", lx - 0.5, ly - 1.0, lx + 0.5, ly + 1.0)
+    rect(cell, BOUNDARY, 0, 0, cap_x + 32.0 + 2.5, max(top + 1.0, cap_y + 34.0))
+    return cell
+
+
+BLOCKS = {
+    "havel_timer": timer,
+    "havel_input_inv": input_inv,
+}
+
+
+def main(argv):
+    if len(argv) < 2:
+        sys.exit("usage: havel_layout.py OUTDIR [CELL ...]")
+    out = pathlib.Path(argv[1])
+    out.mkdir(parents=True, exist_ok=True)
+    names = argv[2:] or list(BLOCKS)
+    for name in names:
+        if name not in BLOCKS:
+            sys.exit(f"havel_layout.py: no block named {name}")
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(BLOCKS[name]())
+        library.write_gds(out / f"{name}.gds")
+        print(f"wrote {out / name}.gds")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
