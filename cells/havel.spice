@@ -9,8 +9,10 @@ xinv     vdd vss rc rcb          havel_input_inv
 xlatch   vdd vss rc rcb q        havel_latch
 xbuffer  vdd vss q flag          havel_buffer
 
-* estimated loads of the wires between blocks
-Cw_rc   rc   vss  4f
+* estimated loads of the wires between blocks, from the planned placement
+* (rc about 60 um to the driver, inverter and latch, rcb about 15 um) at
+* about 0.1 fF/um of met1 and met2
+Cw_rc   rc   vss  6f
 Cw_rcb  rcb  vss  2f
 
 .ends havel

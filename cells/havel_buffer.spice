@@ -13,7 +13,4 @@ XMN1  qb    q   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12  as=0
 XMP2  flag  qb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  ad=0.49  as=0.49  pd=3.94  ps=3.94
 XMN2  flag  qb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.24  as=0.24  pd=2.26  ps=2.26
 
-* estimated wire load
-Cw_qb  qb  vss  1f
-
 .ends havel_buffer

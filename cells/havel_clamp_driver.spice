@@ -28,7 +28,4 @@ XMN2  gate  x1  vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.15  ad=1.16  as=1
 * (estimate), which the 4 um pull-down removes.
 XCG   gate  vdd       sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
-* estimated wire load
-Cw_x1  x1  vss  1f
-
 .ends havel_clamp_driver

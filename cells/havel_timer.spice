@@ -11,5 +11,4 @@ XCT    rc   vdd       sky130_fd_pr__cap_mim_m3_1  w=32    l=32
 * no clamp diode on rc, so that C_T keeps its charge when VDD is dragged low
 XRT    rc   vss  vss  sky130_fd_pr__res_high_po   w=0.35  l=540
 
-
 .ends havel_timer

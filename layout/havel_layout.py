@@ -274,41 +274,113 @@ def wire(cell, layer, x0, y0, x1, y1, width):
         raise ValueError("wires run straight")
 
 
+def inverter_chain(cell, stages, input_name, output_name, x_start=0.6):
+    """Inverters side by side between a vss rail (bottom) and a vdd rail (top).
+
+    stages holds (wn, ln, wp, lp) for each stage. Gates are joined in met1,
+    drains in met2, and each stage's output runs in met2 to the next gate.
+    The input is a met1 pin at the left edge and the output a met2 pin at
+    the right edge, both at mid height. Returns the rails' y, the right edge
+    and the output's met2 end.
+    """
+    wn_max = max(stage[0] for stage in stages)
+    wp_max = max(stage[2] for stage in stages)
+    n_y = 1.2
+    p_y = snap(n_y + wn_max + 1.6)
+    mid = snap(n_y + wn_max + 0.8)
+    tap_y = snap(p_y + wp_max + 0.6)
+    top = tap_y - 0.035 + RAIL
+
+    x = x_start
+    previous = None
+    devices = []
+    for wn, ln, wp, lp in stages:
+        gate_x = x + SD_WIDTH + max(ln, lp) / 2
+        nmos = mos(cell, "n", wn, ln, gate_x - SD_WIDTH - ln / 2, n_y, gate="top")
+        pmos = mos(cell, "p", wp, lp, gate_x - SD_WIDTH - lp / 2, p_y, gate="bottom")
+        devices.append((nmos, pmos))
+
+        # sources to the rails
+        wire(cell, MET1, nmos["s"][0], nmos["s"][1], nmos["s"][0], RAIL / 2, 0.23)
+        wire(cell, MET1, pmos["s"][0], pmos["s"][1], pmos["s"][0], top - RAIL / 2, 0.23)
+
+        # gate line in met1, drains joined in met2
+        wire(cell, MET1, gate_x, nmos["g"][1], gate_x, pmos["g"][1], 0.23)
+        (dnx, dny), (dpx, dpy) = nmos["d"], pmos["d"]
+        via_stack(cell, dnx, dny, 1, 2)
+        via_stack(cell, dpx, dpy, 1, 2)
+        wire(cell, MET2, dnx, dny, dnx, mid, 0.14)
+        wire(cell, MET2, dnx, mid, dpx, mid, 0.14)
+        wire(cell, MET2, dpx, mid, dpx, dpy, 0.14)
+
+        # input from the left edge, or the previous output
+        if previous is None:
+            rect(cell, MET1, 0.2, mid - 0.145, gate_x, mid + 0.145)
+            pin(cell, MET1, input_name, 0.2, mid - 0.145, 0.6, mid + 0.145)
+        else:
+            # the landing sits left of the gate, clear of this stage's drain met2
+            landing = gate_x - 0.45
+            via_stack(cell, landing, mid, 1, 2)
+            rect(cell, MET1, landing, mid - 0.145, gate_x, mid + 0.145)
+            wire(cell, MET2, previous, mid, landing, mid, 0.14)
+        previous = max(dnx, dpx)
+        x = snap(gate_x + max(ln, lp) / 2 + SD_WIDTH + 1.0)
+
+    # rails with their taps, well over the pfet row
+    right = snap(x - 0.2)
+    rect(cell, MET1, 0, 0, right, RAIL)
+    tap(cell, "p", 0.3, right - 0.3, 0.035)
+    rect(cell, MET1, 0, top - RAIL, right, top)
+    tap(cell, "n", 0.3, right - 0.3, tap_y)
+    rect(cell, NWELL, 0, p_y - 0.5, right, top + 0.2)
+    pin(cell, MET1, "vss", 0, 0, right, RAIL)
+    pin(cell, MET1, "vdd", 0, top - RAIL, right, top)
+
+    # output to the right edge
+    if output_name:
+        rect(cell, MET2, previous, mid - 0.15, right - 0.2, mid + 0.15)
+        pin(cell, MET2, output_name, right - 0.6, mid - 0.15, right - 0.2, mid + 0.15)
+    return {"top": top, "mid": mid, "right": right, "output": (previous, mid), "devices": devices}
+
+
 def input_inv():
-    """Input inverter: XMN 0.42/0.5 and XMP 4/0.5 on one gate line."""
+    """Input inverter: XMN 0.42/0.5 and XMP 4/0.5."""
     cell = gdstk.Cell("havel_input_inv")
-    width = 4.0
+    chain = inverter_chain(cell, [(0.42, 0.5, 4.0, 0.5)], "rc", "rcb")
+    rect(cell, BOUNDARY, 0, 0, chain["right"], chain["top"])
+    return cell
 
-    # rails with their taps
-    rect(cell, MET1, 0, 0, width, RAIL)
-    tap(cell, "p", 0.3, width - 0.3, 0.035)
-    top = 8.6
-    rect(cell, MET1, 0, top - RAIL, width, top)
-    tap(cell, "n", 0.3, width - 0.3, top - RAIL + 0.035)
-    rect(cell, NWELL, 0, 3.2, width, top + 0.2)
 
-    # devices, gates facing each other
-    nmos = mos(cell, "n", 0.42, 0.5, 1.2, 1.2, gate="top")
-    pmos = mos(cell, "p", 4.0, 0.5, 1.2, 3.55, gate="bottom")
+def buffer():
+    """Output buffer: two inverters from q to flag."""
+    cell = gdstk.Cell("havel_buffer")
+    chain = inverter_chain(cell, [(0.42, 0.15, 0.84, 0.15), (0.84, 0.15, 1.68, 0.15)], "q", "flag")
+    rect(cell, BOUNDARY, 0, 0, chain["right"], chain["top"])
+    return cell
 
-    # sources to the rails
-    wire(cell, MET1, nmos["s"][0], nmos["s"][1], nmos["s"][0], RAIL / 2, 0.23)
-    wire(cell, MET1, pmos["s"][0], pmos["s"][1], pmos["s"][0], top - RAIL / 2, 0.23)
 
-    # gate line and output
-    wire(cell, MET1, nmos["g"][0], nmos["g"][1], pmos["g"][0], pmos["g"][1], 0.23)
-    wire(cell, MET1, nmos["d"][0], nmos["d"][1], pmos["d"][0], pmos["d"][1], 0.23)
+def clamp_driver():
+    """Clamp driver: two inverters from rc to gate and the 22 um gate MIM."""
+    cell = gdstk.Cell("havel_clamp_driver")
+    chain = inverter_chain(cell, [(2.0, 0.5, 0.42, 0.15), (4.0, 0.15, 1.0, 0.15)], "rc", None)
+    top, mid, right = chain["top"], chain["mid"], chain["right"]
 
-    # ports
-    pin(cell, MET1, "vss", 0, 0, width, RAIL)
-    pin(cell, MET1, "vdd", 0, top - RAIL, width, top)
-    gx, gy = nmos["g"]
-    rect(cell, MET1, 0.2, gy - 0.145, gx, gy + 0.145)
-    pin(cell, MET1, "rc", 0.2, gy - 0.145, 0.6, gy + 0.145)
-    dx, dy = nmos["d"]
-    rect(cell, MET1, dx, gy - 0.145, width - 0.2, gy + 0.145)
-    pin(cell, MET1, "rcb", width - 0.6, gy - 0.145, width - 0.2, gy + 0.145)
-    rect(cell, BOUNDARY, 0, 0, width, top)
+    # gate capacitor, top plate on gate, bottom plate on vdd
+    cap_x, cap_y, side = right + 2.5, 0.5, 22.0
+    plate, landing = mim(cell, cap_x, cap_y, side, side)
+    out_x, out_y = chain["output"]
+    stack_x = right + 0.8
+    rect(cell, MET2, out_x, out_y - 0.15, stack_x, out_y + 0.15)
+    via_stack(cell, stack_x, out_y, 2, 4)
+    wire(cell, MET4, stack_x, out_y, cap_x + 1.0, out_y, 0.6)
+
+    # vdd rail on to the bottom plate's landing
+    landing_x = landing[0]
+    rect(cell, MET1, right - 0.5, top - RAIL, landing_x + 0.6, top)
+    via_stack(cell, landing_x, top - RAIL / 2, 1, 3)
+
+    pin(cell, MET4, "gate", stack_x - 0.3, out_y - 0.3, stack_x + 0.3, out_y + 0.3)
+    rect(cell, BOUNDARY, 0, 0, landing_x + 1.0, cap_y + side + 0.5)
     return cell
 
 
@@ -354,7 +426,9 @@ def timer():
 
 BLOCKS = {
     "havel_timer": timer,
+    "havel_clamp_driver": clamp_driver,
     "havel_input_inv": input_inv,
+    "havel_buffer": buffer,
 }
 
 
