@@ -12,5 +12,6 @@ xbuffer  vdd vss q flag          havel_buffer
 * estimated loads of the wires between blocks
 Cw_rc   rc   vss  4f
 Cw_rcb  rcb  vss  2f
+Cw_q    q    vss  2f
 
 .ends havel

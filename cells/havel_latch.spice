@@ -49,9 +49,4 @@ XMN2   q    rcb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=1     ad=0.12  as=
 * regeneration from q onto node a: 1.1 uA on at tt, channel leakage below 1 fA when off
 XMFB   a    q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=8     ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-* estimated wire loads
-Cw_a   a    vss  2f
-Cw_vbp vbp  vdd  2f
-Cw_q   q    vss  2f
-
 .ends havel_latch

@@ -351,10 +351,142 @@ def timer():
     rect(cell, BOUNDARY, 0, 0, cap_x + 32.0 + 2.5, max(top + 1.0, cap_y + 34.0))
     return cell
 
+def latch():
+    """Latch with its bias leg: R_B under the device rows, MPB and Mp1 matched."""
+    cell = gdstk.Cell("havel_latch")
+    segments, length = 120, 150.0
+    x0, y0 = 2.0, 3.5
+    right = x0 + (segments - 1) * RES_PITCH
+    width = right + 2.0
+
+    # R_B over its n-well, both free ends at the top
+    heads = [res_segment(cell, x0 + index * RES_PITCH, y0, length) for index in range(segments)]
+    for index in range(segments - 1):
+        end = 0 if index % 2 == 0 else 1
+        (xa, ya), (xb, _) = heads[index][end], heads[index + 1][end]
+        rect(cell, MET1, xa - 0.125, ya - 1.0, xb + 0.125, ya + 1.0)
+
+    # rails and taps, devices between them
+    rail = y0 + length + 3.4
+    row = rail + 1.0
+    vss_rail = row + 11.0
+    top = vss_rail + RAIL
+    rect(cell, MET1, 0, rail, width, rail + RAIL)
+    tap(cell, "n", 0.45, width - 0.45, rail + 0.035)
+    rect(cell, MET1, 0, vss_rail, width, top)
+    tap(cell, "p", 0.45, width - 0.45, vss_rail + 0.035)
+    rect(cell, NWELL, 0.2, 0.3, width - 0.2, row + 2.6)
+
+    # Tap the well along both sides of R_B as well. Magic checks a well's
+    # tap within a window, and R_B's well is taller than that window.
+    for left in (0.38, width - 0.38 - TAP_HEIGHT):
+        bottom, upper = 0.6, rail - 0.4
+        rect(cell, TAP, left, bottom, left + TAP_HEIGHT, upper)
+        rect(cell, NSDM, left - IMPLANT, bottom - IMPLANT, left + TAP_HEIGHT + IMPLANT, rail)
+        low_x, low_y, high_x, high_y = cut_row(cell, LICON, CONTACT, LICON_PITCH, left, left + TAP_HEIGHT,
+                                               bottom, upper, 0.12, 0.12)
+        rect(cell, LI, low_x, low_y - 0.08, high_x, high_y + 0.08)
+        low_x, low_y, high_x, high_y = cut_row(cell, MCON, CONTACT, MCON_PITCH, low_x, high_x,
+                                               low_y - 0.08, high_y + 0.08, 0, 0)
+        rect(cell, MET1, low_x - 0.03, low_y - 0.06, high_x + 0.03, rail + RAIL / 2)
+
+    def to_rail(x, y, level):
+        wire(cell, MET1, x, y, x, level + RAIL / 2, 0.23)
+
+    # C_vbp
+    cap = mos(cell, "p", 10.0, 10.0, 1.0, row, gate="top")
+    to_rail(*cap["s"], rail)
+    to_rail(*cap["d"], rail)
+
+    # MPB and Mp1 units with a dummy at each end, all drawn alike
+    pattern = "DBBABABBD"
+    pitch = 2 * SD_WIDTH + 2.0 + 0.5
+    start = 12.5
+    units = [mos(cell, "p", 1.0, 2.0, start + index * pitch, row, gate="top", implant=False)
+             for index in range(len(pattern))]
+    rect(cell, PSDM, start - IMPLANT, row - IMPLANT, units[-1]["box"][2] + IMPLANT, row + 1.0 + IMPLANT)
+    gate_y = units[0]["g"][1]
+    for kind, unit in zip(pattern, units):
+        to_rail(*unit["s"], rail)
+        dx, dy = unit["d"]
+        if kind == "D":
+            to_rail(dx, dy, rail)
+            wire(cell, MET1, unit["g"][0], gate_y, dx, gate_y, 0.29)
+            wire(cell, MET1, dx, dy, dx, gate_y, 0.23)
+        elif kind == "B":
+            wire(cell, MET1, dx, dy, dx, gate_y, 0.23)
+    wire(cell, MET1, units[1]["g"][0], gate_y, units[-2]["d"][0], gate_y, 0.29)
+
+    # vbp: R_B's first head, C_vbp's gate and the gate bar
+    vbp_y = cap["g"][1]
+    vbp_x = units[1]["g"][0]
+    head_x, head_y = heads[0][1]
+    via_stack(cell, head_x, head_y, 1, 2)
+    wire(cell, MET2, head_x, head_y, head_x, vbp_y, 0.26)
+    via_stack(cell, head_x, vbp_y, 1, 2)
+    wire(cell, MET1, head_x, vbp_y, vbp_x, vbp_y, 0.29)
+    wire(cell, MET1, vbp_x, vbp_y, vbp_x, gate_y, 0.23)
+    label(cell, MET1, "vbp", (cap["g"][0] + vbp_x) / 2, vbp_y)
+
+    # R_B's last head to vss
+    head_x, head_y = heads[-1][1]
+    via_stack(cell, head_x, head_y, 1, 2)
+    wire(cell, MET2, head_x, head_y, head_x, vss_rail + RAIL / 2, 0.26)
+    via_stack(cell, head_x, vss_rail + RAIL / 2, 1, 2)
+
+    # Mfb, Mp2 and the n-devices
+    feedback_x = 41.0
+    feedback = mos(cell, "p", 0.42, 8.0, feedback_x, row, gate="top")
+    mp2_x = feedback_x + 2 * SD_WIDTH + 8.0 + 1.5
+    mp2 = mos(cell, "p", 2.0, 0.15, mp2_x, row, gate="top")
+    to_rail(*feedback["s"], rail)
+    to_rail(*mp2["s"], rail)
+    n_top = vss_rail - 0.6
+    mn1 = mos(cell, "n", 4.0, 0.5, feedback_x + 1.0, n_top - 4.0, gate="bottom")
+    q_x = mp2_x + 1.2
+    mn2 = mos(cell, "n", 0.42, 1.0, q_x - (2 * SD_WIDTH + 1.0 - SD_WIDTH / 2), n_top - 0.42, gate="bottom")
+    for device in (mn1, mn2):
+        wire(cell, MET1, device["s"][0], device["s"][1], device["s"][0], vss_rail + RAIL / 2, 0.23)
+
+    # node a on met2
+    a_y = row + 3.2
+    drops = [units[index]["d"] for index, kind in enumerate(pattern) if kind == "A"]
+    drops += [feedback["d"], mp2["g"], (mn1["d"][0], mn1["d"][1] - 1.0)]
+    for x, y in drops:
+        via_stack(cell, x, y, 1, 2)
+        wire(cell, MET2, x, y, x, a_y, 0.26)
+    wire(cell, MET2, drops[0][0], a_y, mp2["g"][0], a_y, 0.26)
+    label(cell, MET2, "a", mp2["g"][0] - 2.0, a_y)
+
+    # C_a, top plate on node a
+    plate, landing = mim(cell, 25.0, row + 5.0, 4.0, 4.0)
+    via_stack(cell, plate[0], a_y, 2, 4)
+    wire(cell, MET4, plate[0], a_y, plate[0], plate[1], 0.6)
+    via_stack(cell, landing[0], landing[1], 1, 3)
+    wire(cell, MET1, landing[0], landing[1], landing[0], vss_rail + RAIL / 2, 0.23)
+
+    # q
+    q_y = row + 4.4
+    wire(cell, MET1, mp2["d"][0], mp2["d"][1] - 0.5, q_x, mp2["d"][1] - 0.5, 0.23)
+    wire(cell, MET1, q_x, mp2["d"][1] - 0.5, q_x, mn2["d"][1], 0.23)
+    wire(cell, MET1, feedback["g"][0], feedback["g"][1], feedback["g"][0], q_y, 0.23)
+    wire(cell, MET1, feedback["g"][0], q_y, q_x + 1.5, q_y, 0.29)
+
+    # ports
+    pin(cell, MET1, "vdd", 0, rail, width, rail + RAIL)
+    pin(cell, MET1, "vss", 0, vss_rail, width, top)
+    pin(cell, MET1, "q", q_x + 0.8, q_y - 0.145, q_x + 1.5, q_y + 0.145)
+    for name, device in (("rc", mn1), ("rcb", mn2)):
+        gx, gy = device["g"]
+        pin(cell, MET1, name, gx - 1.2, gy - 0.145, gx, gy + 0.145)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
 
 BLOCKS = {
     "havel_timer": timer,
     "havel_input_inv": input_inv,
+    "havel_latch": latch,
 }
 
 
