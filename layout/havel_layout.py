@@ -352,7 +352,7 @@ def timer():
     return cell
 
 def latch():
-    """Latch with its bias leg: R_B under the device rows, MPB and Mp1 matched."""
+    """Latch and bias leg, with R_B below the device rows."""
     cell = gdstk.Cell("havel_latch")
     segments, length = 120, 150.0
     x0, y0 = 2.0, 3.5
@@ -377,8 +377,8 @@ def latch():
     tap(cell, "p", 0.45, width - 0.45, vss_rail + 0.035)
     rect(cell, NWELL, 0.2, 0.3, width - 0.2, row + 2.6)
 
-    # Tap the well along both sides of R_B as well. Magic checks a well's
-    # tap within a window, and R_B's well is taller than that window.
+    # Tap the well along both sides of R_B too. Magic looks for a well's tap
+    # within a window, and R_B's well is taller than that window.
     for left in (0.38, width - 0.38 - TAP_HEIGHT):
         bottom, upper = 0.6, rail - 0.4
         rect(cell, TAP, left, bottom, left + TAP_HEIGHT, upper)
@@ -398,7 +398,7 @@ def latch():
     to_rail(*cap["s"], rail)
     to_rail(*cap["d"], rail)
 
-    # MPB and Mp1 units with a dummy at each end, all drawn alike
+    # MPB (B) and Mp1 (A) units about a common centroid, a dummy (D) at each end
     pattern = "DBBABABBD"
     pitch = 2 * SD_WIDTH + 2.0 + 0.5
     start = 12.5
