@@ -14,5 +14,6 @@ xbuffer  vdd vss q flag          havel_buffer
 * about 0.1 fF/um of met1 and met2
 Cw_rc   rc   vss  6f
 Cw_rcb  rcb  vss  2f
+Cw_q    q    vss  2f
 
 .ends havel
