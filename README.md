@@ -111,6 +111,7 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 |---|---|
 | cells/ | leaf subcircuits and the top level |
 | benches/ | ngspice decks, one for each bench, and the shared 50 ohm fixture |
+| benches/blocks/ | one deck for each drawn core block, run by signoff/havel_core.toml |
 | havel/measure.py | waveform figures of the benches (the decks' post command) |
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
 | rtl/ | havel_capture and its d_cosim build |
