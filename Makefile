@@ -2,11 +2,12 @@
 # Makefile  Build, test and sign off the HAVEL detector
 # ---------------------------------------------------------------------------
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+SIGNOFF    ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements gmid cosim test signoff check pending clean
+.PHONY: all requirements gmid cosim layout pictures test signoff check pending clean
 
 # main job: sources built, then every configuration signed off
 all: gmid cosim signoff
@@ -27,11 +28,19 @@ cosim: build/cosim/havel_capture.vvp
 build/cosim/havel_capture.vvp: rtl/havel_capture.sv rtl/build_cosim.sh
 	rtl/build_cosim.sh build/cosim
 
+# drawn core blocks, one GDS each
+layout: requirements
+	$(PYTHON) layout/havel_layout.py build/gds
+
+# PNGs for doc/img, with a Python that carries KLayout's module
+pictures: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img
+
 test: requirements
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration is run even when one fails, and the target fails after.
-signoff: requirements cosim
+signoff: requirements cosim layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
@@ -44,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 # what CI runs: tests and sign-off both, failing when either fails
-check: gmid cosim
+check: gmid cosim layout
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
