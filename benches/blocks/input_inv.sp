@@ -3,7 +3,7 @@
 * input_inv.sp  Input inverter threshold above Mn1's set level
 * ---------------------------------------------------------------------------
 
-* slow rc ramp from the supply, through the source impedance of C_T
+* slow rc ramp to the supply, through the impedance of C_T
 vdd      vdd    0   {vdd}
 vramp    rc_in  0   pwl(0 0  1u 0  19u {vdd})
 rsource  rc_in  rc  200
@@ -21,9 +21,9 @@ save rc rcb q
 run
 
 * Figure: rc at the inverter's trip minus rc where the latch sets with rcb
-* still high. Mn2 must be released only once Mn1 has pulled node a low;
-* below that order q floats, and Mp2's off-state leakage can lift it to a
-* false flag while rc sits between the two levels.
+* still high. Mn2 must be released only once Mn1 has pulled node a low.
+* Otherwise q floats while rc sits between the two levels, and Mp2's
+* off-state leakage can lift it to a false flag.
 let half = vnom/2
 meas tran t_inverter when v(rcb)=$&half fall=1
 meas tran t_set when v(q)=$&half rise=1
