@@ -37,9 +37,12 @@ XCA    a    vss       sky130_fd_pr__cap_mim_m3_1  w=4  l=4
 * Set and output devices
 * ---------------------------------------------------------------------------
 * gm/ID table (tt), nfet L 0.5: vth_sat 0.58 V, 7.9 uA/um at gm/ID 10
-* Mn1: 17 uA/um at Vgs 0.9 V empties node a within the spike; L = 0.5 keeps
-* its leakage near 10 pA at ff_hot, over 2000 times below I_P1
-XMN1   a    rc   vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Mn1: two 4/0.5 units, 17 uA/um at Vgs 0.9 V, empty node a within the spike
+* at every corner. The second unit lowers the rc level at which the latch sets
+* against Mfb's 1.1 uA by about 30 mV, below the input inverter's threshold.
+* L = 0.5 keeps its leakage near 20 pA at ff_hot, far below I_P1.
+XMN1A  a    rc   vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMN1B  a    rc   vss  vss  sky130_fd_pr__nfet_01v8  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Mp2 against Mn2: Mn2 sinks 49 uA (117 uA/um at L = 1), which Mp2 matches at
 * Vsg 1.04 V, so q trips when node a reaches 0.74 V

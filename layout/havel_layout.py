@@ -344,9 +344,9 @@ def inverter_chain(cell, stages, input_name, output_name, x_start=0.6):
 
 
 def input_inv():
-    """Input inverter: XMN 0.42/0.5 and XMP 4/0.5."""
+    """Input inverter: XMN 0.42/0.5 and XMP 12/0.5."""
     cell = gdstk.Cell("havel_input_inv")
-    chain = inverter_chain(cell, [(0.42, 0.5, 4.0, 0.5)], "rc", "rcb")
+    chain = inverter_chain(cell, [(0.42, 0.5, 12.0, 0.5)], "rc", "rcb")
     rect(cell, BOUNDARY, 0, 0, chain["right"], chain["top"])
     return cell
 
@@ -385,9 +385,9 @@ def clamp_driver():
 
 
 def timer():
-    """CR timer: R_T as 18 segments of 30 um, C_T a 32 um square MIM."""
+    """CR timer: R_T as 18 segments of 25 um, C_T a 32 um square MIM."""
     cell = gdstk.Cell("havel_timer")
-    segments, length = 18, 30.0
+    segments, length = 18, 25.0
     x0, y0 = 1.5, 4.0
 
     # R_T, joined bottom and top in turn
@@ -514,16 +514,19 @@ def latch():
     to_rail(*feedback["s"], rail)
     to_rail(*mp2["s"], rail)
     n_top = vss_rail - 0.6
-    mn1 = mos(cell, "n", 4.0, 0.5, feedback_x + 1.0, n_top - 4.0, gate="bottom")
+    mn1 = mos(cell, "n", 4.0, 0.5, feedback_x + 1.0, n_top - 4.0, gate="bottom", implant=False)
+    mn1b = mos(cell, "n", 4.0, 0.5, feedback_x + 2.35, n_top - 4.0, gate="bottom", implant=False)
+    rect(cell, NSDM, mn1["box"][0] - IMPLANT, n_top - 4.0 - IMPLANT, mn1b["box"][2] + IMPLANT, n_top + IMPLANT)
     q_x = mp2_x + 1.2
     mn2 = mos(cell, "n", 0.42, 1.0, q_x - (2 * SD_WIDTH + 1.0 - SD_WIDTH / 2), n_top - 0.42, gate="bottom")
-    for device in (mn1, mn2):
+    for device in (mn1, mn1b, mn2):
         wire(cell, MET1, device["s"][0], device["s"][1], device["s"][0], vss_rail + RAIL / 2, 0.23)
+    wire(cell, MET1, mn1["g"][0], mn1["g"][1], mn1b["g"][0], mn1b["g"][1], 0.23)
 
     # node a on met2
     a_y = row + 3.2
     drops = [units[index]["d"] for index, kind in enumerate(pattern) if kind == "A"]
-    drops += [feedback["d"], mp2["g"], (mn1["d"][0], mn1["d"][1] - 1.0)]
+    drops += [feedback["d"], mp2["g"], (mn1["d"][0], mn1["d"][1] - 1.0), (mn1b["d"][0], mn1b["d"][1] - 1.0)]
     for x, y in drops:
         via_stack(cell, x, y, 1, 2)
         wire(cell, MET2, x, y, x, a_y, 0.26)
