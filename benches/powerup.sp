@@ -1,22 +1,29 @@
-* HAVEL powerup bench: VDD ramp from 0 to {vdd} in 100 us
+* HAVEL powerup bench: VDD ramps from 0 to {vdd} in 1 us, 10 us and 100 us
 * ---------------------------------------------------------------------------
-* powerup.sp  Clamp current and flag clear at power-up
+* powerup.sp  Flag clear, clamp current and bias start-up at power-up
 * ---------------------------------------------------------------------------
 .include $ROOT/benches/fixture.inc
 
 * stress
-vstress_vdd  stress_vdd  supply_dc  pwl(0 {-vdd}  1u {-vdd}  101u 0)
+.param ramp_us=100
+vstress_vdd  stress_vdd  supply_dc  pwl(0 {-vdd}  1u {-vdd}  {(1+ramp_us)*1u} 0)
 vstress_vss  stress_vss  0          0
 
-.tran 20n 131u 0 20n
 .control
 set num_threads=1
-save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
-run
-let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
-let isupply = -i(vsupply)
 set wr_singlescale wr_vecnames
 option numdgt=8
-wrdata waves.txt vdd vss flag iclamp isupply
+
+* one run for each ramp, each held 40 us past the end of its ramp
+foreach ramp 1 10 100
+  alterparam ramp_us=$ramp
+  reset
+  save vdd vss flag xdut.xlatch.vbp @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  let stop = ($ramp + 41)*1e-6
+  tran 20n $&stop 0 20n
+  let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  let vbp = v(xdut.xlatch.vbp)
+  wrdata ramp_{$ramp}us.txt vdd vss flag vbp iclamp
+end
 .endc
 .end

@@ -23,6 +23,8 @@ CLEAR_FRACTION   = 0.99
 IDLE_FRACTION    = 0.999
 IDLE_WINDOW      = (10e-6, 20e-6)   # s after the supply reaches IDLE_FRACTION
 POWERUP_TAIL     = 0.1      # part of the run that sets the power-up idle clamp current
+BIAS_BAND        = 10e-3    # V, settled V(vdd) - V(vbp) about its final value
+BIAS_HOLD        = 10e-6    # s, least settled stretch before the end of a run
 END_TOLERANCE    = 1e-6     # relative, for the printed end time of a run
 
 DETECTION_BENCHES = ("spike", "small_spike", "expo_pos", "expo_neg",
@@ -32,7 +34,7 @@ BENCH_COLUMNS = {
     **{bench: ("vdd", "vss", "flag", "iclamp") for bench in DETECTION_BENCHES},
     "train":   ("vdd", "vss", "flag"),
     "step":    ("vdd", "vss", "flag", "iclamp"),
-    "powerup": ("vdd", "vss", "flag", "iclamp"),
+    "powerup": ("vdd", "vss", "flag", "vbp", "iclamp"),
     "idle":    ("vdd", "vss", "flag", "isupply"),
 }
 
@@ -313,8 +315,8 @@ def step_figures(time, vdd, vss, flag, iclamp, start):
     return plain({"asserted": int(asserted), "clamp_peak_ua": peak * 1e6})
 
 
-def powerup_figures(time, vdd, vss, flag, iclamp, vdd_nominal):
-    """clamp_peak_ua over the ramp and clear_us from the supply reference."""
+def powerup_figures(time, vdd, vss, flag, vbp, iclamp, vdd_nominal):
+    """clear_us and bias_start_us from the supply reference, and clamp_peak_ua."""
     level = min(CLEAR_LEVEL, CLEAR_FRACTION * vdd_nominal)
     reached = first_reaching(time, vdd - vss, level)
     if reached is None:
@@ -324,11 +326,31 @@ def powerup_figures(time, vdd, vss, flag, iclamp, vdd_nominal):
 
     last_fall = reading.falls[-1] if reading.falls.size else time[0]
     clear = max(0.0, last_fall - reached)
+    settled = bias_settled(time, vdd - vbp, reached)
 
     tail = time[-1] - POWERUP_TAIL * (time[-1] - time[0])
     idle = window_mean(time, iclamp, tail, time[-1])
     peak = iclamp.max() - idle
-    return plain({"clamp_peak_ua": peak * 1e6, "clear_us": clear * 1e6})
+    return plain({"clear_us": clear * 1e6, "bias_start_us": (settled - reached) * 1e6,
+                  "clamp_peak_ua": peak * 1e6})
+
+
+def bias_settled(time, offset, reached):
+    """Time from which offset stays within BIAS_BAND of its final value.
+
+    The final value is the last sample's, so the run must end with the offset
+    inside the band for BIAS_HOLD; a run that stops while vbp still moves
+    gives no figure.
+    """
+    final = offset[-1]
+    outside = np.abs(offset - final) - BIAS_BAND
+    exit_time = last_above(time, outside, 0.0, reached)
+    settled = reached if exit_time is None else exit_time
+    if time[-1] - settled < BIAS_HOLD:
+        raise MeasureError(f"V(vdd) - V(vbp) leaves {BIAS_BAND * 1e3:g} mV of its final "
+                           f"{final:.6g} V at {settled:.9g} s, less than "
+                           f"{BIAS_HOLD * 1e6:g} us before the end of the run")
+    return settled
 
 
 def idle_figures(time, vdd, vss, flag, isupply, vdd_nominal):
@@ -381,8 +403,13 @@ def _parser():
     parser.add_argument("--end", type=_finite, help="stress end, s")
     parser.add_argument("--settle", type=_finite, nargs=2, metavar=("FROM", "TO"),
                         help="window of a stress bench for pin_ripple_v, s")
-    parser.add_argument("--until", type=_finite, required=True,
+    parser.add_argument("--until", type=_finite,
                         help="time that the run must reach, s")
+    parser.add_argument("--run", nargs=2, action="append", metavar=("FILE", "UNTIL"),
+                        help="powerup: one ramp's waveforms (a relative name is read in "
+                             "$SIGNOFF_DIR) and the time that the run must reach, s")
+    parser.add_argument("--clamp-run", metavar="FILE",
+                        help="powerup: the run whose clamp current gives clamp_peak_ua")
     return parser
 
 
@@ -398,20 +425,31 @@ def _nominal_supply(options):
         raise MeasureError(f"SIGNOFF_VDD is not a number: '{text}'") from None
 
 
+def _run_folder(missing):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder is None:
+        raise MeasureError(f"{missing} and SIGNOFF_DIR is not set")
+    return folder
+
+
 def measure(options):
-    """Figures of one bench from parsed options, in print order."""
+    """Figures of one bench from parsed options, as (name, value) in print order."""
     bench = options.bench
-    path = options.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if folder is None:
-            raise MeasureError("no --file and SIGNOFF_DIR is not set")
-        path = os.path.join(folder, "waves.txt")
     if bench in DETECTION_BENCHES and options.end is None:
         raise MeasureError(f"bench {bench} needs --end")
     if options.settle is not None and bench not in DETECTION_BENCHES:
         raise MeasureError(f"bench {bench} has no settle window")
-    vdd_nominal = _nominal_supply(options) if bench in ("powerup", "idle") else None
+    if bench == "powerup":
+        return powerup_runs(options, _nominal_supply(options))
+    if options.run or options.clamp_run is not None:
+        raise MeasureError(f"bench {bench} takes no --run or --clamp-run")
+    if options.until is None:
+        raise MeasureError(f"bench {bench} needs --until")
+
+    path = options.file
+    if path is None:
+        path = os.path.join(_run_folder("no --file"), "waves.txt")
+    vdd_nominal = _nominal_supply(options) if bench == "idle" else None
 
     waves = read_waves(path, BENCH_COLUMNS[bench])
     time = waves["time"]
@@ -419,15 +457,53 @@ def measure(options):
     signals = {name: waves[name] for name in BENCH_COLUMNS[bench]}
 
     if bench in DETECTION_BENCHES:
-        return detection_figures(time, **signals, start=options.start, end=options.end,
-                                 settle=options.settle)
-    if bench == "train":
-        return train_figures(time, **signals, start=options.start)
-    if bench == "step":
-        return step_figures(time, **signals, start=options.start)
-    if bench == "powerup":
-        return powerup_figures(time, **signals, vdd_nominal=vdd_nominal)
-    return idle_figures(time, **signals, vdd_nominal=vdd_nominal)
+        figures = detection_figures(time, **signals, start=options.start, end=options.end,
+                                    settle=options.settle)
+    elif bench == "train":
+        figures = train_figures(time, **signals, start=options.start)
+    elif bench == "step":
+        figures = step_figures(time, **signals, start=options.start)
+    else:
+        figures = idle_figures(time, **signals, vdd_nominal=vdd_nominal)
+    return list(figures.items())
+
+
+def powerup_runs(options, vdd_nominal):
+    """clear_us and bias_start_us of every ramp, then the clamp run's clamp_peak_ua."""
+    if options.file is not None or options.until is not None:
+        raise MeasureError("bench powerup takes --run FILE UNTIL, not --file or --until")
+    if not options.run:
+        raise MeasureError("bench powerup needs at least one --run")
+    names = [name for name, _ in options.run]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"run {repeated[0]} is given more than once")
+    if options.clamp_run is None:
+        raise MeasureError("bench powerup needs --clamp-run")
+    if options.clamp_run not in names:
+        raise MeasureError(f"--clamp-run {options.clamp_run} is not one of the runs "
+                           f"({' '.join(names)})")
+
+    pairs, clamp = [], None
+    for name, until_text in options.run:
+        try:
+            until = _finite(until_text)
+        except (ValueError, argparse.ArgumentTypeError):
+            raise MeasureError(f"--run {name}: '{until_text}' is not a time") from None
+        path = name if os.path.isabs(name) else os.path.join(
+            _run_folder(f"run {name} is a relative name"), name)
+        waves = read_waves(path, BENCH_COLUMNS["powerup"])
+        try:
+            check_reach(waves["time"], until)
+            figures = powerup_figures(**waves, vdd_nominal=vdd_nominal)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        pairs += [("clear_us", figures["clear_us"]),
+                  ("bias_start_us", figures["bias_start_us"])]
+        if name == options.clamp_run:
+            clamp = figures["clamp_peak_ua"]
+    pairs.append(("clamp_peak_ua", clamp))
+    return pairs
 
 
 def format_figure(name, value):
@@ -448,7 +524,7 @@ def main(argv=None):
         print(f"havel.measure {options.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
+    for name, value in figures:
         print(format_figure(name, value))
     return 0
 

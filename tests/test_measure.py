@@ -36,7 +36,8 @@ def parse(text):
 
 
 def run_cli(capsys, bench, path, *options):
-    code = measure.main([bench, "--file", str(path), *map(str, options)])
+    files = [] if path is None else ["--file", str(path)]
+    code = measure.main([bench, *files, *map(str, options)])
     captured = capsys.readouterr()
     return code, captured
 
@@ -405,6 +406,21 @@ def test_step_channel_current_above_idle():
 # Power-up
 # ---------------------------------------------------------------------------
 
+def powerup_options(*runs, clamp=None):
+    """--run pairs for (path, until) and the clamp run, the last by default."""
+    options = []
+    for path, until in runs:
+        options += ["--run", path, until]
+    return (*options, "--clamp-run", runs[-1][0] if clamp is None else clamp)
+
+
+def pairs_of(capsys, *options):
+    code, captured = run_cli(capsys, "powerup", None, *options)
+    assert code == 0, captured.err
+    return [(name, float(value)) for name, _, value in
+            (line.partition(" = ") for line in captured.out.splitlines())]
+
+
 @pytest.mark.parametrize("vdd, level", [(1.8, 1.62), (1.62, 0.99 * 1.62), (1.98, 1.62)])
 def test_powerup_clear_and_clamp(tmp_path, capsys, vdd, level):
     reached = 5 * US + 100 * US * level / vdd
@@ -416,7 +432,8 @@ def test_powerup_clear_and_clamp(tmp_path, capsys, vdd, level):
     assert figures["clamp_peak_ua"] == pytest.approx(peak * 1e6, rel=1e-9)
 
     path = waves.write_waves(tmp_path / "waves.txt", run)
-    printed = figures_of(capsys, "powerup", path, "--vdd", vdd, "--until", 200 * US)
+    printed = figures_of(capsys, "powerup", None, "--vdd", vdd,
+                         *powerup_options((path, 200 * US)))
     assert printed["clear_us"] == pytest.approx(7.0, rel=1e-5)
     assert printed["clamp_peak_ua"] == pytest.approx(peak * 1e6, rel=1e-5)
 
@@ -436,13 +453,181 @@ def test_powerup_already_clear(clear_at):
     assert measure.powerup_figures(**run, vdd_nominal=1.8)["clear_us"] == 0.0
 
 
+def test_powerup_fast_ramp_clears_after_reaching_level():
+    # 1 us ramp from 5 us: 1.62 V of 1.8 V is reached at 5.9 us
+    run = waves.powerup_run(1.8, clear_at=15.9 * US, ramp=1 * US, stop=50 * US, step=0.2 * US)
+    assert measure.powerup_figures(**run, vdd_nominal=1.8)["clear_us"] == pytest.approx(10.0, rel=1e-9)
+
+
+# bias start-up: the offset V(vdd) - V(vbp) runs straight between known corners
+
+def test_bias_start_from_below():
+    # 0 to 0.86 V from 5 to 110 us: 10 mV short of the end 1.221 us before 110 us
+    run = waves.powerup_run(1.8)
+    settled = 110 * US - 105 * US * 0.01 / 0.86
+    figures = measure.powerup_figures(**run, vdd_nominal=1.8)
+    assert figures["bias_start_us"] == pytest.approx((settled - 95 * US) / US, rel=1e-9)
+
+
+def test_bias_start_from_above():
+    # an overshoot to 1.0 V that falls to 0.86 V over 20 us enters the band
+    # 0.01/0.14 of the way from its end
+    bias = [(5 * US, 0.0), (100 * US, 1.0), (120 * US, 0.86)]
+    run = waves.powerup_run(1.8, bias=bias)
+    settled = 120 * US - 20 * US * 0.01 / 0.14
+    figures = measure.powerup_figures(**run, vdd_nominal=1.8)
+    assert figures["bias_start_us"] == pytest.approx((settled - 95 * US) / US, rel=1e-9)
+
+
+@pytest.mark.parametrize("heights", [(0.05, 0.02), (0.02, 0.05)])
+def test_bias_start_takes_last_excursion(heights):
+    # two 4 us triangles on a settled 0.86 V; the later one leaves the band last
+    bias = [(5 * US, 0.0), (100 * US, 0.86),
+            (108 * US, 0.86), (110 * US, 0.86 + heights[0]), (112 * US, 0.86),
+            (128 * US, 0.86), (130 * US, 0.86 - heights[1]), (132 * US, 0.86)]
+    run = waves.powerup_run(1.8, bias=bias)
+    settled = 130 * US + 2 * US * (1 - 0.01 / heights[1])
+    figures = measure.powerup_figures(**run, vdd_nominal=1.8)
+    assert figures["bias_start_us"] == pytest.approx((settled - 95 * US) / US, rel=1e-9)
+
+
+def test_bias_already_settled_reads_zero():
+    run = waves.powerup_run(1.8, bias=[(5 * US, 0.0), (60 * US, 0.86)])
+    assert measure.powerup_figures(**run, vdd_nominal=1.8)["bias_start_us"] == 0.0
+
+
+def test_bias_still_moving_fails():
+    # still 11 mV from its final value 195 us into a 200 us run
+    run = waves.powerup_run(1.8, bias=[(5 * US, 0.0), (100 * US, 0.70), (195 * US, 0.849),
+                                       (200 * US, 0.86)])
+    with pytest.raises(measure.MeasureError, match="before the end of the run"):
+        measure.powerup_figures(**run, vdd_nominal=1.8)
+
+
+# three ramps in one command
+
+def ramp_files(folder):
+    """1, 10 and 100 us ramps with known clear times, bias start-up and clamp bumps."""
+    fast = waves.powerup_run(1.8, clear_at=15.9 * US, ramp=1 * US, stop=50 * US,
+                             bias=[(5 * US, 0.0), (20.9 * US, 0.86)],
+                             bump=(8 * US, 9e-6), step=0.2 * US)
+    middle = waves.powerup_run(1.8, clear_at=18 * US, ramp=10 * US, stop=60 * US,
+                               bias=[(5 * US, 0.0), (19 * US, 0.86)],
+                               bump=(20 * US, 6e-6), step=0.2 * US)
+    slow = waves.powerup_run(1.8, clear_at=None, bump=(60 * US, 4e-6))
+    runs = {"ramp_1us.txt": (fast, 50 * US), "ramp_10us.txt": (middle, 60 * US),
+            "ramp_100us.txt": (slow, 200 * US)}
+    for name, (run, _) in runs.items():
+        waves.write_waves(folder / name, run)
+    return [(str(folder / name), until) for name, (_, until) in runs.items()]
+
+
+def ramp_expected(clamp):
+    # 1.62 V is reached at 5.9 and 14 us; each offset ends its straight rise at
+    # 0.86 V, and enters the 10 mV band 0.01/0.86 of the rise before its end
+    fast = 20.9 * US - 15.9 * US * 0.01 / 0.86 - 5.9 * US
+    middle = 19 * US - 14 * US * 0.01 / 0.86 - 14 * US
+    slow = 110 * US - 105 * US * 0.01 / 0.86 - 95 * US
+    # the 100 us ramp's bump lies at 60 us, where the 10 nA leak reads 5.5 nA
+    peaks = {"ramp_1us.txt": 9.0, "ramp_10us.txt": 6.0, "ramp_100us.txt": 3.9955}
+    return [("clear_us", 10.0), ("bias_start_us", fast / US),
+            ("clear_us", 4.0), ("bias_start_us", middle / US),
+            ("clear_us", 0.0), ("bias_start_us", slow / US),
+            ("clamp_peak_ua", peaks[clamp])]
+
+
+@pytest.mark.parametrize("clamp", ["ramp_100us.txt", "ramp_1us.txt"])
+def test_three_ramps_print_in_order(tmp_path, capsys, clamp):
+    runs = ramp_files(tmp_path)
+    printed = pairs_of(capsys, "--vdd", 1.8, *powerup_options(*runs, clamp=str(tmp_path / clamp)))
+    expected = ramp_expected(clamp)
+    assert [name for name, _ in printed] == [name for name, _ in expected]
+    for (name, value), (_, answer) in zip(printed, expected):
+        assert value == pytest.approx(answer, rel=1e-5, abs=1e-9), name
+
+
+def test_three_ramps_read_in_run_folder(tmp_path, capsys, monkeypatch):
+    ramp_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    runs = [("ramp_1us.txt", 50 * US), ("ramp_10us.txt", 60 * US), ("ramp_100us.txt", 200 * US)]
+    printed = pairs_of(capsys, "--vdd", 1.8, *powerup_options(*runs))
+    assert printed[-1][1] == pytest.approx(ramp_expected("ramp_100us.txt")[-1][1], rel=1e-5)
+
+
+def ramp_failure(tmp_path, capsys, runs, message, clamp=None):
+    code, captured = run_cli(capsys, "powerup", None, "--vdd", 1.8,
+                             *powerup_options(*runs, clamp=clamp))
+    assert code != 0
+    assert captured.out == ""
+    assert message in captured.err
+
+
+def test_three_ramps_one_missing_fails(tmp_path, capsys):
+    runs = ramp_files(tmp_path)
+    (tmp_path / "ramp_10us.txt").unlink()
+    ramp_failure(tmp_path, capsys, runs, "no such file")
+
+
+def test_three_ramps_one_truncated_fails(tmp_path, capsys):
+    runs = ramp_files(tmp_path)
+    rewrite(tmp_path / "ramp_1us.txt", lambda lines: stop_at(lines, 30 * US))
+    ramp_failure(tmp_path, capsys, runs, "truncated")
+
+
+def test_three_ramps_one_cut_mid_row_fails(tmp_path, capsys):
+    runs = ramp_files(tmp_path)
+    rewrite(tmp_path / "ramp_100us.txt",
+            lambda lines: lines[:-1] + [lines[-1][:len(lines[-1]) // 2]])
+    ramp_failure(tmp_path, capsys, runs, "fields")
+
+
+def test_three_ramps_flag_high_names_the_run(tmp_path, capsys):
+    runs = ramp_files(tmp_path)
+    waves.write_waves(tmp_path / "ramp_10us.txt",
+                      waves.powerup_run(1.8, clear_at=80 * US, ramp=10 * US, stop=60 * US))
+    ramp_failure(tmp_path, capsys, runs, "ramp_10us.txt: flag still high")
+
+
+def test_powerup_without_vbp_fails(tmp_path, capsys):
+    run = waves.powerup_run(1.8)
+    del run["vbp"]
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    ramp_failure(tmp_path, capsys, [(str(path), 200 * US)], "no column 'vbp'")
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--run", "a.txt", "1e-6"), "needs --clamp-run"),
+    (("--run", "a.txt", "1e-6", "--clamp-run", "b.txt"), "not one of the runs"),
+    (("--run", "a.txt", "1e-6", "--run", "a.txt", "2e-6", "--clamp-run", "a.txt"),
+     "more than once"),
+    (("--clamp-run", "a.txt"), "at least one --run"),
+    (("--run", "a.txt", "1e-6", "--clamp-run", "a.txt", "--until", "1e-6"), "not --file or --until"),
+    (("--run", "a.txt", "soon", "--clamp-run", "a.txt"), "is not a time"),
+])
+def test_powerup_option_errors(tmp_path, capsys, monkeypatch, options, message):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, captured = run_cli(capsys, "powerup", None, "--vdd", 1.8, *options)
+    assert code != 0
+    assert captured.out == "" and message in captured.err
+
+
+def test_relative_run_needs_run_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, captured = run_cli(capsys, "powerup", None, "--vdd", 1.8,
+                             "--run", "ramp_1us.txt", "1e-6", "--clamp-run", "ramp_1us.txt")
+    assert code != 0 and "SIGNOFF_DIR" in captured.err
+
+
+def test_run_options_only_for_powerup(spike_file, capsys):
+    check_failure(capsys, "spike", spike_file, *spike_options(),
+                  "--run", spike_file, 5 * US, message="takes no --run")
+
+
 def test_powerup_failures(tmp_path, capsys):
     high = waves.write_waves(tmp_path / "high.txt", waves.powerup_run(1.8, clear_at=250 * US))
-    check_failure(capsys, "powerup", high, "--vdd", 1.8, "--until", 200 * US,
-                  message="flag still high")
+    ramp_failure(tmp_path, capsys, [(str(high), 200 * US)], "flag still high")
     short = waves.write_waves(tmp_path / "short.txt", waves.powerup_run(1.8, top=1.5))
-    check_failure(capsys, "powerup", short, "--vdd", 1.8, "--until", 200 * US,
-                  message="never reaches")
+    ramp_failure(tmp_path, capsys, [(str(short), 200 * US)], "never reaches")
 
 
 # ---------------------------------------------------------------------------
@@ -583,11 +768,13 @@ def post_command(folder, *arguments):
 
 def test_post_command_reads_environment(tmp_path):
     reached = 5 * US + 90 * US
-    waves.write_waves(tmp_path / "waves.txt",
+    waves.write_waves(tmp_path / "ramp_100us.txt",
                       waves.powerup_run(1.8, clear_at=reached + 7 * US, bump=(60 * US, 4e-6)))
-    result = post_command(tmp_path, "powerup", "--until", "200e-6")
+    result = post_command(tmp_path, "powerup", "--run", "ramp_100us.txt", "200e-6",
+                          "--clamp-run", "ramp_100us.txt")
     assert result.returncode == 0, result.stderr
     figures = parse(result.stdout)
+    assert list(figures) == ["clear_us", "bias_start_us", "clamp_peak_ua"]
     assert figures["clear_us"] == pytest.approx(7.0, rel=1e-5)
     assert figures["clamp_peak_ua"] == pytest.approx(3.9955, rel=1e-5)
 

@@ -250,15 +250,20 @@ def step_run(start=2 * US, stop=30 * US, vdd=1.8, height=0.15, edge=5 * NS, hold
 
 
 def powerup_run(vdd, clear_at=None, ramp_start=5 * US, ramp=100 * US, stop=200 * US,
-                top=None, leak=10e-9, bump=None, pulses=None, step=1 * US):
+                top=None, leak=10e-9, bump=None, pulses=None, bias=None, step=1 * US):
     """Supply ramp from 0, flag high from the start of the ramp to clear_at.
 
     pulses, when given, replaces that single flag pulse. The clamp leaks leak
     at the full supply, in proportion below it, and bump (time, height) adds
-    a 2 us triangle to its channel current.
+    a 2 us triangle to its channel current. vbp lies below vdd by an offset
+    that runs straight between the (time, volts) corners of bias and holds
+    its last value; by default it rises from 0 at the ramp start to 0.86 V
+    5 us after the ramp ends.
     """
     top = vdd if top is None else top
-    breakpoints = [ramp_start, ramp_start + ramp]
+    if bias is None:
+        bias = [(ramp_start, 0.0), (ramp_start + ramp + 5 * US, 0.86)]
+    breakpoints = [ramp_start, ramp_start + ramp] + [moment for moment, _ in bias]
     if pulses is None:
         pulses = [] if clear_at is None else [(ramp_start + 0.5 * US, clear_at)]
     breakpoints += logic_corners(pulses)
@@ -267,11 +272,13 @@ def powerup_run(vdd, clear_at=None, ramp_start=5 * US, ramp=100 * US, stop=200 *
     time = time_grid(stop, step, breakpoints)
     supply = top * np.clip((time - ramp_start) / ramp, 0.0, 1.0)
     vss = np.zeros_like(time)
+    offset = np.interp(time, [moment for moment, _ in bias], [volts for _, volts in bias])
     iclamp = leak * supply / vdd
     if bump is not None:
         iclamp += bump[1] * trapezoid(time, bump[0] - 1 * US, 1 * US, 0.0, 1 * US)
     return {"time": time, "vdd": supply, "vss": vss,
-            "flag": flag_wave(supply, vss, logic(time, pulses)), "iclamp": iclamp}
+            "flag": flag_wave(supply, vss, logic(time, pulses)),
+            "vbp": supply - offset, "iclamp": iclamp}
 
 
 def idle_run(vdd=1.8, ramp=100 * US, stop=140 * US, ramp_current=0.12e-6,

@@ -62,8 +62,8 @@ Every figure below is from the transistor schematic, with estimated wire loads, 
 | powerup_clamp | at most 10 uA | 0.63 uA | sf | | met |
 | step_flag | no flag | 0 | every corner | | met |
 | step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
-| powerup_clear | at most 20 us | 0 us | every corner | | met |
-| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 0 us | every sample | | met |
+| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 10.15 us | ss_cold, 1 us ramp | 4.73 to 10.15 us (1 us ramp) | met |
+| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 7.27 us | tt sample 10, 1 us ramp | | met |
 | idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
 | leakage_ratio | at least 10 | 2660 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
@@ -73,6 +73,8 @@ Every figure below is from the transistor schematic, with estimated wire loads, 
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | | | | not built, pending |
 | detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
 | latch_ratio goal (stretch, below 20) | | 1.39 | | | met |
+
+The powerup rows above come from `signoff sim signoff/havel.toml powerup` at each corner and in the 40 samples at tt, run on 2026-12-24 after the bench gained the 1 us and 10 us ramps (schematic).
 
 The project adds rows of its own for the clamp, at every corner. Their figures are from the same run.
 
@@ -90,6 +92,7 @@ Every item that is not met or not built yet is listed in signoff/pending, which 
 - During the -6 V pulse rc swings as low as -4.5 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.5 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
+- A fast power-up leaves the latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. The flag then clears 4.7 to 10.2 us after VDD reaches 1.62 V on a 1 us ramp, and V(vdd) - V(vbp) settles within 10 mV of its final value 4.2 to 10.0 us after that point (ff_hot to ss_cold, powerup bench, 2026-12-24, schematic). On the 100 us ramp the latch powers up clear.
 - A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below Mn1's threshold, and the 150 mV step immunity rules out a lower one.
 
 ## 5 Use
