@@ -76,16 +76,17 @@ Every figure below is from the transistor schematic, with estimated wire loads, 
 
 The powerup rows above come from `signoff sim signoff/havel.toml powerup` at each corner and in the 40 samples at tt, run on 2026-12-24 after the bench gained the 1 us and 10 us ramps (schematic).
 
-The project adds rows of its own for the clamp, at every corner. Their figures are from the same run.
+The project adds rows of its own for the bias leg and the clamp, at every corner. The clamp figures are from the `signoff run` of 2026-12-24, and bias_current from `signoff sim signoff/havel.toml leakage` at each corner on the same day (schematic).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
+| bias_current, bias leg current I_B | at most 100 nA | 74.1 nA | ff_hot (36.7 nA at ss_cold, 52.6 nA at tt) |
 | clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.3 mA | fs |
 | pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.51 V | ff_hot |
 | clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.043 V | ff_hot |
 | clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
 
-Every item that is not met or not built yet is listed in signoff/pending, which CI prints. The bias current I_B is 53 nA at tt and 74 nA at ff_hot (leakage bench, schematic), inside the specification's 100 nA.
+Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## 4 Operating notes
 
