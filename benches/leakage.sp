@@ -1,19 +1,35 @@
-* HAVEL leakage bench: latch alone, set, node a held at VDD and at its trip level
+* HAVEL leakage bench: latch copies read by the sources on their pins and named nets
 * ---------------------------------------------------------------------------
 * leakage.sp  Mp1 current against off-state leakage on node a
 * ---------------------------------------------------------------------------
 
-* supplies, rc at VSS, rcb high
-vdd    vdd  0  {vdd}
-vrcb   rcb  0  {vdd}
+* shared sources: rc at VSS, rcb high, q held high
+vdd    vdd     0  {vdd}
+vrcb   rcb     0  {vdd}
+vq     q_held  0  {vdd}
 
-* latch with q free, for the trip level of node a
-xfree  vdd 0 0 rcb q_free  havel_latch
+* trip level, node a swept with q free
+xfree  vdd  0 0 rcb q_free  havel_latch
 vfree  xfree.a  0  0
 
-* latch held set (q high), node a driven
-xset   vdd 0 0 rcb vdd     havel_latch
-vset   xset.a   0  {vdd}
+* bias current, the supply pin of a copy with node a and q at vdd
+vdd_bias  vdd_bias  0  {vdd}
+xbias     vdd_bias  0 0 rcb q_held  havel_latch
+vbias_a   xbias.a   0  {vdd}
+
+* Mp1 current, node a driven and vbp free
+xon    vdd  0 0 rcb q_held  havel_latch
+von_a  xon.a  a_level  0
+
+* Off-state current, node a driven and Mp1 held off by vbp at vdd. The
+* copy's own supply pin carries every current that reaches node a from the
+* pfet side, so the nfet side is the pin current less node a's current.
+vdd_off   vdd_off   0  {vdd}
+xoff      vdd_off   0 0 rcb q_held  havel_latch
+voff_a    xoff.a    a_level  0
+voff_vbp  xoff.vbp  0  {vdd}
+
+vlevel  a_level  0  0
 
 .csparam vnom={vdd}
 .control
@@ -26,21 +42,19 @@ meas dc a_trip when v(q_free)=$&vhalf fall=1
 set trip = $&a_trip
 let vtop = vnom + 0.002
 
-* currents on node a, channel and drain junction of every device there
-save all @m.xset.xmn1.msky130_fd_pr__nfet_01v8[id]  @m.xset.xmn1.msky130_fd_pr__nfet_01v8[ibd]
-save     @m.xset.xmfb.msky130_fd_pr__pfet_01v8[id]  @m.xset.xmfb.msky130_fd_pr__pfet_01v8[ibd]
-save     @m.xset.xmp1a.msky130_fd_pr__pfet_01v8[id] @m.xset.xmp1a.msky130_fd_pr__pfet_01v8[ibd]
-save     @m.xset.xmp1b.msky130_fd_pr__pfet_01v8[id] @m.xset.xmp1b.msky130_fd_pr__pfet_01v8[ibd]
-save     @r.xset.xrb.rbody[i]
-dc vset 0 $&vtop 1m
-let ip1 = abs(@m.xset.xmp1a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xset.xmp1b.msky130_fd_pr__pfet_01v8[id])
-let leak = abs(@m.xset.xmn1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xset.xmn1.msky130_fd_pr__nfet_01v8[ibd])
-let leak = leak + abs(@m.xset.xmfb.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xset.xmfb.msky130_fd_pr__pfet_01v8[ibd])
-let leak = leak + abs(@m.xset.xmp1a.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xset.xmp1b.msky130_fd_pr__pfet_01v8[ibd])
+* currents out of node a, and the pfet side's supply current
+* The two sides are summed as magnitudes, because they oppose each other in
+* node a's current and cancel by about half at the trip level.
+dc vlevel 0 $&vtop 1m
+let ip1 = i(von_a)
+let from_pfets = -i(vdd_off)
+let to_nfets = from_pfets - i(voff_a)
+let leak = abs(from_pfets) + abs(to_nfets)
+let ib = -i(vdd_bias)
 meas dc ip1_trip  find ip1  at=$trip
 meas dc leak_trip find leak at=$trip
 meas dc leak_top  find leak at=$&vnom
-meas dc ib_bias   find @r.xset.xrb.rbody[i] at=$&vnom
+meas dc ib_bias   find ib   at=$&vnom
 
 * figures
 let ratio_trip = ip1_trip/leak_trip

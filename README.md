@@ -120,4 +120,4 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | rtl/ | havel_capture and its d_cosim build |
 | signoff/ | configuration, the locked limits (copied unchanged) and the pending list |
 | tests/ | pytest tests; tests/cases/ holds the generators of known waveforms |
-| doc/ | design review and notes on design failures |
+| doc/ | design review, notes on design failures and bench methods, and the crossing table |
