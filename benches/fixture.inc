@@ -21,8 +21,8 @@ rsource_vss  stress_vss  vss   50
 xdut  vdd vss flag  havel
 
 * flag load: synchroniser input and wire, on the clean digital supply
+* The fixture names the kit's flop and includes no netlist for it, because
+* signoff supplies the kit's cells and drops a deck's own copies.
 vdigital  digital_vdd  0  {vdd}
 xload_ff  0 flag digital_vdd 0 0 digital_vdd digital_vdd load_q  sky130_fd_sc_hd__dfrtp_1
 cwire     flag  0  10f
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -12,10 +12,11 @@ HAVEL design review
 
 The plan was reviewed before design by reviewers who had only the
 specification, the locked limits, the plan and the reference documents. Each
-finding below was shown by a concrete case worked by hand. A second reading of
-the plan added cases 9 and 10. The fix is now part of the plan or the design,
-and the last column names the test or run that covers it. A row that is still
-on the pending list says so.
+finding below was shown by a concrete case worked by reading and calculation.
+A second reading of the plan added cases 9 and 10, and the review of the first
+cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 13. The fix is now
+part of the plan or the design, and the last column names the test or run that
+covers it. A row that is still on the pending list says so.
 
 The table lists every finding with its severity and coverage.
 
@@ -99,7 +100,8 @@ The table lists every finding with its severity and coverage.
      - Degrades margin on the 100 nA bound
      - R_B of 17 Mohm gives I_B of 53 nA at tt and 74 nA at ff_hot, with a
        mirror ratio of 0.4.
-     - ib_na printed by the leakage bench at every corner
+     - project row bias_current (leakage.ib_na at most 100 nA at every
+       corner, 36.7 to 74.1 nA on the schematic)
    * - 9
      - A clamp that never turns on passes every row, because the clamp
        figures are maxima and detection needs only rc and the latch. The
@@ -120,3 +122,36 @@ The table lists every finding with its severity and coverage.
        after the step starts, on either edge. The detection benches keep the
        40 ns minimum.
      - tests/test_measure.py, 30 ns flag; step_flag at every corner
+   * - 11
+     - The powerup bench ramped VDD in 100 us only, so the latch never
+       powered up set and clear_us read 0 at every corner and sample. On a
+       1 us ramp the latch powers up set, because C_vbp holds vbp at vdd and
+       R_B alone pulls it down until MPB conducts.
+     - powerup_clear and powerup_clear_mismatch were vacuous
+     - The powerup bench runs ramps of 1, 10 and 100 us and prints clear_us
+       for each, clamp_peak_ua for the 100 us ramp, and bias_start_us, the
+       time from VDD reaching 1.62 V until V(vdd) - V(vbp) lies within
+       10 mV of its final value.
+     - powerup_clear at every corner (worst 10.15 us, ss_cold, 1 us ramp)
+       and powerup_clear_mismatch (worst 7.27 us in 40 samples at tt),
+       powerup bench of 2026-12-24 on the schematic;
+       tests/test_measure.py, three ramps with known clear and start-up
+       times
+   * - 12
+     - The specification bounds the bias leg at 100 nA, but no row read I_B.
+     - The bound could be broken unnoticed
+     - Project row bias_current on the leakage bench's ib_na.
+     - bias_current at every corner (36.7 to 74.1 nA, leakage bench of
+       2026-12-24 on the schematic)
+   * - 13
+     - A drawn block is simulated as Magic's flat extraction, where devices
+       are renumbered. The leakage bench read Mp1, Mn1, MFB and R_B by name,
+       which voids its run once the latch is drawn.
+     - leakage_ratio, a met row, would fail on the extracted latch
+     - The leakage bench reads only sources on the latch's pins and on its
+       labelled nets a and vbp. The pfet and nfet sides of the off-state
+       current are read apart and summed as magnitudes, because they cancel
+       in node a's current.
+     - leakage_ratio and bias_current; doc/notes/leakage_by_sources.rst,
+       the new deck against the old one at five corners on the schematic
+       (within 0.2 %, 2026-12-24)

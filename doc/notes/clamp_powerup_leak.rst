@@ -13,5 +13,30 @@ while the supply was below about 0.55 V, so the second stage pulled the clamp
 gate up with VDD.
 
 The first-stage pfet is now 0.42/0.15 um (threshold 0.56 V at ff_hot) and its
-nfet 2/0.5 um to keep the trip point at 0.76 V. The peak clamp current during
-power-up is now below 0.01 uA at every corner (schematic, run of 2026-12-24).
+nfet 2/0.5 um to keep the trip point at 0.76 V. With the 1 pF capacitor from
+vdd to the clamp gate that the driver gained later, the peak clamp current
+during the 100 us ramp is 0.088 uA (ss_cold) to 0.63 uA (sf), against the
+limit of 10 uA. The table gives each corner, from the powerup bench run
+alone at each corner on 2026-12-24 (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Corner
+     - Peak clamp current, 100 us ramp (uA)
+   * - tt
+     - 0.112
+   * - ss_cold
+     - 0.088
+   * - ff_hot
+     - 0.232
+   * - sf
+     - 0.631
+   * - fs
+     - 0.093
+
+The faster ramps that the bench also runs are not bound by the row, and the
+clamp conducts on them as on any fast supply edge. At tt its peak channel
+current was 10.3 mA on the 1 us ramp and 4.8 uA on the 10 us ramp (same
+runs).
