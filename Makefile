@@ -6,7 +6,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all requirements gmid cosim test signoff check pending clean
+# crossing runs, outside CI
+CROSSINGS        := ss_cold ss_cold_high_vdd ff_hot_low_vdd \
+                    ss_low_rc_cold ss_low_rc_hot ff_high_rc_cold ff_high_rc_hot \
+                    sf_cold_low_vdd sf_hot_high_vdd fs_cold_low_vdd fs_hot_high_vdd
+CROSSING_BENCHES := spike step powerup leakage idle
+
+.PHONY: all requirements gmid cosim test signoff check pending crossings clean
 
 # main job: sources built, then every configuration signed off
 all: gmid cosim signoff
@@ -49,6 +55,20 @@ check: gmid cosim
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+# Each crossing is its own run, so that signoff's table judges one corner.
+# The table is written even when a run fails, and the target fails after.
+crossings: requirements
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	    echo "== $(SIGNOFF) sim at $$corner"; \
+	    $(SIGNOFF) sim crossings/havel_crossings.toml $(CROSSING_BENCHES) \
+	        --corner $$corner --samples 0 -j 2 --out build/crossings/$$corner \
+	        > build/crossings/$$corner.log 2>&1 || status=1; \
+	    grep '^row ' build/crossings/$$corner.log; \
+	done; \
+	$(PYTHON) crossings/table.py build/crossings doc/crossings.rst $(CROSSINGS) || status=1; \
 	exit $$status
 
 clean:

@@ -56,7 +56,8 @@ The table lists every finding with its severity and coverage.
      - leak_ratio is taken with rc at VSS and node a held at VDD and at its
        trip level, and the smaller is printed. Mn1 has L = 0.5 um.
      - leakage bench at ff_hot (2660 on the schematic); step_flag at every
-       corner
+       corner; the leakage and step benches at the crossing of ff, 70 C and
+       1.62 V (leak_ratio 2068, no flag, doc/crossings.rst)
    * - 4
      - A 5 ns edge drives about 15 uA of displacement current through the
        drain capacitance of the 1000 um array, so its drain lead reads more

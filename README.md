@@ -76,15 +76,18 @@ Every figure below is from the transistor schematic, with estimated wire loads, 
 
 The powerup rows above come from `signoff sim signoff/havel.toml powerup` at each corner and in the 40 samples at tt, run on 2026-12-24 after the bench gained the 1 us and 10 us ramps (schematic).
 
-The project adds rows of its own for the bias leg and the clamp, at every corner. The clamp figures are from the `signoff run` of 2026-12-24, and bias_current from `signoff sim signoff/havel.toml leakage` at each corner on the same day (schematic).
+The project adds rows of its own for the bias leg and the clamp, at every corner. The clamp figures are from the `signoff run` of 2026-12-24, bias_current from `signoff sim signoff/havel.toml leakage` at each corner and idle_current_ss_cold from the idle bench at ss_cold, both on the same day (schematic).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | bias_current, bias leg current I_B | at most 100 nA | 74.1 nA | ff_hot (36.7 nA at ss_cold, 52.6 nA at tt) |
+| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.037 uA | ss_cold |
 | clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.3 mA | fs |
 | pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.51 V | ff_hot |
 | clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.043 V | ff_hot |
 | clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
+
+The spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, schematic), and signoff reported every row that they judge as met at each one. doc/crossings.rst gives the figures. The first of those runs gave no idle figure at ss_cold, because the bench ended inside its window; the bench now runs longer and a project row holds it at ss_cold (doc/notes/idle_run_length.rst).
 
 Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -100,12 +103,13 @@ Every item that is not met or not built yet is listed in signoff/pending, which 
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
-Two commands do all the set-up and work. Both install the pinned Python packages of requirements.txt first.
+Three commands do all the set-up and work. Each installs the pinned Python packages of requirements.txt first.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the gm/ID tables and the capture block for d_cosim, then runs `signoff run` on every configuration in signoff/ |
 | `make check` | what CI runs (`bash .ci/run`): pytest on the measurement and gm/ID code, then the sign-off, then prints signoff/pending |
+| `make crossings` | outside CI: runs the spike, step, powerup, leakage and idle benches at each crossing corner of crossings/havel_crossings.toml (about 5 minutes) and writes doc/crossings.rst |
 
 While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
@@ -119,5 +123,6 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
 | rtl/ | havel_capture and its d_cosim build |
 | signoff/ | configuration, the locked limits (copied unchanged) and the pending list |
+| crossings/ | configuration of the crossing corners, outside signoff/ so that CI leaves it out, and the generator of doc/crossings.rst |
 | tests/ | pytest tests; tests/cases/ holds the generators of known waveforms |
 | doc/ | design review, notes on design failures and bench methods, and the crossing table |
