@@ -114,7 +114,22 @@ def read_run(folder, name, abouts):
 
     when = datetime.datetime.fromtimestamp((spec / "table.md").stat().st_mtime,
                                            datetime.timezone.utc)
-    return worst, status, printed, when
+    return worst, status, printed, when, schematic_cells(folder, name)
+
+
+def schematic_cells(folder, name):
+    """The cells that signoff sim reported as simulated from their schematic."""
+    log = folder / f"{name}.log"
+    try:
+        lines = log.read_text().splitlines()
+    except FileNotFoundError:
+        raise TableError(f"{log}: no such file (was the crossing run?)") from None
+    for line in lines:
+        if line.startswith("Not a sign-off."):
+            _, _, rest = line.partition("Schematic of ")
+            cells, _, _ = rest.partition(";")
+            return tuple(sorted(cell.strip() for cell in cells.split(",") if cell.strip()))
+    raise TableError(f"{log}: no 'Not a sign-off.' line naming the schematic cells")
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +199,7 @@ def corner_table(names, known):
     return list_table([28, 18, 18, 18, 18], 1, lines)
 
 
-def document(names, runs, known, spec_rows, date):
+def document(names, runs, known, spec_rows, date, netlist):
     missed = unmet(names, runs)
     text = [
         "..",
@@ -212,7 +227,7 @@ def document(names, runs, known, spec_rows, date):
         "2 Figures",
         "=========",
         "",
-        f"Every figure below is from the schematic, run on {date} by",
+        f"Every figure below was run on {date} with {netlist} by",
         "``signoff sim crossings/havel_crossings.toml spike step powerup leakage idle",
         "--corner CROSSING --samples 0``, one crossing at a time. Each column is a",
         "figure that signoff judged (the worst where a bench prints several), and the",
@@ -271,7 +286,15 @@ def main(argv=None):
 
     dates = sorted({run[3].strftime("%Y-%m-%d") for run in runs.values()})
     date = dates[0] if len(dates) == 1 else f"{dates[0]} to {dates[-1]}"
-    options.output.write_text(document(options.crossings, runs, known, spec_rows, date))
+    kinds = {run[4] for run in runs.values()}
+    if len(kinds) != 1:
+        print("crossings/table.py: the crossings were run on different netlists", file=sys.stderr)
+        return 1
+    schematic = kinds.pop()
+    named = ", ".join(schematic[:-1]) + " and " + schematic[-1] if len(schematic) > 1 else "".join(schematic)
+    netlist = (f"the extracted core blocks and the schematic of {named}"
+               if schematic else "the extracted core blocks alone")
+    options.output.write_text(document(options.crossings, runs, known, spec_rows, date, netlist))
     return 0
 
 

@@ -85,7 +85,7 @@ ss_cold is the lock's own slow and cold corner. The table gives each crossing.
 2 Figures
 =========
 
-Every figure below is from the schematic, run on 2026-12-24 by
+Every figure below was run on 2026-12-24 with the extracted core blocks and the schematic of havel_clamp and sky130_fd_sc_hd__dfrtp_1 by
 ``signoff sim crossings/havel_crossings.toml spike step powerup leakage idle
 --corner CROSSING --samples 0``, one crossing at a time. Each column is a
 figure that signoff judged (the worst where a bench prints several), and the
@@ -112,70 +112,70 @@ crossing for information. The first table gives the spike and step benches.
      - at most 10 uA
    * - ss_cold
      - 1
-     - 2.0919
-     - 2.0933
+     - 2.7439
+     - 2.7455
      - 0
-     - 2.1834e-05
+     - 2.1944e-05
    * - ss_cold_high_vdd
      - 1
-     - 1.9564
-     - 1.9579
+     - 2.6351
+     - 2.6367
      - 0
-     - 2.7942e-05
+     - 2.7996e-05
    * - ff_hot_low_vdd
      - 1
-     - 1.6342
-     - 1.6352
+     - 2.1623
+     - 2.1636
      - 0
-     - 0.010672
+     - 0.010665
    * - ss_low_rc_cold
      - 1
-     - 1.3189
-     - 1.3202
+     - 1.8042
+     - 1.8057
      - 0
-     - 1.9319e-05
+     - 1.9393e-05
    * - ss_low_rc_hot
      - 1
-     - 1.4377
-     - 1.4388
+     - 1.9343
+     - 1.9357
      - 0
-     - 0.0016473
+     - 0.0016595
    * - ff_high_rc_cold
      - 1
-     - 2.3178
-     - 2.319
+     - 2.9191
+     - 2.9205
      - 0
-     - 0.00035701
+     - 0.00035559
    * - ff_high_rc_hot
      - 1
-     - 2.481
-     - 2.4821
+     - 3.1034
+     - 3.1047
      - 0
-     - 0.014987
+     - 0.014979
    * - sf_cold_low_vdd
      - 1
-     - 1.7127
-     - 1.7138
+     - 2.2595
+     - 2.2608
      - 0
-     - 0.000138
+     - 0.00013816
    * - sf_hot_high_vdd
      - 1
-     - 1.7972
-     - 1.7983
+     - 2.2923
+     - 2.2936
      - 0
-     - 0.0096505
+     - 0.0096697
    * - fs_cold_low_vdd
      - 1
-     - 1.9168
-     - 1.9181
+     - 2.5472
+     - 2.5487
      - 0
-     - 2.3076e-05
+     - 2.3115e-05
    * - fs_hot_high_vdd
      - 1
-     - 1.9189
-     - 1.9202
+     - 2.5118
+     - 2.5132
      - 0
-     - 0.0023662
+     - 0.0023718
 
 The second table gives the powerup, leakage and idle benches.
 
@@ -196,71 +196,71 @@ The second table gives the powerup, leakage and idle benches.
      - at most 100 nA
      - at most 0.4 uA (tt only)
    * - ss_cold
-     - 0.08831
-     - 10.151
-     - 3782
-     - 36.674
-     - 0.036743
+     - 0.097828
+     - 12.072
+     - 3322.1
+     - 36.455
+     - 0.036532
    * - ss_cold_high_vdd
-     - 0.11664
-     - 8.4387
-     - 4920.1
-     - 54.084
-     - 0.054207
+     - 0.12896
+     - 10.536
+     - 4144.1
+     - 53.754
+     - 0.053873
    * - ff_hot_low_vdd
-     - 0.21203
-     - 5.5968
-     - 2067.6
-     - 53.115
-     - 0.14649
+     - 0.22821
+     - 6.9809
+     - 1133.6
+     - 52.802
+     - 0.14619
    * - ss_low_rc_cold
-     - 0.043105
-     - 6.3143
-     - 4947.3
-     - 47.989
-     - 0.048055
+     - 0.049383
+     - 7.5006
+     - 4345
+     - 47.695
+     - 0.047763
    * - ss_low_rc_hot
-     - 0.15624
-     - 5.4493
-     - 3251
-     - 55.037
-     - 0.060904
+     - 0.16913
+     - 6.7666
+     - 2106.9
+     - 54.708
+     - 0.06058
    * - ff_high_rc_cold
-     - 0.14371
-     - 8.6634
-     - 4852.6
-     - 51.807
-     - 0.057197
+     - 0.15516
+     - 10.857
+     - 3969.7
+     - 51.496
+     - 0.056872
    * - ff_high_rc_hot
-     - 0.36284
-     - 7.5651
-     - 2023.6
-     - 56.258
-     - 0.23077
+     - 0.385
+     - 9.9805
+     - 1105.3
+     - 55.929
+     - 0.23042
    * - sf_cold_low_vdd
-     - 0.90124
-     - 8.4683
-     - 3772.7
-     - 38.276
-     - 0.038653
+     - 1.0049
+     - 9.9759
+     - 3326.2
+     - 38.048
+     - 0.038428
    * - sf_hot_high_vdd
-     - 0.4449
-     - 6.1681
-     - 1866.2
-     - 62.677
-     - 0.099204
+     - 0.478
+     - 7.9546
+     - 989.62
+     - 62.306
+     - 0.098845
    * - fs_cold_low_vdd
-     - 0.044759
-     - 8.0447
-     - 4811.5
-     - 43.199
-     - 0.043975
+     - 0.04932
+     - 9.7126
+     - 4050.9
+     - 42.94
+     - 0.043717
    * - fs_hot_high_vdd
-     - 0.24552
-     - 5.8454
-     - 4161.7
-     - 67.525
-     - 0.13056
+     - 0.26299
+     - 7.7554
+     - 2682.6
+     - 67.124
+     - 0.13017
 
 3 Power-up
 ==========
@@ -280,82 +280,82 @@ three ramps, from the same runs. The table gives them in microseconds.
      - bias_start_us, 10 us ramp
      - bias_start_us, 100 us ramp
    * - ss_cold
-     - 10.15
-     - 6.627
+     - 12.07
+     - 8.042
      - 0
-     - 9.957
-     - 6.929
+     - 11.93
+     - 8.961
      - 0
    * - ss_cold_high_vdd
-     - 8.439
-     - 6.429
+     - 10.54
+     - 8.133
      - 0
-     - 7.659
-     - 5.995
-     - 9.518
+     - 9.877
+     - 8.461
+     - 11.79
    * - ff_hot_low_vdd
-     - 5.597
-     - 1.759
+     - 6.981
+     - 2.886
      - 0
-     - 5.216
-     - 1.643
+     - 6.434
+     - 2.88
      - 0
    * - ss_low_rc_cold
-     - 6.314
-     - 2.453
+     - 7.501
+     - 3.281
      - 0
-     - 6.249
-     - 2.833
+     - 7.268
+     - 3.899
      - 0
    * - ss_low_rc_hot
-     - 5.449
-     - 1.605
+     - 6.767
+     - 2.641
      - 0
-     - 5.295
-     - 1.772
+     - 6.485
+     - 3.122
      - 0
    * - ff_high_rc_cold
-     - 8.663
-     - 6.606
+     - 10.86
+     - 8.401
      - 0
-     - 7.635
-     - 5.869
-     - 9.3
+     - 9.896
+     - 8.074
+     - 11.56
    * - ff_high_rc_hot
-     - 7.565
-     - 5.803
+     - 9.98
+     - 8.082
      - 0
-     - 6.491
-     - 4.709
-     - 9.428
+     - 9.103
+     - 7.3
+     - 11.77
    * - sf_cold_low_vdd
-     - 8.468
-     - 4.955
+     - 9.976
+     - 5.977
      - 0
-     - 8.461
-     - 5.481
+     - 9.898
+     - 6.897
      - 0
    * - sf_hot_high_vdd
-     - 6.168
-     - 4.403
+     - 7.955
+     - 6.055
      - 0
-     - 5.607
-     - 3.868
-     - 9.856
+     - 7.466
+     - 5.727
+     - 11.56
    * - fs_cold_low_vdd
-     - 8.045
-     - 4.074
+     - 9.713
+     - 5.361
      - 0
-     - 7.549
-     - 3.965
+     - 9.069
+     - 5.774
      - 0
    * - fs_hot_high_vdd
-     - 5.845
-     - 3.594
+     - 7.755
+     - 5.235
      - 0
-     - 5.019
-     - 2.983
-     - 9.15
+     - 6.933
+     - 4.98
+     - 10.86
 
 4 Result
 ========

@@ -14,7 +14,7 @@ The plan was reviewed before design by reviewers who had only the
 specification, the locked limits, the plan and the reference documents. Each
 finding below was shown by a concrete case worked by reading and calculation.
 A second reading of the plan added cases 9 and 10, and the review of the first
-cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 13. The fix is now
+cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 15. The fix is now
 part of the plan or the design, and the last column names the test or run that
 covers it. A row that is still on the pending list says so.
 
@@ -37,8 +37,8 @@ The table lists every finding with its severity and coverage.
      - Breaks latch_expo_pos and latch_sine_pos at ss_cold
      - vbp rides on VDD. R_B is drawn over an n-well on vdd (its body on vdd)
        and a 10/10 pfet gate capacitance ties vbp to vdd.
-     - latch_expo_pos and latch_sine_pos at every corner (met on the
-       schematic, 1.44 to 1.99 us)
+     - latch_expo_pos and latch_sine_pos at every corner (1.93 to 2.55 us
+       and 1.96 to 2.55 us, extracted core, signoff run of 2026-12-24)
    * - 2
      - During the -6 V pulse the supply reverses and the buffer's drain
        junctions hold a low flag above the half-supply level, so a reading
@@ -55,8 +55,8 @@ The table lists every finding with its severity and coverage.
      - leakage_ratio cannot fail; step_flag at ff_hot at risk
      - leak_ratio is taken with rc at VSS and node a held at VDD and at its
        trip level, and the smaller is printed. Mn1 has L = 0.5 um.
-     - leakage bench at ff_hot (2660 on the schematic); step_flag at every
-       corner; the leakage and step benches at the crossing of ff, 70 C and
+     - leakage bench at ff_hot (1455 on the extracted latch, signoff run of
+       2026-12-24); step_flag at every corner; the leakage and step benches at the crossing of ff, 70 C and
        1.62 V (leak_ratio 2068, no flag, doc/crossings.rst)
    * - 4
      - A 5 ns edge drives about 15 uA of displacement current through the
@@ -102,7 +102,8 @@ The table lists every finding with its severity and coverage.
      - R_B of 17 Mohm gives I_B of 53 nA at tt and 74 nA at ff_hot, with a
        mirror ratio of 0.4.
      - project row bias_current (leakage.ib_na at most 100 nA at every
-       corner, 36.7 to 74.1 nA on the schematic)
+       corner, 36.5 to 73.6 nA on the extracted latch, signoff run of
+       2026-12-24)
    * - 9
      - A clamp that never turns on passes every row, because the clamp
        figures are maxima and detection needs only rc and the latch. The
@@ -133,17 +134,17 @@ The table lists every finding with its severity and coverage.
        for each, clamp_peak_ua for the 100 us ramp, and bias_start_us, the
        time from VDD reaching 1.62 V until V(vdd) - V(vbp) lies within
        10 mV of its final value.
-     - powerup_clear at every corner (worst 10.15 us, ss_cold, 1 us ramp)
-       and powerup_clear_mismatch (worst 7.27 us in 40 samples at tt),
-       powerup bench of 2026-12-24 on the schematic;
+     - powerup_clear at every corner (worst 12.07 us, ss_cold, 1 us ramp)
+       and powerup_clear_mismatch (worst 9.13 us in 40 samples at tt),
+       signoff run of 2026-12-24 on the extracted core;
        tests/test_measure.py, three ramps with known clear and start-up
        times
    * - 12
      - The specification bounds the bias leg at 100 nA, but no row read I_B.
      - The bound could be broken unnoticed
      - Project row bias_current on the leakage bench's ib_na.
-     - bias_current at every corner (36.7 to 74.1 nA, leakage bench of
-       2026-12-24 on the schematic)
+     - bias_current at every corner (36.5 to 73.6 nA, signoff run of
+       2026-12-24 on the extracted latch)
    * - 13
      - A drawn block is simulated as Magic's flat extraction, where devices
        are renumbered. The leakage bench read Mp1, Mn1, MFB and R_B by name,
@@ -153,6 +154,29 @@ The table lists every finding with its severity and coverage.
        labelled nets a and vbp. The pfet and nfet sides of the off-state
        current are read apart and summed as magnitudes, because they cancel
        in node a's current.
-     - leakage_ratio and bias_current; doc/notes/leakage_by_sources.rst,
-       the new deck against the old one at five corners on the schematic
-       (within 0.2 %, 2026-12-24)
+     - leakage_ratio and bias_current, run on the extracted latch (signoff
+       run of 2026-12-24); doc/notes/leakage_by_sources.rst, the new deck
+       against the old one at five corners on the schematic (within 0.2 %,
+       2026-12-24)
+   * - 14
+     - With a layout key signoff simulates the extraction, and the GDS is
+       built, not committed. A fault patched into a drawn block's schematic,
+       or into the layout script without a rebuild, changes nothing that is
+       simulated, so it is never caught.
+     - Planted faults cannot fail
+     - The circuit fault is aimed at the top level, which stays schematic
+       (the rc wire's load entered in pF). The layout fault patches the
+       layout script and rebuilds the GDS with make layout. Each catch is
+       shown by a default run.
+     - [[fault]] entries in signoff/havel.toml (detect_spike) and
+       signoff/havel_core.toml (lvs), both caught in the signoff runs of
+       2026-12-24
+   * - 15
+     - A block's area is measured only by the lvs check of an analog
+       configuration, so a goal on the sum of five blocks errors when each
+       block has its own configuration.
+     - SIGNOFF FAIL from the area goal
+     - One analog configuration, signoff/havel_core.toml, lists the five
+       drawn cells, each with one row of its own, and carries the goal.
+     - core_area_um2 goal, at most 60,000 um2 (20,101 um2, signoff run of
+       signoff/havel_core.toml, 2026-12-24)
