@@ -220,6 +220,21 @@ def tap(cell, kind, x0, x1, y, metal=True):
     return (x0 + x1) / 2, (y + top) / 2
 
 
+def tap_column(cell, kind, x, y0, y1):
+    """Vertical tap strip with its left edge at x, from y0 to y1, under a met1 strip.
+
+    Returns the met1 strip's centre line x.
+    """
+    right = x + TAP_HEIGHT
+    rect(cell, TAP, x, y0, right, y1)
+    rect(cell, PSDM if kind == "p" else NSDM, x - IMPLANT, y0 - IMPLANT, right + IMPLANT, y1 + IMPLANT)
+    left, low, _, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, x, right, y0, y1, 0.12, 0.12)
+    rect(cell, LI, left, low - 0.08, left + CONTACT, high + 0.08)
+    _, low, _, high = cut_row(cell, MCON, CONTACT, MCON_PITCH, left, left + CONTACT, low - 0.08, high + 0.08, 0, 0)
+    rect(cell, MET1, left - 0.03, low - 0.06, left + CONTACT + 0.03, high + 0.06)
+    return left + CONTACT / 2
+
+
 def res_segment(cell, x, y, length):
     """One straight res_high_po segment, body from y to y + length, centred on x.
 
@@ -325,6 +340,15 @@ def inverter_chain(cell, stages, input_name, output_name, x_start=0.6):
             wire(cell, MET2, previous, mid, landing, mid, 0.14)
         previous = max(dnx, dpx)
         x = snap(gate_x + max(ln, lp) / 2 + SD_WIDTH + 1.0)
+
+        # a tall pfet gets a well tap beside it, so that no part of it lies
+        # far from a tap
+        if wp > 4.0:
+            column_x = snap(gate_x + lp / 2 + SD_WIDTH + 0.4)
+            strip = tap_column(cell, "n", column_x, p_y, p_y + wp)
+            rect(cell, NSDM, column_x - IMPLANT, p_y + wp, column_x + TAP_HEIGHT + IMPLANT, tap_y)
+            wire(cell, MET1, strip, p_y + wp / 2, strip, top - RAIL / 2, 0.23)
+            x = snap(column_x + TAP_HEIGHT + 0.8)
 
     # rails with their taps, well over the pfet row
     right = snap(x - 0.2)
@@ -467,13 +491,20 @@ def latch():
 
     # C_vbp
     cap = mos(cell, "p", 10.0, 10.0, 1.0, row, gate="top")
+
+    # C_vbp reaches 10 um above the rail's tap, so its well gets a tap on each side
+    for left in (0.25, 11.95):
+        strip = tap_column(cell, "n", left, row, row + 10.0)
+        rect(cell, NSDM, left - IMPLANT, rail, left + TAP_HEIGHT + IMPLANT, row)
+        wire(cell, MET1, strip, row + 5.0, strip, rail + RAIL / 2, 0.23)
+    rect(cell, NWELL, 0.05, rail, 12.6, row + 10.2)
     to_rail(*cap["s"], rail)
     to_rail(*cap["d"], rail)
 
     # MPB (B) and Mp1 (A) units about a common centroid, a dummy (D) at each end
     pattern = "DBBABABBD"
     pitch = 2 * SD_WIDTH + 2.0 + 0.5
-    start = 12.5
+    start = 13.5
     units = [mos(cell, "p", 1.0, 2.0, start + index * pitch, row, gate="top", implant=False)
              for index in range(len(pattern))]
     rect(cell, PSDM, start - IMPLANT, row - IMPLANT, units[-1]["box"][2] + IMPLANT, row + 1.0 + IMPLANT)
@@ -507,7 +538,7 @@ def latch():
     via_stack(cell, head_x, vss_rail + RAIL / 2, 1, 2)
 
     # Mfb, Mp2 and the n-devices
-    feedback_x = 41.0
+    feedback_x = 42.0
     feedback = mos(cell, "p", 0.42, 8.0, feedback_x, row, gate="top")
     mp2_x = feedback_x + 2 * SD_WIDTH + 8.0 + 1.5
     mp2 = mos(cell, "p", 2.0, 0.15, mp2_x, row, gate="top")
