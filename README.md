@@ -50,16 +50,20 @@ layout/havel_layout.py draws the five core blocks with gdstk, each as its own to
 |---|---|
 | havel_timer | 1,912 |
 | havel_clamp_driver | 705 |
-| havel_input_inv | 41 |
+| havel_input_inv | 51 |
 | havel_latch | 17,416 |
 | havel_buffer | 26 |
-| Total, against the budget of 60,000 | 20,101 |
+| Total, against the budget of 60,000 | 20,111 |
 
-R_B takes most of the area. It is 18 mm of 0.35 um res_high_po, drawn as 120 straight segments of 150 um in series over an n-well tied to vdd, and fills about 15,700 um2 of the latch. C_T (32 um square) and the driver's 1 pF gate capacitor (22 um square) take most of the rest. In the latch the five MPB units and the two Mp1 units sit in one row in the order D B B A B A B B D (A for Mp1, B for MPB, D a dummy on vdd), so that both share a centroid at the row's centre.
+R_B takes most of the area. It is 18 mm of 0.35 um res_high_po, drawn as 120 straight segments of 150 um in series over an n-well tied to vdd, and fills about 15,700 um2 of the latch. C_T (32 um square) and the driver's 1 pF gate capacitor (22 um square) take most of the rest. In the latch the five MPB units and the two Mp1 units sit in one row in the order D B B A B A B B D (A for Mp1, B for MPB, D a dummy on vdd), so that both share a centroid at the row's centre. Every MOS lies within about 5 um of a substrate or well tap, and the tall ones (the input inverter's 12 um pfet and the 10 um square C_vbp) have a tap column beside them.
+
+The pictures below show the five blocks, each at its own scale. layout/plot_layout.py draws them from the GDS (`make pictures`).
 
 ![havel_latch](doc/img/havel_latch.png)
-
-The other blocks are in doc/img/ (havel_timer.png, havel_clamp_driver.png, havel_input_inv.png, havel_buffer.png). layout/plot_layout.py draws every picture from the GDS (`make pictures`).
+![havel_timer](doc/img/havel_timer.png)
+![havel_clamp_driver](doc/img/havel_clamp_driver.png)
+![havel_input_inv](doc/img/havel_input_inv.png)
+![havel_buffer](doc/img/havel_buffer.png)
 
 signoff/havel_core.toml checks the drawn blocks on their own. Each block has one row of the project's, from a deck in benches/blocks/ that drives it through a source resistance and loads it with its next stage. The table gives their figures from the run of 2026-12-24 on the extracted blocks, at tt, ss_cold and ff_hot.
 
