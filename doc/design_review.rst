@@ -135,7 +135,7 @@ The table lists every finding with its severity and coverage.
        time from VDD reaching 1.62 V until V(vdd) - V(vbp) lies within
        10 mV of its final value.
      - powerup_clear at every corner (worst 12.07 us, ss_cold, 1 us ramp)
-       and powerup_clear_mismatch (worst 9.13 us in 40 samples at tt),
+       and powerup_clear_mismatch (worst 9.09 us in 40 samples at tt),
        signoff run of 2026-12-24 on the extracted core;
        tests/test_measure.py, three ramps with known clear and start-up
        times
@@ -178,5 +178,5 @@ The table lists every finding with its severity and coverage.
      - SIGNOFF FAIL from the area goal
      - One analog configuration, signoff/havel_core.toml, lists the five
        drawn cells, each with one row of its own, and carries the goal.
-     - core_area_um2 goal, at most 60,000 um2 (20,101 um2, signoff run of
+     - core_area_um2 goal, at most 60,000 um2 (20,111 um2, signoff run of
        signoff/havel_core.toml, 2026-12-24)

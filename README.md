@@ -44,7 +44,7 @@ Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice s
 
 ## 3 Layout
 
-layout/havel_layout.py draws the five core blocks with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array stays schematic. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` of 2026-12-24. The table gives the area of each block from the same run.
+layout/havel_layout.py draws the five core blocks with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array stays schematic. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the CI run of 2026-12-24. The table gives the area of each block from the same run.
 
 | Block | Area (um2) |
 |---|---|
@@ -77,7 +77,7 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 
 ## 4 Results
 
-Every figure below is from `signoff run signoff/havel.toml` of 2026-12-24, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
+Every figure below is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 on a clean clone, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -90,13 +90,13 @@ Every figure below is from `signoff run signoff/havel.toml` of 2026-12-24, which
 | latch_expo_neg | 0.04 to 9 us | 3.09 us | ss_cold | 1.73 to 3.09 us | met |
 | latch_sine_pos | 0.04 to 9 us | 2.55 us | ss_cold | 1.96 to 2.55 us | met |
 | latch_sine_neg | 0.04 to 9 us | 2.54 us | ss_cold | 1.91 to 2.54 us | met |
-| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.73 us | tt sample 7 | 2.02 to 2.73 us | met |
+| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.76 us | tt sample 18 | 2.18 to 2.76 us | met |
 | train_flags | 3 | 3 | every corner | | met |
 | powerup_clamp | at most 10 uA | 0.69 uA | sf | | met |
 | step_flag | no flag | 0 | every corner | | met |
 | step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
 | powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 12.07 us | ss_cold, 1 us ramp | 6.13 to 12.07 us (1 us ramp) | met |
-| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 9.13 us | tt sample 7, 1 us ramp | | met |
+| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 9.09 us | tt sample 18, 1 us ramp | | met |
 | idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
 | leakage_ratio | at least 10 | 1455 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
