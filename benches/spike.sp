@@ -12,11 +12,17 @@ vstress_vss  stress_vss  0          0
 .control
 set num_threads=1
 save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+save xdut.rc xdut.xlatch.a xdut.q
 run
 let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
 let isupply = -i(vsupply)
+
+* inner nets for the datasheet's response plot
+let rc = v(xdut.rc)
+let node_a = v(xdut.xlatch.a)
+let q = v(xdut.q)
 set wr_singlescale wr_vecnames
 option numdgt=8
-wrdata waves.txt vdd vss flag iclamp isupply
+wrdata waves.txt vdd vss flag iclamp isupply rc node_a q
 .endc
 .end
