@@ -13,7 +13,7 @@ CROSSINGS        := ss_cold ss_cold_high_vdd ff_hot_low_vdd \
                     sf_cold_low_vdd sf_hot_high_vdd fs_cold_low_vdd fs_hot_high_vdd
 CROSSING_BENCHES := spike step powerup leakage idle
 
-.PHONY: all requirements gmid cosim logic layout pictures test signoff check pending crossings clean
+.PHONY: all requirements gmid cosim logic flow layout pictures test signoff check pending crossings clean
 
 # main job: sources built, then every configuration signed off
 all: gmid cosim signoff
@@ -37,6 +37,10 @@ build/cosim/havel_capture.vvp: rtl/havel_capture.sv rtl/build_cosim.sh
 # capture testbench and reset test in Icarus
 logic:
 	sh rtl/tb/run_logic.sh build/logic
+
+# capture block through the stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # drawn core blocks, one GDS each
 layout: requirements
