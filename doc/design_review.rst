@@ -180,3 +180,20 @@ The table lists every finding with its severity and coverage.
        drawn cells, each with one row of its own, and carries the goal.
      - core_area_um2 goal, at most 60,000 um2 (20,111 um2, signoff run of
        signoff/havel_core.toml, 2026-12-24)
+   * - 16
+     - A reset test that drives X on every input, rst_n and clk included,
+       cannot pass. One that reads the outputs only while rst_n is low
+       passes with a synchroniser that has no reset.
+     - logic_reset either fails always or cannot fail
+     - flag and clear are X only while rst_n is low, with the clock
+       running. Reset is released with both at 0, then at 1, and every X
+       or Z output bit in the ten cycles after each release is counted. A
+       second copy of the block takes the releases in the other order,
+       because an unreset flag_sync shows X in Icarus only on a first
+       release at 1.
+     - logic_reset on rtl/tb/havel_capture_reset_tb.sv (0 unknown output
+       bits, signoff sim of the logic bench, 2026-12-24);
+       doc/notes/reset_test_coverage.rst, scratch copies without the
+       resets (flag_sync without reset caught with 6 unknown bits, and
+       flag_last without reset not caught, since it cannot reach an
+       output)

@@ -75,7 +75,55 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 | latch_time, q high after the rc pulse of a 1 V spike | 0.3 to 3 us | 2.21 us | 2.48 us | 1.88 us |
 | buffer_delay, q to flag on the set edge | at most 1 ns | 0.18 ns | 0.26 ns | 0.13 ns |
 
-## 4 Results
+## 4 Capture logic
+
+havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag passes a two-stage synchroniser and a rise detector, and each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high. A rise in the same cycle as clear is kept, so count reads 1 afterwards. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves the flag synchroniser at 0, so a flag that is already high at the release counts as one rise. The table gives the ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 50 MHz clock of the digital domain |
+| rst_n | in | reset, asserted asynchronously, released on the second rising clock edge after it goes high |
+| flag | in | detector flag, asynchronous |
+| clear | in | one-cycle firmware write, synchronous to clk |
+| sticky | out | set by a flag rise, cleared by clear |
+| count[7:0] | out | flag rises since the last clear or reset, saturating at 255 |
+
+### 4.1 Verification
+
+The command bench logic (`make logic`) compiles two testbenches with Icarus Verilog and runs them. It fails when either does not compile, does not finish or does not print its figure.
+
+rtl/tb/havel_capture_tb.sv drives the flag as the detector does and prints `failures`. A cycle model of the block checks sticky and count at every falling clock edge and 1 ps into every reset. A second expectation, counted from the stimulus alone (every pulse that a rising edge samples high is one rise), is compared at quiet points. With a fixed seed the stimulus holds 200 pulses of 40 ns to 9 us (half of them under 200 ns) with low times of 40 ns to 3 us at random phases, pulses of 40 ns to 9 us starting 1 ps, 10 ns and 19.999 ns after a clock edge, three 100 kHz bursts of 75 flags (40 ns, 2.2 us and 9 us long), 203 pulses shorter than a clock period and three of exactly one period, 300 pulses for saturation, clear one cycle before, in and after the cycle of a rise, clear with the flag held high and with the flag low, 20 resets in the middle of a count at random phases, and a reset across a flag pulse. The bench fails when the model has seen no clear in a rise cycle, no clear without one, no rise at 255 or no reset with a count held.
+
+rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock running, flag and clear are X only while rst_n is low, and take a level 3 ns before the release. One copy of the block is released with both at 0, reset again and released with both at 1, and a second copy gets the two releases in the other order. Every output bit that is X or Z at a release and at each falling edge of the ten cycles after it is counted. doc/notes/reset_test_coverage.rst lists the missing resets that the test catches. A missing reset on flag_last cannot reach an output and is not caught.
+
+### 4.2 Layout flow
+
+flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
+
+The table gives the figures of the capture logic from `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0`, run on 2026-12-24. The clean run inside `signoff run signoff/havel.toml --only faults` on that day gave the same five figures.
+
+| Row | Limit | Value |
+|---|---|---|
+| logic_bench, testbench failures | at most 0 | 0 |
+| logic_reset, unknown output bits after reset release | at most 0 | 0 |
+| flow_setup, worst setup slack at 50 MHz, slow and fast Liberty | at least 0 ns | 13.569 ns |
+| flow_hold, worst hold slack, slow and fast Liberty | at least 0 ns | 0.089 ns |
+| flow_violations, routing DRC errors, antenna nets and unrouted nets | at most 0 | 0 |
+
+The table gives the routed block from the same flow run.
+
+| Item | Value |
+|---|---|
+| Die | 60 x 60 um (3,600 um2), core 2,432 um2 |
+| Cells, fill aside | 102, of 830.8 um2 (34 % of the core) |
+| Flip-flops | 14 sky130_fd_sc_hd__dfrtp_1, 350.3 um2 |
+| Port and repair buffers | 20, 197.7 um2 (12 on the ports, 7 delay gates for hold, 1 from placement) |
+| Clock buffers | 3 |
+| Tap cells | 30 |
+
+Hold is the close figure. At the fast corner the flow puts delay gates on the short paths (among them the internal reset to twelve flops) to reach its 0.1 ns margin, and routing leaves 0.089 ns. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
+
+## 5 Results
 
 Every figure below is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 on a clean clone, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
 
@@ -102,8 +150,8 @@ Every figure below is from `signoff run signoff/havel.toml` in the CI run of 202
 | capture_count | 3 | 3 | every corner | | met |
 | model_agreement | at most 25 % | | | | not built, pending |
 | model_burst | 75 | | | | not built, pending |
-| logic_bench, logic_reset | 0 | | | | not built, pending |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | | | | not built, pending |
+| logic_bench, logic_reset | 0 | 0 | | | met in signoff sim of the logic bench (section 4) |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.569 ns setup, 0.089 ns hold, 0 violations | slow and fast Liberty | | met in signoff sim of the flow bench (section 4) |
 | detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
 | latch_ratio goal (stretch, below 20) | | 1.38 | | | met |
 
@@ -120,11 +168,11 @@ The project adds rows of its own for the bias leg and the clamp, at every corner
 
 The spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures.
 
-Two planted faults show that the sign-off catches slips in the circuit and the layout. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails at every corner. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. Both were caught in the signoff runs of 2026-12-24.
+Three planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails at every corner. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. Both were caught in the signoff runs of 2026-12-24. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures (`signoff run signoff/havel.toml --only faults`, 2026-12-24, which caught rc_load_unit again in the same run).
 
 Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
 
-## 5 Operating notes
+## 6 Operating notes
 
 - During the -6 V pulse rc swings as low as -4.5 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
@@ -132,9 +180,9 @@ Every item that is not met or not built yet is listed in signoff/pending, which 
 - A fast power-up leaves the latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. The flag then clears 6.1 to 12.1 us after VDD reaches 1.62 V on a 1 us ramp, and V(vdd) - V(vbp) settles within 10 mV of its final value 5.5 to 11.9 us after that point (ff_hot to ss_cold, signoff run of 2026-12-24, extracted latch). On the 100 us ramp the latch powers up clear.
 - A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below the 0.57 V at which the latch sets (tt), and the 150 mV step immunity rules out a much lower set level.
 
-## 6 Use
+## 7 Use
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff calls for DRC, extraction and LVS), Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff calls for DRC, extraction and LVS), Yosys and OpenROAD, Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. OpenROAD-flow-scripts must lie in `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
 Three commands do all the set-up and work. Each installs the pinned Python packages of requirements.txt first.
 
@@ -144,11 +192,11 @@ Three commands do all the set-up and work. Each installs the pinned Python packa
 | `make check` | what CI runs (`bash .ci/run`): pytest on the measurement and gm/ID code, then the sign-off, then prints signoff/pending |
 | `make crossings` | outside CI: runs the spike, step, powerup, leakage and idle benches at each crossing corner of crossings/havel_crossings.toml (about 5 minutes) and writes doc/crossings.rst |
 
-Two more targets serve the layout. `make layout` draws the core blocks into build/gds/, and `make pictures` then writes a PNG of each into doc/img/ with KLayout's Python module (the interpreter named by PYTHON_EXE). The PNGs are committed, and only that script writes them.
+`make logic` runs the capture testbench and reset test, and `make flow` takes the capture block through the OpenROAD flow (about 75 s). Two more targets serve the layout. `make layout` draws the core blocks into build/gds/, and `make pictures` then writes a PNG of each into doc/img/ with KLayout's Python module (the interpreter named by PYTHON_EXE). The PNGs are committed, and only that script writes them.
 
 While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
-## 7 Files
+## 8 Files
 
 | Path | Contents |
 |---|---|
@@ -158,6 +206,8 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | havel/measure.py | waveform figures of the benches (the decks' post command) |
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
 | rtl/ | havel_capture and its d_cosim build |
+| rtl/tb/ | capture testbench, reset test and the script that runs both |
+| flow/ | OpenROAD flow settings and constraints of havel_capture, and the script that runs the flow and prints its figures |
 | signoff/ | the detector's configuration (havel.toml), the drawn core's (havel_core.toml), the locked limits (copied unchanged) and the pending list |
 | crossings/ | configuration of the crossing corners, outside signoff/ so that CI leaves it out, and the generator of doc/crossings.rst |
 | tests/ | pytest tests; tests/cases/ holds the generators of known waveforms, tests/faults/ the planted faults |
