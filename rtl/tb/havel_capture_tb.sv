@@ -107,7 +107,7 @@ module havel_capture_tb;
     end
 
     // -----------------------------------------------------------------------
-    // Stimulus helpers
+    // Stimulus tasks
     // -----------------------------------------------------------------------
 
     function automatic int random_range(int low, int high);
