@@ -13,10 +13,10 @@ CROSSINGS        := ss_cold ss_cold_high_vdd ff_hot_low_vdd \
                     sf_cold_low_vdd sf_hot_high_vdd fs_cold_low_vdd fs_hot_high_vdd
 CROSSING_BENCHES := spike step powerup leakage idle
 
-.PHONY: all requirements gmid cosim layout pictures test signoff check pending crossings clean
+.PHONY: all requirements gmid cosim model layout pictures test signoff check pending crossings clean
 
 # main job: sources built, then every configuration signed off
-all: gmid cosim signoff
+all: gmid cosim model signoff
 
 requirements: build/requirements.stamp
 
@@ -34,6 +34,13 @@ cosim: build/cosim/havel_capture.vvp
 build/cosim/havel_capture.vvp: rtl/havel_capture.sv rtl/build_cosim.sh
 	rtl/build_cosim.sh build/cosim
 
+# behavioural model for ngspice
+model: build/model/havel.osdi
+
+build/model/havel.osdi: models/havel.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # drawn core blocks, one GDS each
 layout: requirements
 	$(PYTHON) layout/havel_layout.py build/gds
@@ -46,7 +53,7 @@ test: requirements
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration is run even when one fails, and the target fails after.
-signoff: requirements cosim layout
+signoff: requirements cosim model layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
@@ -59,7 +66,7 @@ pending:
 	@cat signoff/pending
 
 # what CI runs: tests and sign-off both, failing when either fails
-check: gmid cosim layout
+check: gmid cosim model layout
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
