@@ -46,7 +46,7 @@ module havel_model(vdd, vss, flag);
     parameter real r_out    = 1e3      from (0:inf);    // ohm
 
     real c_rc, r_t;
-    real vov, i_mn1, i_mp1, fb_on, i_mfb, set, q_target;
+    real vov, i_mn1, i_mp1, fb_on, i_mfb, i_jp, i_jn, set, q_target;
 
     analog function real softplus;
         input x;
@@ -87,19 +87,21 @@ module havel_model(vdd, vss, flag);
         fb_on = logistic((V(vdd, q) - vsg_fb) / v_fb_w);
         i_mfb = i_fb * fb_on * tanh(V(vdd, a) / v_lin_p);
 
-        // node a: C_a dV/dt = I_P1 + I_fb - I_Mn1
-        I(a, vss) <+ c_a * ddt(V(a, vss));
-        I(vdd, a) <+ i_mp1 + i_mfb;
-        I(a, vss) <+ i_mn1;
-
-        // node a's coupling to vdd, and to rc through Mn1's overlap and channel
-        I(a, vdd) <+ c_av * ddt(V(a, vdd));
-        I(rc, a)  <+ ddt(c_ar * V(rc, a) + c_ch * vov);
-
         // supply collapse: node a follows vdd down through the pfet drains,
         // stops a diode below vss, and is left low when vdd recovers
-        I(a, vdd) <+ is_j * (limexp(V(a, vdd) / (n_j * $vt)) - 1.0);
-        I(vss, a) <+ is_j * (limexp(V(vss, a) / (n_j * $vt)) - 1.0);
+        i_jp = is_j * (limexp(V(a, vdd) / (n_j * $vt)) - 1.0);
+        i_jn = is_j * (limexp(V(vss, a) / (n_j * $vt)) - 1.0);
+
+        // node a: C_a dV/dt = I_P1 + I_fb - I_Mn1
+        // Keep one contribution to each branch, in one orientation. With the
+        // capacitive and junction terms of (a, vdd) written apart and reversed,
+        // the compiled model undershot node a by half as much after a spike
+        // as a B-source copy of these equations.
+        I(a, vss)  <+ c_a * ddt(V(a, vss)) + i_mn1 - i_jn;
+        I(vdd, a)  <+ c_av * ddt(V(vdd, a)) + i_mp1 + i_mfb - i_jp;
+
+        // coupling to rc through Mn1's overlap and channel
+        I(rc, a)   <+ ddt(c_ar * V(rc, a) + c_ch * vov);
 
         // q: high while Mp2's V(vdd, a) exceeds the trip level
         set      = logistic((V(vdd, a) - vsg_trip) / v_trip_w);
