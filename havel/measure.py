@@ -50,8 +50,12 @@ class MeasureError(Exception):
 # Waveform file
 # ---------------------------------------------------------------------------
 
-def read_waves(path, needed):
-    """Read a wrdata file and return {name: array} for time and the needed columns."""
+def read_waves(path, needed, scale="time"):
+    """Read a wrdata file and return {name: array} for the scale and the needed columns.
+
+    scale is the first column: time for a transient, the swept source's
+    v-sweep or i-sweep for a DC sweep.
+    """
     try:
         with open(path, encoding="ascii", errors="replace") as stream:
             lines = stream.read().splitlines()
@@ -67,9 +71,9 @@ def read_waves(path, needed):
     # header
     header_number, header = rows[0]
     names = header.lower().split()
-    if names[0] != "time":
+    if names[0] != scale:
         raise MeasureError(f"{path}:{header_number}: first column is '{names[0]}', "
-                           "expected time")
+                           f"expected {scale}")
     for name in needed:
         count = names.count(name)
         if count == 0:
@@ -104,15 +108,15 @@ def read_waves(path, needed):
                                        "is not a number") from None
         raise MeasureError(f"{path}: a field is not a number") from None
 
-    # time axis
-    time = data[:, 0]
-    backwards = np.flatnonzero(np.diff(time) <= 0)
+    # scale axis
+    axis = data[:, 0]
+    backwards = np.flatnonzero(np.diff(axis) <= 0)
     if backwards.size:
         number = rows[backwards[0] + 2][0]
-        raise MeasureError(f"{path}:{number}: time {time[backwards[0] + 1]:.9g} s does not "
-                           f"increase on {time[backwards[0]]:.9g} s")
+        raise MeasureError(f"{path}:{number}: {scale} {axis[backwards[0] + 1]:.9g} does not "
+                           f"increase on {axis[backwards[0]]:.9g}")
 
-    return {name: data[:, names.index(name)] for name in ("time", *needed)}
+    return {name: data[:, names.index(name)] for name in (scale, *needed)}
 
 
 def check_reach(time, until):
