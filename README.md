@@ -77,7 +77,7 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 
 ## 4 Results
 
-Every figure below is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 on a clean clone, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
+Every figure below, except those of the two model rows, is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 on a clean clone, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -100,12 +100,14 @@ Every figure below is from `signoff run signoff/havel.toml` in the CI run of 202
 | idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
 | leakage_ratio | at least 10 | 1455 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
-| model_agreement | at most 25 % | | | | not built, pending |
-| model_burst | 75 | | | | not built, pending |
+| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.96 % | ff_hot | 0.01 to 5.96 % | met (model bench, section 5) |
+| model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model bench, section 5) |
 | logic_bench, logic_reset | 0 | | | | not built, pending |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | | | | not built, pending |
 | detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
 | latch_ratio goal (stretch, below 20) | | 1.38 | | | met |
+
+The model_agreement and model_burst rows were met after that CI run, in `signoff sim signoff/havel.toml model --corner C --samples 0` at each of the five corners on 2026-12-24 (extracted core against the model), and section 5 gives their figures.
 
 The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
 
@@ -120,11 +122,63 @@ The project adds rows of its own for the bias leg and the clamp, at every corner
 
 The spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures.
 
-Two planted faults show that the sign-off catches slips in the circuit and the layout. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails at every corner. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. Both were caught in the signoff runs of 2026-12-24.
+Three planted faults show that the sign-off catches slips in the circuit and the layout. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails at every corner. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. Both were caught in the signoff runs of 2026-12-24. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails at every corner because the model fitted to that latch counts none of the 75 pulses (`signoff run signoff/havel.toml --only faults`, 2026-12-24, extracted core).
 
 Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
 
-## 5 Operating notes
+## 5 Behavioural model
+
+models/havel.va is a Verilog-A model of the detector with the top level's ports (vdd, vss, flag), compiled by OpenVAF into build/model/havel.osdi (`make model`). rc, node a and q are continuous states, and every threshold is a smooth function, because OpenVAF is continuous-time only. The model holds these parts:
+
+- rc is the CR high-pass of V(vdd, vss): C_T from vdd to rc, C_rc and R_T from rc to vss, with tau = R_T (C_T + C_rc) and the coupling C_T / (C_T + C_rc).
+- Mn1 pulls node a down with a square law in rc above its threshold, softened below it, and loses its drain current as node a reaches vss.
+- Node a obeys C_a dV/dt = I_P1 + I_fb - I_Mn1. It is coupled to vdd, to rc through Mn1's overlap, and to rc through Mn1's channel once rc passes the threshold. This coupling leaves node a below vss after a spike (0.21 V in the model and 0.18 V in the transistors at tt, the bench's spike decks rerun with node a written, 2026-12-24), and the charge from there makes most of the difference between C_a V_trip / I_P1 and the latch time.
+- q follows a logistic step in V(vdd, a) at the trip level, and the flag follows q. Mfb's regeneration current I_fb is a logistic step in V(vdd, q), so Mn1 must beat I_P1 + I_fb to set the latch.
+- Drain junctions let node a follow a collapsing supply down and stop one diode drop below vss, so the latch comes up set when vdd recovers.
+
+The model bench (`model` in signoff/havel.toml, havel/model.py) fits the model afresh at each corner from short ngspice runs of the extracted blocks, read only through sources on ports and on the labelled nets a and rc. It then runs the top level on transistors and the model in the 50 ohm fixture of the stress benches, with the spike bench's 1 V spike (and the expo_neg bench's -6 V pulse, below), and prints latch_err_pct from the latch times that havel/measure.py reads. Last it runs the model with havel_capture in d_cosim through 75 spikes 10 us apart and prints burst_count. Each corner takes about 40 s. The table gives where each parameter comes from.
+
+| Parameter | Run |
+|---|---|
+| tau, coupling | 150 mV supply step on the top level through 50 ohm, rc's decay from 60 % to 20 % of its peak and its peak over the step |
+| C_T | 1 V/us supply ramp on the top level with rc held at vss, current in the holding source |
+| Mn1 threshold and strength | DC sweep of rc on the latch with node a held at the trip level and q held high, square law through 10 uA and 100 uA |
+| Mn1 turn-on width | chosen so that the model's Mn1 matches I_P1 + I_fb at the rc level where the transistors' does (the set level) |
+| I_P1 | DC sweep of node a with rc at vss and q high, the constant current that charges node a from 0 to the trip level in the same time |
+| C_a | 1 uA step into node a from below vss, with rc at vss and q high, time from 0 V to the trip level |
+| Coupling of node a | 1 V ramps of vdd (with q and rcb) and of rc from -1 to 0 V and from 0 to 1 V, node a held at vss |
+| Trip level and width | DC sweep of node a with q free into the output buffer, where the flag crosses half supply, and the slope of q there |
+| I_fb and its turn-on | DC sweep of q with node a at the trip level |
+
+The table below gives the main fitted values at each corner (model bench, `signoff sim signoff/havel.toml model --corner C --samples 0`, 2026-12-24, extracted core). C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
+
+| Parameter | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|
+| tau (us) | 1.04 | 1.26 | 0.84 | 1.04 | 1.04 |
+| rc coupling | 0.980 | 0.984 | 0.978 | 0.980 | 0.979 |
+| Mn1 threshold (V) | 0.579 | 0.619 | 0.528 | 0.548 | 0.610 |
+| Mn1 strength (mA/V2) | 1.45 | 1.55 | 1.27 | 1.44 | 1.45 |
+| I_P1 (nA) | 21.1 | 14.7 | 29.7 | 20.1 | 22.1 |
+| C_a (fF) | 53.7 | 60.2 | 47.7 | 52.7 | 54.5 |
+| Trip level, node a (V) | 0.744 | 0.495 | 1.043 | 0.672 | 0.820 |
+| I_fb (uA) | 1.39 | 0.77 | 2.15 | 1.23 | 1.56 |
+| Set level of rc (V) | 0.567 | 0.585 | 0.534 | 0.531 | 0.603 |
+
+The next table compares the latch time after the 1 V spike and gives the burst count, from the same runs. The transistor figures are the extracted core's, and the model's come from the model alone.
+
+| Corner | Transistors (us) | Model (us) | latch_err_pct | burst_count, model |
+|---|---|---|---|---|
+| tt | 2.385 | 2.362 | 0.95 | 75 |
+| ss_cold | 2.744 | 2.815 | 2.58 | 75 |
+| ff_hot | 1.983 | 1.865 | 5.96 | 75 |
+| sf | 2.260 | 2.260 | 0.01 | 75 |
+| fs | 2.497 | 2.460 | 1.52 | 75 |
+
+Over the 75-pulse burst the capture block counts every flag of the model at every corner. The sticky bit rises 1.05 us into the run, on the first flag after the synchroniser, and still reads 1 at the end of the burst, since no clear is written. These burst figures come from the model only. A 750 us burst on the transistors was not run.
+
+The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 17 to 25 % short (1.87 us against 2.41 us at tt). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
+
+## 6 Operating notes
 
 - During the -6 V pulse rc swings as low as -4.5 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
@@ -132,23 +186,23 @@ Every item that is not met or not built yet is listed in signoff/pending, which 
 - A fast power-up leaves the latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. The flag then clears 6.1 to 12.1 us after VDD reaches 1.62 V on a 1 us ramp, and V(vdd) - V(vbp) settles within 10 mV of its final value 5.5 to 11.9 us after that point (ff_hot to ss_cold, signoff run of 2026-12-24, extracted latch). On the 100 us ramp the latch powers up clear.
 - A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below the 0.57 V at which the latch sets (tt), and the 150 mV step immunity rules out a much lower set level.
 
-## 6 Use
+## 7 Use
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, netgen and KLayout (which signoff calls for DRC, extraction and LVS), Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
+The project needs these tools on the PATH: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, netgen and KLayout (which signoff calls for DRC, extraction and LVS), Python 3.11 with gdstk from PyPI, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
 Three commands do all the set-up and work. Each installs the pinned Python packages of requirements.txt first.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the gm/ID tables, the capture block for d_cosim and the core layouts, then runs `signoff run` on every configuration in signoff/ |
-| `make check` | what CI runs (`bash .ci/run`): pytest on the measurement and gm/ID code, then the sign-off, then prints signoff/pending |
+| `make` | builds the gm/ID tables, the capture block for d_cosim, the model and the core layouts, then runs `signoff run` on every configuration in signoff/ |
+| `make check` | what CI runs (`bash .ci/run`): pytest on the measurement, model and gm/ID code, then the sign-off, then prints signoff/pending |
 | `make crossings` | outside CI: runs the spike, step, powerup, leakage and idle benches at each crossing corner of crossings/havel_crossings.toml (about 5 minutes) and writes doc/crossings.rst |
 
 Two more targets serve the layout. `make layout` draws the core blocks into build/gds/, and `make pictures` then writes a PNG of each into doc/img/ with KLayout's Python module (the interpreter named by PYTHON_EXE). The PNGs are committed, and only that script writes them.
 
 While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner.
 
-## 7 Files
+## 8 Files
 
 | Path | Contents |
 |---|---|
@@ -157,6 +211,8 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | benches/blocks/ | one deck for each drawn core block, run by signoff/havel_core.toml |
 | havel/measure.py | waveform figures of the benches (the decks' post command) |
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
+| havel/model.py | the model bench: block fits, agreement run and burst (the model bench's command) |
+| models/ | Verilog-A model of the detector |
 | rtl/ | havel_capture and its d_cosim build |
 | signoff/ | the detector's configuration (havel.toml), the drawn core's (havel_core.toml), the locked limits (copied unchanged) and the pending list |
 | crossings/ | configuration of the crossing corners, outside signoff/ so that CI leaves it out, and the generator of doc/crossings.rst |
