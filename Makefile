@@ -13,7 +13,7 @@ CROSSINGS        := ss_cold ss_cold_high_vdd ff_hot_low_vdd \
                     sf_cold_low_vdd sf_hot_high_vdd fs_cold_low_vdd fs_hot_high_vdd
 CROSSING_BENCHES := spike step powerup leakage idle
 
-.PHONY: all requirements gmid cosim model logic flow layout pictures test signoff check pending crossings clean
+.PHONY: all requirements gmid cosim model logic flow layout pictures datasheet test signoff check pending crossings clean
 
 # main job: sources built, then every configuration signed off
 all: gmid cosim model signoff
@@ -56,6 +56,11 @@ layout: requirements
 # PNGs for doc/img, with a Python that carries KLayout's module
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img
+
+# datasheet plots and characteristics table from a signoff run (make signoff first)
+RUN ?= build/signoff
+datasheet: requirements
+	$(PYTHON) doc/datasheet_plots.py $(RUN)/havel doc/img --core $(RUN)/havel_core --datasheet doc/datasheet.md
 
 test: requirements
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

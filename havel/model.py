@@ -569,6 +569,13 @@ def burst_deck(header, netlist, top, osdi):
     for bit in range(8):
         lines.append(f"let burst_count = burst_count + {2 ** bit}*(count_b{bit} gt 0.5)")
     lines += [
+        "",
+        "* count as a number, written with the flag for the datasheet's plot",
+        "let count_value = " + " + ".join(f"{2 ** bit}*v(count{bit})" for bit in range(8)),
+        "set wr_singlescale wr_vecnames",
+        "option numdgt=10",
+        "wrdata burst.txt flag sticky count_value",
+        "",
         "let burst_sticky = sticky_end gt 0.5",
         'echo "burst_count = $&burst_count"',
         'echo "burst_sticky = $&burst_sticky"',
