@@ -14,10 +14,9 @@ The plan was reviewed before design by reviewers who had only the
 specification, the locked limits, the plan and the reference documents. Each
 finding below was shown by a concrete case worked by reading and calculation.
 A second reading of the plan added cases 9 and 10, and the review of the first
-cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 17. Case 16 bears on
-the capture logic's reset test, which is not written yet and stands in
-signoff/pending, so the table leaves it out. The fix is now part of the plan
-or the design, and the last column names the test or run that covers it. A row that is still on the pending list says so.
+cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 17. Each fix is now
+part of the plan or the design, and the last column names the test or run
+that covers it. No case is left on the pending list.
 
 The table lists every finding with its severity and coverage.
 
@@ -73,7 +72,7 @@ The table lists every finding with its severity and coverage.
        charge, and rc returns at about +1.4 V, so the clamp holds VDD near
        0.8 V for about 1 us.
      - Degrades latch_expo_neg and latch_sine_neg; crowbars the supply
-     - No diode on rc. rc swings as low as -4.4 V for under 100 ns, a
+     - No diode on rc. rc swings as low as -4.5 V (tt, schematic) for under 100 ns, a
        transient overstress of the thin gates on rc noted in the README.
      - latch_expo_neg and latch_sine_neg at every corner; project rows
        clamp_release_expo_neg and clamp_release_sine_neg (at most 0.3 us)
