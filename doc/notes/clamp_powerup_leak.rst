@@ -36,6 +36,11 @@ alone at each corner on 2026-12-24 (schematic).
    * - fs
      - 0.093
 
+On the extracted core (schematic clamp), the powerup bench of the CI run of
+2026-12-24 (clean clone of commit 9e6b94b) gave 0.122 uA at tt, 0.098 uA at
+ss_cold, 0.251 uA at ff_hot, 0.691 uA at sf and 0.101 uA at fs. The drawn
+blocks' capacitance adds about a tenth to each figure.
+
 The faster ramps that the bench also runs are not bound by the row, and the
 clamp conducts on them as on any fast supply edge. At tt its peak channel
 current was 10.3 mA on the 1 us ramp and 4.8 uA on the 10 us ramp (same

@@ -100,7 +100,7 @@ rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock runnin
 
 flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
 
-The table gives the figures of the capture logic from `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0`, run on 2026-12-24. The clean run inside `signoff run signoff/havel.toml --only faults` on that day gave the same five figures.
+The table gives the figures of the capture logic from the logic and flow benches of the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b). The earlier runs of `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0` on that day gave the same five figures.
 
 | Row | Limit | Value |
 |---|---|---|
@@ -125,7 +125,7 @@ Hold is the close figure. At the fast corner the flow puts delay gates on the sh
 
 ## 5 Results
 
-Every figure below, except those of the two model rows, is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 on a clean clone, which simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
+Every figure below is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b, 3 min 53 s on 8 cores), which ended SIGNOFF PASS for both configurations. That run simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
@@ -148,14 +148,14 @@ Every figure below, except those of the two model rows, is from `signoff run sig
 | idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
 | leakage_ratio | at least 10 | 1455 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
-| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.96 % | ff_hot | 0.01 to 5.96 % | met (model bench, section 6) |
-| model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model bench, section 6) |
-| logic_bench, logic_reset | 0 | 0 | | | met in signoff sim of the logic bench (section 4) |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.569 ns setup, 0.089 ns hold, 0 violations | slow and fast Liberty | | met in signoff sim of the flow bench (section 4) |
+| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.96 % | ff_hot | 0.01 to 5.96 % | met (model against extracted core) |
+| model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model only) |
+| logic_bench, logic_reset | 0 | 0 | | | met (RTL in Icarus, section 4) |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.569 ns setup, 0.089 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 4) |
 | detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
 | latch_ratio goal (stretch, below 20) | | 1.38 | | | met |
 
-The model_agreement and model_burst rows were met after that CI run, in `signoff sim signoff/havel.toml model --corner C --samples 0` at each of the five corners on 2026-12-24 (extracted core against the model), and section 6 gives their figures.
+The model rows compare the Verilog-A model with the extracted core (schematic clamp) in the model bench of that run, and section 6 gives their figures. The logic and flow rows come from the capture block's RTL in Icarus and its routed layout. doc/datasheet.md gives every row with its minimum, typical and maximum over the corners, with the netlist each comes from; this table is its short form.
 
 The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
 
@@ -198,7 +198,7 @@ The model bench (`model` in signoff/havel.toml, havel/model.py) fits the model a
 | Trip level and width | DC sweep of node a with q free into the output buffer, where the flag crosses half supply, and the slope of q there |
 | I_fb and its turn-on | DC sweep of q with node a at the trip level |
 
-The table below gives the main fitted values at each corner (model bench, `signoff sim signoff/havel.toml model --corner C --samples 0`, 2026-12-24, extracted core). C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
+The table below gives the main fitted values at each corner from the model bench of the CI run of 2026-12-24 (clean clone of commit 9e6b94b, extracted core), whose values are the same to three figures as those of `signoff sim signoff/havel.toml model --corner C --samples 0` run earlier that day. C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
 
 | Parameter | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
@@ -220,7 +220,7 @@ The next table compares the latch time after the 1 V spike and gives the burst c
 | ss_cold | 2.744 | 2.815 | 2.58 | 75 |
 | ff_hot | 1.983 | 1.865 | 5.96 | 75 |
 | sf | 2.260 | 2.260 | 0.01 | 75 |
-| fs | 2.497 | 2.460 | 1.52 | 75 |
+| fs | 2.497 | 2.459 | 1.52 | 75 |
 
 Over the 75-pulse burst the capture block counts every flag of the model at every corner. The sticky bit rises 1.05 us into the run, on the first flag after the synchroniser, and still reads 1 at the end of the burst, since no clear is written. These burst figures come from the model only. A 750 us burst on the transistors was not run.
 
