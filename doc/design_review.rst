@@ -72,8 +72,10 @@ The table lists every finding with its severity and coverage.
        charge, and rc returns at about +1.4 V, so the clamp holds VDD near
        0.8 V for about 1 us.
      - Degrades latch_expo_neg and latch_sine_neg; crowbars the supply
-     - No diode on rc. rc swings as low as -4.5 V (tt, schematic) for under 100 ns, a
-       transient overstress of the thin gates on rc noted in the README.
+     - No diode on rc. rc swings as low as -4.43 V and stays below -1.98 V
+       for 53 ns (tt, extracted core, expo_neg deck rerun with rc saved,
+       2026-12-24), a transient overstress of the thin gates on rc noted in
+       the README.
      - latch_expo_neg and latch_sine_neg at every corner; project rows
        clamp_release_expo_neg and clamp_release_sine_neg (at most 0.3 us)
    * - 6

@@ -228,7 +228,7 @@ The bench also prints the latch time after the -6 V exponential pulse of the exp
 
 ## 7 Operating notes
 
-- During the -6 V pulse rc swings as low as -4.5 V against ground (tt, schematic) for under 100 ns, so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
+- During the -6 V pulse rc swings as low as -4.43 V against ground and stays below -1.98 V for 53 ns (tt, extracted core and schematic clamp, the expo_neg deck of `signoff sim` rerun with rc saved, 2026-12-24), so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt, schematic). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
 - A fast power-up leaves the latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. The flag then clears 6.1 to 12.1 us after VDD reaches 1.62 V on a 1 us ramp, and V(vdd) - V(vbp) settles within 10 mV of its final value 5.5 to 11.9 us after that point (ff_hot to ss_cold, signoff run of 2026-12-24, extracted latch). On the 100 us ramp the latch powers up clear.
