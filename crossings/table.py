@@ -5,10 +5,13 @@
 import argparse
 import datetime
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from havel import limits  # noqa: E402
+from havel.limits import LimitsError, by_name  # noqa: E402
+
 CONFIG = ROOT / "crossings" / "havel_crossings.toml"
 LIMITS = ROOT / "signoff" / "havel.limits.toml"
 PROJECT = ROOT / "signoff" / "havel.toml"
@@ -32,50 +35,25 @@ RAMPS = ("1 us", "10 us", "100 us")
 
 
 class TableError(Exception):
-    """A run folder or configuration that cannot give the table."""
+    """A run folder that cannot give the table."""
 
 
 # ---------------------------------------------------------------------------
 # Configuration and limits
 # ---------------------------------------------------------------------------
 
-def load(path):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
-
-
 def corners():
     """Every corner by name: the lock's and the crossing configuration's."""
-    found = {}
-    for source in (LIMITS, CONFIG):
-        for corner in load(source).get("corner", []):
-            found[corner["name"]] = corner
-    return found
+    return by_name((LIMITS, CONFIG), "corner")
 
 
 def rows():
     """Spec rows by name, the locked file's first and then the project's."""
-    found = {}
-    for source in (LIMITS, PROJECT):
-        for row in load(source).get("spec", []):
-            found[row["name"]] = row
-    return found
+    return by_name((LIMITS, PROJECT), "spec")
 
 
 def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        bound = f"{number(row['min'])} to {number(row['max'])}{unit}"
-    elif "max" in row:
-        bound = f"at most {number(row['max'])}{unit}"
-    else:
-        bound = f"at least {number(row['min'])}{unit}"
-    if row.get("corners"):
-        bound += f" ({', '.join(row['corners'])} only)"
-    return bound
+    return limits.limit_text(row, form="{:.4g}", corners=True)
 
 
 def number(value):
@@ -280,7 +258,7 @@ def main(argv=None):
         if missing:
             raise TableError(f"no corner named {', '.join(missing)}")
         runs = {name: read_run(options.folder, name, abouts) for name in options.crossings}
-    except TableError as error:
+    except (TableError, LimitsError) as error:
         print(f"crossings/table.py: {error}", file=sys.stderr)
         return 1
 

@@ -14,7 +14,6 @@ import argparse
 import csv
 import datetime
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -23,7 +22,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from havel import limits  # noqa: E402
+from havel.limits import LimitsError, entries  # noqa: E402
 from havel.measure import MeasureError, read_waves  # noqa: E402
+from havel.model import read_figures  # noqa: E402
 
 RESPONSE_CORNERS = ("tt", "ss_cold", "ff_hot")
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf", "fs")
@@ -107,6 +109,13 @@ def corner_value(values, row, corner):
 # Plots
 # ---------------------------------------------------------------------------
 
+def save(figure, out, name):
+    """Lay out, write and close one plot."""
+    figure.tight_layout()
+    figure.savefig(out / name, dpi=DPI)
+    plt.close(figure)
+
+
 def spike_response(spec, date, out):
     """vdd, rc, node a, q and flag after a 1 V spike at three corners."""
     signals = (("vdd", "V(vdd) - V(vss)"), ("rc", "rc"), ("node_a", "node a"),
@@ -132,9 +141,7 @@ def spike_response(spec, date, out):
     axes[-1].set_xlabel("time (us)", fontsize=8)
     figure.suptitle(f"Response to a 1 V, 2 ns spike at 1 us (signoff run {date}, "
                     "extracted core, schematic clamp)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_spike_response.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "datasheet_spike_response.png")
 
 
 def latch_corners(values, date, out):
@@ -155,9 +162,7 @@ def latch_corners(values, date, out):
     axis.grid(True, axis="y", linewidth=0.3)
     axis.set_title(f"Latch time against corner (signoff run {date}, extracted core, "
                    "schematic clamp)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_latch_corners.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "datasheet_latch_corners.png")
 
 
 def mismatch(values, date, out):
@@ -173,37 +178,12 @@ def mismatch(values, date, out):
     axis.tick_params(labelsize=8)
     axis.set_title(f"Latch time, 40 mismatch samples at tt\n(signoff run {date}, "
                    "extracted core, schematic clamp)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_mismatch.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "datasheet_mismatch.png")
 
 
 # ---------------------------------------------------------------------------
 # Characteristics table
 # ---------------------------------------------------------------------------
-
-def spec_rows():
-    """Every [[spec]] row of the three configurations, in file order."""
-    found = []
-    for path in CONFIGS:
-        try:
-            with open(path, "rb") as stream:
-                found += tomllib.load(stream).get("spec", [])
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise PlotError(f"{path}: {error}") from None
-    return found
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row and row["min"] == row["max"]:
-        return f"exactly {row['min']:g}{unit}"
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
-
 
 def number(value):
     return f"{value:.3g}" if abs(value) < 1e3 else f"{value:.0f}"
@@ -214,10 +194,10 @@ def characteristics(values, date):
     lines = [f"{BEGIN} from the signoff run of {date} -->", "",
              "| Row | Condition | Limit | Minimum | Typical | Maximum | Unit | Netlist |",
              "|---|---|---|---|---|---|---|---|"]
-    for row in spec_rows():
+    for row in entries(CONFIGS, "spec"):
         records = values.get(row["name"], [])
         if not records:
-            lines.append(f"| {row['name']} | {row['about']} | {limit_text(row)} | | | | | not measured |")
+            lines.append(f"| {row['name']} | {row['about']} | {limits.limit_text(row)} | | | | | not measured |")
             continue
         numbers = [value for _, value, _ in records]
         typical = [value for where, value, _ in records if where == "tt"]
@@ -226,7 +206,7 @@ def characteristics(values, date):
         else:
             kinds = sorted({NETLISTS.get(kind, kind) for _, _, kind in records})
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} | {row['about']} | {limit_text(row)} "
+        lines.append(f"| {row['name']}{stretch} | {row['about']} | {limits.limit_text(row)} "
                      f"| {number(min(numbers))} | {number(typical[0]) if typical else ''} "
                      f"| {number(max(numbers))} | {row.get('unit', '')} | {', '.join(kinds)} |")
     lines += ["", END]
@@ -236,18 +216,9 @@ def characteristics(values, date):
 def printed(path):
     """The `name = value` lines that a command bench printed, as numbers."""
     try:
-        text = path.read_text()
+        return read_figures(path.read_text())
     except OSError as error:
         raise PlotError(f"{path}: {error}") from None
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                found[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return found
 
 
 def model_figures(spec, date):
@@ -303,9 +274,7 @@ def burst(spec, date, out):
         axis.tick_params(labelsize=8)
     figure.suptitle(f"75 spikes at 100 kHz into havel_capture, model at tt (signoff run {date})",
                     fontsize=9)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_burst.png", dpi=DPI)
-    plt.close(figure)
+    save(figure, out, "datasheet_burst.png")
 
 
 def main(argv=None):
@@ -333,7 +302,7 @@ def main(argv=None):
             every.update(read_values(options.core / "spec"))
             fill(options.datasheet, characteristics(every, date))
             fill(options.datasheet, model_figures(spec, date), MODEL_BEGIN, MODEL_END)
-    except PlotError as error:
+    except (PlotError, LimitsError) as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)
         return 1
     print(f"wrote the datasheet plots of the run of {date} to {options.out}")

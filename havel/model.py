@@ -110,12 +110,11 @@ PRINTED = (
 
 def crossing(x, y, level):
     """First x at which y, rising from below, reaches level; interpolated."""
-    above = np.flatnonzero(y >= level)
-    if not above.size or above[0] == 0:
+    found = measure.first_reaching(x, y, level)
+    if found is None or y[0] >= level:
         raise MeasureError(f"the sweep does not rise through {level:.6g} "
                            f"(from {y[0]:.6g} to {y[-1]:.6g})")
-    i = above[0]
-    return x[i - 1] + (x[i] - x[i - 1]) * (level - y[i - 1]) / (y[i] - y[i - 1])
+    return found
 
 
 def logistic_width(x, y, centre, full):

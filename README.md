@@ -262,6 +262,7 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | havel/measure.py | waveform figures of the benches (the decks' post command) |
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
 | havel/model.py | the model bench: block fits, agreement run and burst (the model bench's command) |
+| havel/limits.py | rows and corners of the signoff configurations and their limits in words, for the generated tables of doc/ (the datasheet and the crossing table) |
 | models/ | Verilog-A model of the detector |
 | rtl/ | havel_capture and its d_cosim build |
 | rtl/tb/ | capture testbench, reset test and the script that runs both |
