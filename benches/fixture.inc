@@ -18,7 +18,7 @@ rsource_vss  stress_vss  vss   50
 .options trtol=1 reltol=1e-4
 
 * device under test
-xdut  vdd vss flag  havel
+xdut  vdd vss flag up0 up1 up2 dn0 dn1 dn2  havel
 
 * flag load: synchroniser input and wire, on the clean digital supply
 * The fixture names the kit's flop and includes no netlist for it, because
@@ -26,3 +26,17 @@ xdut  vdd vss flag  havel
 vdigital  digital_vdd  0  {vdd}
 xload_ff  0 flag digital_vdd 0 0 digital_vdd digital_vdd load_q  sky130_fd_sc_hd__dfrtp_1
 cwire     flag  0  10f
+
+* code bit loads, each as the flag's
+xload_up0  0 up0 digital_vdd 0 0 digital_vdd digital_vdd load_up0  sky130_fd_sc_hd__dfrtp_1
+xload_up1  0 up1 digital_vdd 0 0 digital_vdd digital_vdd load_up1  sky130_fd_sc_hd__dfrtp_1
+xload_up2  0 up2 digital_vdd 0 0 digital_vdd digital_vdd load_up2  sky130_fd_sc_hd__dfrtp_1
+xload_dn0  0 dn0 digital_vdd 0 0 digital_vdd digital_vdd load_dn0  sky130_fd_sc_hd__dfrtp_1
+xload_dn1  0 dn1 digital_vdd 0 0 digital_vdd digital_vdd load_dn1  sky130_fd_sc_hd__dfrtp_1
+xload_dn2  0 dn2 digital_vdd 0 0 digital_vdd digital_vdd load_dn2  sky130_fd_sc_hd__dfrtp_1
+cwire_up0  up0  0  10f
+cwire_up1  up1  0  10f
+cwire_up2  up2  0  10f
+cwire_dn0  dn0  0  10f
+cwire_dn1  dn1  0  10f
+cwire_dn2  dn2  0  10f

@@ -9,25 +9,25 @@ vrcb   rcb     0  {vdd}
 vq     q_held  0  {vdd}
 
 * trip level, node a swept with q free
-xfree  vdd  0 0 rcb q_free  havel_latch
+xfree  vdd  0 0 rcb q_free vbp_free  havel_latch
 vfree  xfree.a  0  0
 
 * bias current, the supply pin of a copy with node a and q at vdd
 vdd_bias  vdd_bias  0  {vdd}
-xbias     vdd_bias  0 0 rcb q_held  havel_latch
+xbias     vdd_bias  0 0 rcb q_held vbp_bias  havel_latch
 vbias_a   xbias.a   0  {vdd}
 
 * Mp1 current, node a driven and vbp free
-xon    vdd  0 0 rcb q_held  havel_latch
+xon    vdd  0 0 rcb q_held vbp_on  havel_latch
 von_a  xon.a  a_level  0
 
 * Off-state current, node a driven and Mp1 held off by vbp at vdd. The
 * copy's own supply pin carries every current that reaches node a from the
 * pfet side, so the nfet side is the pin current less node a's current.
 vdd_off   vdd_off   0  {vdd}
-xoff      vdd_off   0 0 rcb q_held  havel_latch
+xoff      vdd_off   0 0 rcb q_held vbp_off  havel_latch
 voff_a    xoff.a    a_level  0
-voff_vbp  xoff.vbp  0  {vdd}
+voff_vbp  vbp_off   0  {vdd}
 
 vlevel  a_level  0  0
 

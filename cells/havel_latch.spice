@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * havel_latch.spice  Self-resetting latch with its bias leg
 * ---------------------------------------------------------------------------
-.subckt havel_latch vdd vss rc rcb q
+.subckt havel_latch vdd vss rc rcb q vbp
 
 * ---------------------------------------------------------------------------
 * Bias leg

@@ -43,6 +43,8 @@ RAMP_SLOPE     = 1e6         # V/s, supply ramp with rc held
 CHARGE_STEP    = 1e-6        # A, current step into node a
 COUPLING_SWING = 1.0         # V, ramp on vdd or rc with node a held
 
+CODE_BITS = ("up0", "up1", "up2", "dn0", "dn1", "dn2")
+
 MN1_LOW        = 10e-6       # A, square-law fitting points of Mn1
 MN1_HIGH       = 100e-6      # A
 SOFT_LIMITS    = (1e-3, 0.5) # V, search range of Mn1's turn-on width
@@ -277,6 +279,11 @@ def fixture(top):
 # Block decks
 # ---------------------------------------------------------------------------
 
+def codes(suffix):
+    """Code bit nets of one top-level copy in a fit deck."""
+    return " ".join(f"{bit}_{suffix}" for bit in CODE_BITS)
+
+
 def timer_deck(header, netlist):
     start, edge = 1e-6, 5e-9
     ramp_end = start + 0.1 / RAMP_SLOPE
@@ -290,12 +297,12 @@ def timer_deck(header, netlist):
         "vsupply  supply_dc  0          {vdd}",
         f"vstep    supply     supply_dc  pwl(0 0  {start:g} 0  {start + edge:g} {STEP_HEIGHT:g})",
         "rsource  supply     vdd        50",
-        "xstep    vdd 0 flag_step  havel",
+        "xstep    vdd 0 flag_step " + codes("step") + "  havel",
         "cflag    flag_step  0  10f",
         "",
         "* supply ramp with rc held at vss",
         f"vramp    vdd_ramp  0  pwl(0 {{vdd}}  {start:g} {{vdd}}  {ramp_end:g} {{vdd+0.1}})",
-        "xramp    vdd_ramp 0 flag_ramp  havel",
+        "xramp    vdd_ramp 0 flag_ramp " + codes("ramp") + "  havel",
         "vhold    xramp.rc  0  0",
         "",
         ".csparam vnom={vdd}",
@@ -341,20 +348,20 @@ def latch_deck(header, netlist):
         "vq        q_level   0  0",
         "",
         "* trip level: node a swept, q free into the buffer",
-        "xtrip    vdd 0 0 rcb q_free  havel_latch",
+        "xtrip    vdd 0 0 rcb q_free vbp_trip  havel_latch",
         "xbuffer  vdd 0 q_free flag_free  havel_buffer",
         "vtrip    xtrip.a  a_level  0",
         "",
         "* Mp1 with rc at vss, Mn1 with rc swept: q high, so Mfb is off",
-        "xpull  vdd 0 rc_level rcb q_high  havel_latch",
+        "xpull  vdd 0 rc_level rcb q_high vbp_pull  havel_latch",
         "vpull  xpull.a  a_level  0",
         "",
         "* Mfb: q swept",
-        "xfeed  vdd 0 0 rcb q_level  havel_latch",
+        "xfeed  vdd 0 0 rcb q_level vbp_feed  havel_latch",
         "vfeed  xfeed.a  a_level  0",
         "",
         "* node a's capacitance: pulled below vss, then charged by a current step",
-        "xcharge  vdd 0 0 rcb q_high  havel_latch",
+        "xcharge  vdd 0 0 rcb q_high vbp_charge  havel_latch",
         f"icharge  0 xcharge.a  pwl(0 -2u  {step:g} -2u  {step + 1e-9:g} {CHARGE_STEP:g})",
         "",
         "* node a's coupling: node a held at vss, vdd (with q and rcb) or rc ramped,",
@@ -362,13 +369,13 @@ def latch_deck(header, netlist):
         f"vdd_up   vdd_up  0  pwl(0 {{vdd}}  {ramp[0]:g} {{vdd}}  {ramp[1]:g} {{vdd+{COUPLING_SWING:g}}})",
         "vrcb_up  rcb_up  vdd_up  0",
         "vq_up    q_up    vdd_up  0",
-        "xup      vdd_up 0 0 rcb_up q_up  havel_latch",
+        "xup      vdd_up 0 0 rcb_up q_up vbp_up  havel_latch",
         "vup      xup.a  0  0",
         f"vrc_up   rc_up  0  pwl(0 0  {ramp[0]:g} 0  {ramp[1]:g} {COUPLING_SWING:g})",
-        "xgate    vdd 0 rc_up rcb q_high  havel_latch",
+        "xgate    vdd 0 rc_up rcb q_high vbp_gate  havel_latch",
         "vgate    xgate.a  0  0",
         f"vrc_low  rc_low  0  pwl(0 {-COUPLING_SWING:g}  {ramp[0]:g} {-COUPLING_SWING:g}  {ramp[1]:g} 0)",
-        "xlap     vdd 0 rc_low rcb q_high  havel_latch",
+        "xlap     vdd 0 rc_low rcb q_high vbp_lap  havel_latch",
         "vlap     xlap.a  0  0",
         "",
         ".csparam vnom={vdd}",
@@ -491,8 +498,10 @@ def model_include(folder, parameters):
     path = folder / "havel_fit.inc"
     path.write_text("\n".join([
         "* HAVEL detector as its Verilog-A model, written by havel.model",
-        ".subckt havel vdd vss flag",
+        f".subckt havel vdd vss flag {' '.join(CODE_BITS)}",
         "nmodel  vdd vss flag  havel_fit",
+        "* no converter in the model yet: every code bit held low",
+        *[f"rcode_{bit}  {bit}  vss  1k" for bit in CODE_BITS],
         ".ends havel",
         parameters.card(),
         "",

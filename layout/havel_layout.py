@@ -529,7 +529,8 @@ def latch():
     via_stack(cell, head_x, vbp_y, 1, 2)
     wire(cell, MET1, head_x, vbp_y, vbp_x, vbp_y, 0.29)
     wire(cell, MET1, vbp_x, vbp_y, vbp_x, gate_y, 0.23)
-    label(cell, MET1, "vbp", (cap["g"][0] + vbp_x) / 2, vbp_y)
+    vbp_pin_x = (cap["g"][0] + vbp_x) / 2
+    pin(cell, MET1, "vbp", vbp_pin_x - 0.4, vbp_y - 0.145, vbp_pin_x + 0.4, vbp_y + 0.145)
 
     # R_B's last head to vss
     head_x, head_y = heads[-1][1]

@@ -10,7 +10,7 @@ rsource  rc_in  rc  200
 
 * inverter under test, loaded by the latch as in the detector
 xdut     vdd 0 rc rcb     havel_input_inv
-xlatch   vdd 0 rc rcb q   havel_latch
+xlatch   vdd 0 rc rcb q vbp   havel_latch
 cw_rcb   rcb  0  2f
 
 .csparam vnom={vdd}

@@ -15,7 +15,7 @@ cw_rc   rc   0  4f
 cw_rcb  rcb  0  2f
 
 * latch under test, loaded by the output buffer and its flop
-xdut     vdd 0 rc rcb q  havel_latch
+xdut     vdd 0 rc rcb q vbp  havel_latch
 xbuffer  vdd 0 q flag    havel_buffer
 xflop    0 flag vdd 0 0 vdd vdd flop_q  sky130_fd_sc_hd__dfrtp_1
 cw_flag  flag  0  10f

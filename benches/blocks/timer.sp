@@ -18,7 +18,7 @@ xdut  vdd 0 rc  havel_timer
 xdriver  vdd 0 rc gate    havel_clamp_driver
 xclamp   vdd 0 gate       havel_clamp
 xinv     vdd 0 rc rcb     havel_input_inv
-xlatch   vdd 0 rc rcb q   havel_latch
+xlatch   vdd 0 rc rcb q vbp   havel_latch
 cw_rc    rc   0  4f
 cw_rcb   rcb  0  2f
 
