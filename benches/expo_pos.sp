@@ -13,11 +13,14 @@ vstress_vss  stress_vss  0          0
 .control
 set num_threads=1
 save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+save up0 up1 up2 dn0 dn1 dn2
+save xdut.rc
 run
 let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
 let isupply = -i(vsupply)
+let rc = v(xdut.rc)
 set wr_singlescale wr_vecnames
 option numdgt=8
-wrdata waves.txt vdd vss flag iclamp isupply
+wrdata waves.txt vdd vss flag iclamp isupply up0 up1 up2 dn0 dn1 dn2 rc
 .endc
 .end

@@ -18,12 +18,14 @@ option numdgt=8
 foreach ramp 1 10 100
   alterparam ramp_us=$ramp
   reset
-  save vdd vss flag xdut.xlatch.vbp @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  save vdd vss flag xdut.vbp @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+  save stress_vdd stress_vss up0 up1 up2 dn0 dn1 dn2
   let stop = ($ramp + 41)*1e-6
   tran 20n $&stop 0 20n
   let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
-  let vbp = v(xdut.xlatch.vbp)
-  wrdata ramp_{$ramp}us.txt vdd vss flag vbp iclamp
+  let vbp = v(xdut.vbp)
+  let source = v(stress_vdd) - v(stress_vss)
+  wrdata ramp_{$ramp}us.txt vdd vss flag vbp iclamp source up0 up1 up2 dn0 dn1 dn2
 end
 .endc
 .end

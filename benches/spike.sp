@@ -12,6 +12,7 @@ vstress_vss  stress_vss  0          0
 .control
 set num_threads=1
 save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
+save up0 up1 up2 dn0 dn1 dn2
 save xdut.rc xdut.xlatch.a xdut.q
 run
 let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
@@ -23,6 +24,6 @@ let node_a = v(xdut.xlatch.a)
 let q = v(xdut.q)
 set wr_singlescale wr_vecnames
 option numdgt=8
-wrdata waves.txt vdd vss flag iclamp isupply rc node_a q
+wrdata waves.txt vdd vss flag iclamp isupply rc node_a q up0 up1 up2 dn0 dn1 dn2
 .endc
 .end

@@ -30,12 +30,16 @@ END_TOLERANCE    = 1e-6     # relative, for the printed end time of a run
 DETECTION_BENCHES = ("spike", "small_spike", "expo_pos", "expo_neg",
                      "sine_pos", "sine_neg")
 
+UP_BITS   = ("up0", "up1", "up2")
+DN_BITS   = ("dn0", "dn1", "dn2")
+CODE_BITS = UP_BITS + DN_BITS
+
 BENCH_COLUMNS = {
-    **{bench: ("vdd", "vss", "flag", "iclamp") for bench in DETECTION_BENCHES},
-    "train":   ("vdd", "vss", "flag"),
-    "step":    ("vdd", "vss", "flag", "iclamp"),
-    "powerup": ("vdd", "vss", "flag", "vbp", "iclamp"),
-    "idle":    ("vdd", "vss", "flag", "isupply"),
+    **{bench: ("vdd", "vss", "flag", "iclamp", *CODE_BITS) for bench in DETECTION_BENCHES},
+    "train":   ("vdd", "vss", "flag", *CODE_BITS),
+    "step":    ("vdd", "vss", "flag", "iclamp", *CODE_BITS),
+    "powerup": ("vdd", "vss", "flag", "vbp", "iclamp", "source", *CODE_BITS),
+    "idle":    ("vdd", "vss", "flag", "isupply", *CODE_BITS),
 }
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -186,9 +190,108 @@ def high_stretches(reading, end_time):
     return reading.rises, ends
 
 
-def check_ends_low(reading):
+def check_ends_low(reading, name="flag"):
     if reading.high[-1]:
-        raise MeasureError("flag still high at the end of the run")
+        raise MeasureError(f"{name} still high at the end of the run")
+
+
+# ---------------------------------------------------------------------------
+# Code reading
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CodeStretch:
+    start: float
+    end: float
+    bits: tuple     # logic level of each bit, lowest bit first
+
+    @property
+    def thermometer(self):
+        """No bit set above a clear one."""
+        return all(low >= high for low, high in zip(self.bits, self.bits[1:]))
+
+    @property
+    def value(self):
+        return sum(self.bits)
+
+
+def code_stretches(time, readings):
+    """The code of several bits as stretches of constant value.
+
+    Each bit is read as the flag is, so its edges are the interpolated
+    crossings of its own reading and a collapse holds its last valid level.
+    """
+    state = [bool(reading.high[0]) for reading in readings]
+    events = sorted((moment, index, rising)
+                    for index, reading in enumerate(readings)
+                    for edges, rising in ((reading.rises, True), (reading.falls, False))
+                    for moment in edges)
+    stretches, begin = [], time[0]
+    for moment, index, rising in events:
+        if moment > begin:
+            stretches.append(CodeStretch(begin, moment, tuple(state)))
+            begin = moment
+        state[index] = rising
+    stretches.append(CodeStretch(begin, time[-1], tuple(state)))
+    return stretches
+
+
+def highest_code(stretches, start):
+    """Highest thermometer value held at or after start."""
+    values = [stretch.value for stretch in stretches if stretch.end > start and stretch.thermometer]
+    return max(values, default=0)
+
+
+def longest_bubble(stretches):
+    """Longest time in which the code is not a thermometer code, s."""
+    longest, begin = 0.0, None
+    for stretch in stretches:
+        if not stretch.thermometer:
+            begin = stretch.start if begin is None else begin
+            longest = max(longest, stretch.end - begin)
+        else:
+            begin = None
+    return longest
+
+
+def code_figures(time, vdd, vss, codes, start, clear_from=None):
+    """up_code, dn_code and code_bubble_ns; code_clear_us with clear_from.
+
+    codes maps every name of CODE_BITS to its output wave. code_clear_us is
+    the time from clear_from to the last fall of any code bit, 0 when none
+    falls after it, and every bit must end low.
+    """
+    missing = [name for name in CODE_BITS if name not in codes]
+    if missing:
+        raise MeasureError(f"no code bit {' '.join(missing)}")
+    check_inside(time, start, "stress start")
+    readings = {name: read_flag(time, vdd, vss, codes[name]) for name in CODE_BITS}
+    up = code_stretches(time, [readings[name] for name in UP_BITS])
+    dn = code_stretches(time, [readings[name] for name in DN_BITS])
+
+    figures = {"up_code": highest_code(up, start), "dn_code": highest_code(dn, start),
+               "code_bubble_ns": max(longest_bubble(up), longest_bubble(dn)) * 1e9}
+    if clear_from is not None:
+        for name in CODE_BITS:
+            check_ends_low(readings[name], name)
+        falls = [fall for reading in readings.values() for fall in reading.falls
+                 if fall > clear_from]
+        figures["code_clear_us"] = (max(falls) - clear_from) * 1e6 if falls else 0.0
+    return plain(figures)
+
+
+def rises_of(time, vdd, vss, bit, start):
+    """Valid rises of one code bit from start."""
+    check_inside(time, start, "stress start")
+    return int(np.count_nonzero(read_flag(time, vdd, vss, bit).rises_from(start)))
+
+
+def gate_stress(vss, nodes):
+    """Least and greatest V(node) - V(vss) over the run and the nodes."""
+    if not nodes:
+        raise MeasureError("no node to read for the gate stress")
+    across = np.concatenate([values - vss for values in nodes.values()])
+    return plain({"gate_min_v": across.min(), "gate_max_v": across.max()})
 
 
 # ---------------------------------------------------------------------------
@@ -319,12 +422,18 @@ def step_figures(time, vdd, vss, flag, iclamp, start):
     return plain({"asserted": int(asserted), "clamp_peak_ua": peak * 1e6})
 
 
-def powerup_figures(time, vdd, vss, flag, vbp, iclamp, vdd_nominal):
-    """clear_us and bias_start_us from the supply reference, and clamp_peak_ua."""
+def powerup_figures(time, vdd, vss, flag, vbp, iclamp, source, vdd_nominal, **codes):
+    """clear_us and bias_start_us from the source reference, and clamp_peak_ua.
+
+    The reference is the time at which the open-circuit source reaches the
+    level, because set latches load the pins and delay them (review finding
+    22). With the code bits given, the code figures are added, code_clear_us
+    from the same reference.
+    """
     level = min(CLEAR_LEVEL, CLEAR_FRACTION * vdd_nominal)
-    reached = first_reaching(time, vdd - vss, level)
+    reached = first_reaching(time, source, level)
     if reached is None:
-        raise MeasureError(f"supply never reaches {level:.6g} V")
+        raise MeasureError(f"source never reaches {level:.6g} V")
     reading = read_flag(time, vdd, vss, flag)
     check_ends_low(reading)
 
@@ -335,8 +444,11 @@ def powerup_figures(time, vdd, vss, flag, vbp, iclamp, vdd_nominal):
     tail = time[-1] - POWERUP_TAIL * (time[-1] - time[0])
     idle = window_mean(time, iclamp, tail, time[-1])
     peak = iclamp.max() - idle
-    return plain({"clear_us": clear * 1e6, "bias_start_us": (settled - reached) * 1e6,
-                  "clamp_peak_ua": peak * 1e6})
+    figures = {"clear_us": clear * 1e6, "bias_start_us": (settled - reached) * 1e6,
+               "clamp_peak_ua": peak * 1e6}
+    if codes:
+        figures.update(code_figures(time, vdd, vss, codes, time[0], clear_from=reached))
+    return plain(figures)
 
 
 def bias_settled(time, offset, reached):
@@ -413,7 +525,11 @@ def _parser():
                         help="powerup: one ramp's waveforms (a relative name is read in "
                              "$SIGNOFF_DIR) and the time that the run must reach, s")
     parser.add_argument("--clamp-run", metavar="FILE",
-                        help="powerup: the run whose clamp current gives clamp_peak_ua")
+                        help="powerup: the run whose clamp current gives clamp_peak_ua "
+                             "and whose dn_code is printed")
+    parser.add_argument("--gate-nodes", nargs="+", metavar="NODE",
+                        help="stress bench: columns of the nodes whose voltage against vss "
+                             "gives gate_min_v and gate_max_v")
     return parser
 
 
@@ -443,6 +559,8 @@ def measure(options):
         raise MeasureError(f"bench {bench} needs --end")
     if options.settle is not None and bench not in DETECTION_BENCHES:
         raise MeasureError(f"bench {bench} has no settle window")
+    if options.gate_nodes is not None and bench not in DETECTION_BENCHES:
+        raise MeasureError(f"bench {bench} reads no gate stress")
     if bench == "powerup":
         return powerup_runs(options, _nominal_supply(options))
     if options.run or options.clamp_run is not None:
@@ -455,25 +573,39 @@ def measure(options):
         path = os.path.join(_run_folder("no --file"), "waves.txt")
     vdd_nominal = _nominal_supply(options) if bench == "idle" else None
 
-    waves = read_waves(path, BENCH_COLUMNS[bench])
+    nodes = options.gate_nodes or []
+    repeated = sorted({name for name in nodes if nodes.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"gate node {repeated[0]} is given more than once")
+    columns = [name for name in BENCH_COLUMNS[bench] if name not in CODE_BITS]
+    waves = read_waves(path, (*BENCH_COLUMNS[bench], *nodes))
     time = waves["time"]
     check_reach(time, options.until)
-    signals = {name: waves[name] for name in BENCH_COLUMNS[bench]}
+    signals = {name: waves[name] for name in columns}
+    codes = {name: waves[name] for name in CODE_BITS}
+    rails = (time, waves["vdd"], waves["vss"])
 
     if bench in DETECTION_BENCHES:
         figures = detection_figures(time, **signals, start=options.start, end=options.end,
                                     settle=options.settle)
+        figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
+        if nodes:
+            figures.update(gate_stress(waves["vss"], {name: waves[name] for name in nodes}))
     elif bench == "train":
         figures = train_figures(time, **signals, start=options.start)
+        figures.update(code_figures(*rails, codes, options.start))
+        figures["up1_rises"] = rises_of(*rails, codes["up1"], options.start)
     elif bench == "step":
         figures = step_figures(time, **signals, start=options.start)
+        figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
     else:
         figures = idle_figures(time, **signals, vdd_nominal=vdd_nominal)
+        figures.update(code_figures(*rails, codes, time[0]))
     return list(figures.items())
 
 
 def powerup_runs(options, vdd_nominal):
-    """clear_us and bias_start_us of every ramp, then the clamp run's clamp_peak_ua."""
+    """The figures of every ramp, then the clamp run's clamp_peak_ua and dn_code."""
     if options.file is not None or options.until is not None:
         raise MeasureError("bench powerup takes --run FILE UNTIL, not --file or --until")
     if not options.run:
@@ -488,7 +620,7 @@ def powerup_runs(options, vdd_nominal):
         raise MeasureError(f"--clamp-run {options.clamp_run} is not one of the runs "
                            f"({' '.join(names)})")
 
-    pairs, clamp = [], None
+    pairs, clamp, slow_dn = [], None, None
     for name, until_text in options.run:
         try:
             until = _finite(until_text)
@@ -502,11 +634,12 @@ def powerup_runs(options, vdd_nominal):
             figures = powerup_figures(**waves, vdd_nominal=vdd_nominal)
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}") from None
-        pairs += [("clear_us", figures["clear_us"]),
-                  ("bias_start_us", figures["bias_start_us"])]
+        pairs += [(figure, figures[figure]) for figure in
+                  ("clear_us", "bias_start_us", "up_code", "code_clear_us", "code_bubble_ns")]
         if name == options.clamp_run:
             clamp = figures["clamp_peak_ua"]
-    pairs.append(("clamp_peak_ua", clamp))
+            slow_dn = figures["dn_code"]
+    pairs += [("clamp_peak_ua", clamp), ("dn_code", slow_dn)]
     return pairs
 
 

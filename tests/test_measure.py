@@ -26,6 +26,14 @@ IDLE = 50e-9
 # Helpers
 # ---------------------------------------------------------------------------
 
+STRESS_COLUMNS = ("time", "vdd", "vss", "flag", "iclamp")
+IDLE_COLUMNS = ("time", "vdd", "vss", "flag", "isupply")
+
+
+def pick(run, *names):
+    return {name: run[name] for name in names}
+
+
 def parse(text):
     figures = {}
     for line in text.splitlines():
@@ -60,7 +68,7 @@ def spike_options(until=5 * US, start=START, end=SPIKE_END):
 
 
 def detect(run, start=START, end=SPIKE_END):
-    return measure.detection_figures(**run, start=start, end=end)
+    return measure.detection_figures(**pick(run, *STRESS_COLUMNS), start=start, end=end)
 
 
 def step_of(run, start=START):
@@ -82,6 +90,10 @@ def naive_high(run):
 # Positive stresses
 # ---------------------------------------------------------------------------
 
+QUIET_CODES = {"up_code": 0, "dn_code": 0, "code_bubble_ns": 0.0}
+QUIET_AFTER_STRESS = {**QUIET_CODES, "code_clear_us": 0.0}
+
+
 def spike_expected():
     clamp_off = START + 1 * NS + 100 * NS * math.log(20e-3 / (1e-3 - IDLE))
     return {"asserted": 1, "latch_us": 1.5, "rearm_us": 1.504,
@@ -101,7 +113,7 @@ def test_spike_cli(tmp_path, capsys):
     run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)])
     path = waves.write_waves(tmp_path / "waves.txt", run)
     figures = figures_of(capsys, "spike", path, *spike_options())
-    expected = spike_expected()
+    expected = {**spike_expected(), **QUIET_AFTER_STRESS}
     assert list(figures) == list(expected)
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-9), name
@@ -111,7 +123,8 @@ def test_columns_in_any_order_and_extra_ignored(tmp_path, capsys):
     run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)])
     run["isense"] = -3 * run["iclamp"]
     path = waves.write_waves(tmp_path / "waves.txt", run,
-                             order=["flag", "isense", "iclamp", "vss", "vdd"])
+                             order=["flag", "isense", "iclamp", "vss", "vdd",
+                                    *reversed(waves.CODE_BITS)])
     figures = figures_of(capsys, "spike", path, *spike_options())
     assert figures["clamp_peak_ma"] == pytest.approx(20.0, rel=1e-5)
     assert figures["latch_us"] == pytest.approx(1.5, rel=1e-5)
@@ -170,7 +183,7 @@ def test_collapse_with_low_flag_reads_no_rise(tmp_path, capsys):
     printed = figures_of(capsys, "expo_neg", path,
                          *spike_options(end=START + 71 * NS, until=4 * US))
     assert list(printed) == ["asserted", "clamp_on_us", "clamp_peak_ma",
-                             "pin_peak_v", "pin_min_v"]
+                             "pin_peak_v", "pin_min_v", *QUIET_AFTER_STRESS]
     assert printed["asserted"] == 0
 
 
@@ -306,7 +319,7 @@ SETTLE = (START + 20 * NS, START + 50 * NS)
 @pytest.mark.parametrize("ring", [0.05, 0.2])
 def test_pin_ripple_is_peak_to_peak(ring):
     run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=ring)
-    figures = measure.detection_figures(**run, start=START, end=START + 62 * NS,
+    figures = measure.detection_figures(**pick(run, *STRESS_COLUMNS), start=START, end=START + 62 * NS,
                                         settle=SETTLE)
     assert figures["pin_ripple_v"] == pytest.approx(2 * ring, rel=1e-6)
     assert figures["pin_peak_v"] == pytest.approx(4.0, rel=1e-9)
@@ -314,7 +327,7 @@ def test_pin_ripple_is_peak_to_peak(ring):
 
 def test_pin_ripple_ignores_the_overshoot_before_the_window():
     run = waves.clamped_run([(START + 4 * NS, START + 1504 * NS)], ring=0.0)
-    figures = measure.detection_figures(**run, start=START, end=START + 62 * NS,
+    figures = measure.detection_figures(**pick(run, *STRESS_COLUMNS), start=START, end=START + 62 * NS,
                                         settle=SETTLE)
     assert figures["pin_ripple_v"] == pytest.approx(0.0, abs=1e-12)
 
@@ -326,7 +339,7 @@ def test_pin_ripple_cli(tmp_path, capsys):
     plain = figures_of(capsys, "expo_pos", path, *options)
     assert "pin_ripple_v" not in plain
     figures = figures_of(capsys, "expo_pos", path, *options, "--settle", *SETTLE)
-    assert list(figures)[-1] == "pin_ripple_v"
+    assert "pin_ripple_v" in figures
     assert figures["pin_ripple_v"] == pytest.approx(0.3, rel=1e-5)
 
 
@@ -376,7 +389,7 @@ def test_train_counts_three(tmp_path, capsys):
     run = waves.spike_run(pulses, spikes=spikes, stop=30 * US)
     path = waves.write_waves(tmp_path / "waves.txt", run)
     figures = figures_of(capsys, "train", path, "--start", START, "--until", 30 * US)
-    assert figures == {"flags": 3}
+    assert figures == {"flags": 3, **QUIET_CODES, "up1_rises": 0}
 
 
 # ---------------------------------------------------------------------------
@@ -530,10 +543,11 @@ def ramp_expected(clamp):
     slow = 110 * US - 105 * US * 0.01 / 0.86 - 95 * US
     # the 100 us ramp's bump lies at 60 us, where the 10 nA leak reads 5.5 nA
     peaks = {"ramp_1us.txt": 9.0, "ramp_10us.txt": 6.0, "ramp_100us.txt": 3.9955}
-    return [("clear_us", 10.0), ("bias_start_us", fast / US),
-            ("clear_us", 4.0), ("bias_start_us", middle / US),
-            ("clear_us", 0.0), ("bias_start_us", slow / US),
-            ("clamp_peak_ua", peaks[clamp])]
+    quiet = [("up_code", 0), ("code_clear_us", 0.0), ("code_bubble_ns", 0.0)]
+    return [("clear_us", 10.0), ("bias_start_us", fast / US), *quiet,
+            ("clear_us", 4.0), ("bias_start_us", middle / US), *quiet,
+            ("clear_us", 0.0), ("bias_start_us", slow / US), *quiet,
+            ("clamp_peak_ua", peaks[clamp]), ("dn_code", 0)]
 
 
 @pytest.mark.parametrize("clamp", ["ramp_100us.txt", "ramp_1us.txt"])
@@ -639,17 +653,17 @@ def test_idle_gives_settled_current(tmp_path, capsys):
     ramp = (run["time"] > 40 * US) & (run["time"] < 60 * US)
     assert run["isupply"][ramp].mean() == pytest.approx(0.12e-6)
 
-    assert measure.idle_figures(**run, vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
+    assert measure.idle_figures(**pick(run, *IDLE_COLUMNS), vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
     path = waves.write_waves(tmp_path / "waves.txt", run)
     printed = figures_of(capsys, "idle", path, "--vdd", 1.8, "--until", 140 * US)
-    assert printed == {"idle_ua": pytest.approx(0.32, rel=1e-5)}
+    assert printed == {"idle_ua": pytest.approx(0.32, rel=1e-5), **QUIET_CODES}
 
 
 def test_idle_mean_is_time_weighted():
     run = waves.idle_run(tilt=0.1e-6)
     window = (run["time"] >= 109.9 * US) & (run["time"] <= 119.9 * US)
     assert abs(run["isupply"][window].mean() - 0.32e-6) > 0.01e-6
-    assert measure.idle_figures(**run, vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
+    assert measure.idle_figures(**pick(run, *IDLE_COLUMNS), vdd_nominal=1.8)["idle_ua"] == pytest.approx(0.32, rel=1e-6)
 
 
 def test_idle_failures(tmp_path, capsys):
@@ -684,7 +698,8 @@ def garble(lines, text):
     return lines
 
 
-def drop_column(lines, column):
+def drop_column(lines, name):
+    column = lines[0].split().index(name)
     return [" ".join(field for i, field in enumerate(line.split()) if i != column) + "\n"
             for line in lines]
 
@@ -707,7 +722,9 @@ BAD_INPUTS = {
     "garbled_word":  (lambda lines: garble(lines, "abc"), "not a number"),
     "garbled_nan":   (lambda lines: garble(lines, "nan"), "not a number"),
     "garbled_digit": (lambda lines: garble(lines, "1.8e+0O"), "not a number"),
-    "no_iclamp":     (lambda lines: drop_column(lines, 4), "no column 'iclamp'"),
+    "no_iclamp":     (lambda lines: drop_column(lines, "iclamp"), "no column 'iclamp'"),
+    "no_up1":        (lambda lines: drop_column(lines, "up1"), "no column 'up1'"),
+    "no_dn2":        (lambda lines: drop_column(lines, "dn2"), "no column 'dn2'"),
     "time_reversed": (swap_rows, "does not increase"),
 }
 
@@ -774,7 +791,8 @@ def test_post_command_reads_environment(tmp_path):
                           "--clamp-run", "ramp_100us.txt")
     assert result.returncode == 0, result.stderr
     figures = parse(result.stdout)
-    assert list(figures) == ["clear_us", "bias_start_us", "clamp_peak_ua"]
+    assert list(figures) == ["clear_us", "bias_start_us", "up_code", "code_clear_us",
+                             "code_bubble_ns", "clamp_peak_ua", "dn_code"]
     assert figures["clear_us"] == pytest.approx(7.0, rel=1e-5)
     assert figures["clamp_peak_ua"] == pytest.approx(3.9955, rel=1e-5)
 
@@ -798,9 +816,258 @@ def test_rise_within_one_step_of_start_counts():
     flag = np.array([0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0, 0.0])
     zeros = np.zeros_like(time)
     run = {"time": time, "vdd": zeros + 1.8, "vss": zeros, "flag": flag, "iclamp": zeros}
-    figures = measure.detection_figures(**run, start=START, end=SPIKE_END)
+    figures = measure.detection_figures(**pick(run, *STRESS_COLUMNS), start=START, end=SPIKE_END)
     assert figures["asserted"] == 1
     assert figures["latch_us"] == pytest.approx(0.5, rel=1e-9)
     assert figures["rearm_us"] == pytest.approx(0.5, rel=1e-9)
     assert train_of(run) == {"flags": 1}
     assert step_of(run)["asserted"] == 1
+
+
+# ---------------------------------------------------------------------------
+# Converter codes
+# ---------------------------------------------------------------------------
+
+def codes_of(run, start=START, clear_from=START):
+    codes = pick(run, *waves.CODE_BITS)
+    return measure.code_figures(run["time"], run["vdd"], run["vss"], codes, start,
+                                clear_from=clear_from)
+
+
+def staggered(bits, first, fall, spread=1 * NS):
+    """Bits rising one after another from first, all falling at fall."""
+    return {bit: [(first + index * spread, fall)] for index, bit in enumerate(bits)}
+
+
+def test_spike_sets_two_up_bits(tmp_path, capsys):
+    codes = staggered(("up0", "up1"), START + 3 * NS, START + 1803 * NS)
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)], codes=codes)
+    figures = codes_of(run)
+    assert figures == {"up_code": 2, "dn_code": 0, "code_bubble_ns": 0.0,
+                       "code_clear_us": pytest.approx(1.803, rel=1e-9)}
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "spike", path, *spike_options())
+    assert printed["up_code"] == 2
+    assert printed["dn_code"] == 0
+    assert printed["code_clear_us"] == pytest.approx(1.803, rel=1e-5)
+
+
+def test_up_code_from_high_bits_down():
+    # up2 rising first and up0 last passes through 001 and 011, both bubbles
+    codes = {"up2": [(START + 3 * NS, START + 1 * US)], "up1": [(START + 4 * NS, START + 1 * US)],
+             "up0": [(START + 6 * NS, START + 1 * US)]}
+    figures = codes_of(waves.spike_run([], codes=codes))
+    assert figures["up_code"] == 3
+    assert figures["code_bubble_ns"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_dn_code_set_across_collapse(tmp_path, capsys):
+    # every dn bit high through the collapse and 1 us past the recovery; the
+    # bits' rises are placed at the first valid sample, as the flag's are
+    recovery = waves.collapse_recovery()
+    codes = staggered(waves.DN_BITS, START + 2 * NS, recovery + 1 * US, spread=0.0)
+    run = waves.collapse_run([], codes=codes)
+    figures = codes_of(run)
+    assert figures["up_code"] == 0
+    assert figures["dn_code"] == 3
+    assert figures["code_bubble_ns"] == 0.0
+    assert figures["code_clear_us"] == pytest.approx((recovery + 1 * US - START) / US, rel=1e-6)
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "expo_neg", path, *spike_options(end=START + 71 * NS, until=4 * US))
+    assert (printed["up_code"], printed["dn_code"]) == (0, 3)
+
+
+def test_low_code_over_reversed_rails_reads_no_rise():
+    run = waves.collapse_run([])
+    hold = (run["time"] > START + 1 * NS) & (run["time"] < START + 51 * NS)
+    assert ((run["dn0"] - run["vss"]) > (run["vdd"] - run["vss"]) / 2)[hold].all()
+    assert codes_of(run) == {**QUIET_AFTER_STRESS}
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["sine_pos", "sine_neg"])
+def test_codes_in_both_polarities(sign):
+    # the first half cycle sets the code of its own direction
+    own, other = (waves.UP_BITS, waves.DN_BITS) if sign > 0 else (waves.DN_BITS, waves.UP_BITS)
+    codes = {own[0]: [(START + 10 * NS, START + 2 * US)], own[1]: [(START + 12 * NS, START + 1.5 * US)],
+             other[0]: [(START + 60 * NS, START + 1 * US)]}
+    figures = codes_of(waves.sine_run([], sign, codes=codes))
+    up, dn = (2, 1) if sign > 0 else (1, 2)
+    assert (figures["up_code"], figures["dn_code"]) == (up, dn)
+    assert figures["code_clear_us"] == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("widths", [(30, 8), (8, 30)])
+def test_longest_bubble_both_orders(widths):
+    # up1 alone (010) for each width, once in each direction
+    first, second = START + 100 * NS, START + 600 * NS
+    codes = {"up1": [(first, first + widths[0] * NS), (second, second + widths[1] * NS)],
+             "dn0": [(START + 50 * NS, START + 70 * NS)]}
+    figures = codes_of(waves.spike_run([], codes=codes))
+    assert figures["code_bubble_ns"] == pytest.approx(30.0, rel=1e-9)
+    assert figures["up_code"] == 0
+    assert figures["dn_code"] == 1
+
+
+def test_bubble_spans_changing_states():
+    # 010 from 100 ns, 011 from 105 ns (up2 without up0) and 101 from 110 ns
+    codes = {"up1": [(START + 100 * NS, START + 110 * NS)],
+             "up2": [(START + 105 * NS, START + 140 * NS)],
+             "up0": [(START + 110 * NS, START + 140 * NS)]}
+    figures = codes_of(waves.spike_run([], codes=codes))
+    # three bubble states in a row are one stretch of 40 ns
+    assert figures["code_bubble_ns"] == pytest.approx(40.0, rel=1e-9)
+    assert figures["up_code"] == 0
+
+
+def test_code_before_start_is_not_counted():
+    codes = {"up0": [(0.3 * US, 0.4 * US)], "up1": [(0.3 * US, 0.4 * US)],
+             "dn0": [(START + 5 * NS, START + 100 * NS)]}
+    figures = codes_of(waves.spike_run([], codes=codes))
+    assert (figures["up_code"], figures["dn_code"]) == (0, 1)
+    assert figures["code_clear_us"] == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("falls", [(2.5, 0.7), (0.7, 2.5)])
+def test_code_clear_takes_last_fall(falls):
+    codes = {"dn0": [(START + 5 * NS, START + falls[0] * US)],
+             "up0": [(START + 5 * NS, START + falls[1] * US)]}
+    assert codes_of(waves.spike_run([], codes=codes))["code_clear_us"] == pytest.approx(2.5, rel=1e-9)
+
+
+def test_code_high_at_end_fails(tmp_path, capsys):
+    run = waves.spike_run([(START + 4 * NS, START + 1504 * NS)],
+                          codes={"up1": [(START + 4 * NS, 6 * US)]})
+    with pytest.raises(measure.MeasureError, match="up1 still high"):
+        codes_of(run)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    check_failure(capsys, "spike", path, *spike_options(), message="up1 still high")
+
+
+def test_missing_code_bit_fails():
+    run = waves.spike_run([])
+    codes = pick(run, *waves.CODE_BITS[:-1])
+    with pytest.raises(measure.MeasureError, match="no code bit dn2"):
+        measure.code_figures(run["time"], run["vdd"], run["vss"], codes, START)
+
+
+def test_train_counts_up1_rises(tmp_path, capsys):
+    spikes = (START, START + 10 * US, START + 20 * US)
+    pulses = [(s + 4 * NS, s + 1204 * NS) for s in spikes]
+    up1 = [(0.2 * US, 0.3 * US)] + [(s + 5 * NS, s + 905 * NS) for s in spikes]
+    run = waves.spike_run(pulses, spikes=spikes, stop=30 * US,
+                          codes={"up0": [(s + 4 * NS, s + 1004 * NS) for s in spikes], "up1": up1})
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "train", path, "--start", START, "--until", 30 * US)
+    assert figures["up1_rises"] == 3
+    assert figures["up_code"] == 2
+    assert figures["flags"] == 3
+
+
+def test_step_prints_codes(tmp_path, capsys):
+    run = waves.step_run(start=2 * US, codes={"dn0": [(22.01 * US, 22.5 * US)]})
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "step", path, "--start", 2 * US, "--until", 30 * US)
+    assert (figures["up_code"], figures["dn_code"]) == (0, 1)
+    assert figures["code_clear_us"] == pytest.approx(20.5, rel=1e-5)
+
+
+def test_idle_reads_codes_over_the_whole_run(tmp_path, capsys):
+    run = waves.idle_run(codes={"up0": [(105 * US, 106 * US)]})
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "idle", path, "--vdd", 1.8, "--until", 140 * US)
+    assert printed["up_code"] == 1
+    assert printed["idle_ua"] == pytest.approx(0.32, rel=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Gate stress
+# ---------------------------------------------------------------------------
+
+def gate_run(order):
+    """A -6 V pulse's pins with two nodes of unequal swing, and vss moving."""
+    run = waves.expo_run([(START + 60 * NS, START + 1 * US)], -3.2)
+    shape = (run["vdd"] - 1.8) / -3.2
+    run["vss"] = 0.3 * shape
+    swings = [(-2.9, 0.4), (-1.1, 1.6)]
+    first, second = (swings[index] for index in order)
+    run["rc"] = run["vss"] + first[0] * shape + first[1] * shape ** 2
+    run["u0"] = run["vss"] + second[0] * shape + second[1] * shape ** 2
+    return run
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_gate_stress_against_vss_both_orders(tmp_path, capsys, order):
+    run = gate_run(order)
+    figures = measure.gate_stress(run["vss"], pick(run, "rc", "u0"))
+    assert figures["gate_min_v"] == pytest.approx(-2.5, rel=1e-9)
+    assert figures["gate_max_v"] == pytest.approx(0.5, rel=1e-6)
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "expo_neg", path, *spike_options(end=START + 251 * NS, until=4 * US),
+                         "--gate-nodes", "rc", "u0")
+    assert printed["gate_min_v"] == pytest.approx(-2.5, rel=1e-5)
+    assert printed["gate_max_v"] == pytest.approx(0.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("options, message", [
+    (("--gate-nodes", "rc", "d2"), "no column 'd2'"),
+    (("--gate-nodes", "rc", "rc"), "more than once"),
+])
+def test_gate_stress_failures(tmp_path, capsys, options, message):
+    path = waves.write_waves(tmp_path / "waves.txt", gate_run((0, 1)))
+    check_failure(capsys, "expo_neg", path, *spike_options(end=START + 251 * NS, until=4 * US),
+                  *options, message=message)
+
+
+def test_gate_stress_only_for_stress_benches(tmp_path, capsys):
+    path = waves.write_waves(tmp_path / "waves.txt", waves.step_run(start=2 * US))
+    check_failure(capsys, "step", path, "--start", 2 * US, "--until", 30 * US,
+                  "--gate-nodes", "rc", message="reads no gate stress")
+
+
+# ---------------------------------------------------------------------------
+# Power-up from the source (review finding 22)
+# ---------------------------------------------------------------------------
+
+def test_powerup_clear_from_source_with_loaded_pins():
+    # Set latches hold the pins 20 mV below the 1.8 V source until the flag
+    # clears 7 us after the source reaches 1.62 V, so the pins reach 1.62 V
+    # only when the flag clears; from the pins clear_us would read near 0.
+    reached = 5 * US + 90 * US
+    run = waves.powerup_run(1.8, clear_at=reached + 7 * US, sag=0.2, top=1.8)
+    pins_reach = measure.first_reaching(run["time"], run["vdd"] - run["vss"], 1.62)
+    assert pins_reach > reached + 6.9 * US
+    figures = measure.powerup_figures(**run, vdd_nominal=1.8)
+    assert figures["clear_us"] == pytest.approx(7.0, rel=1e-9)
+
+
+def test_powerup_without_source_fails(tmp_path, capsys):
+    run = waves.powerup_run(1.8, clear_at=None)
+    del run["source"]
+    path = waves.write_waves(tmp_path / "ramp.txt", run)
+    ramp_failure(tmp_path, capsys, [(str(path), 200 * US)], "no column 'source'")
+
+
+def test_powerup_codes_of_each_ramp(tmp_path, capsys):
+    # a dn bit high from the 1 us ramp until 12 us after the source reaches
+    # 1.62 V, and up0 set on the 10 us ramp; the 100 us ramp gives dn_code
+    fast = waves.powerup_run(1.8, ramp=1 * US, stop=50 * US, step=0.2 * US,
+                             bias=[(5 * US, 0.0), (20.9 * US, 0.86)],
+                             codes={"dn0": [(5.5 * US, 17.9 * US)]})
+    middle = waves.powerup_run(1.8, ramp=10 * US, stop=60 * US, step=0.2 * US,
+                               bias=[(5 * US, 0.0), (19 * US, 0.86)],
+                               codes={"up0": [(13 * US, 16 * US)]})
+    slow = waves.powerup_run(1.8, codes={"dn0": [(99 * US, 100 * US)], "dn1": [(99 * US, 100 * US)]})
+    runs = []
+    for name, run, until in (("ramp_1us.txt", fast, 50 * US), ("ramp_10us.txt", middle, 60 * US),
+                             ("ramp_100us.txt", slow, 200 * US)):
+        runs.append((str(waves.write_waves(tmp_path / name, run)), until))
+    printed = pairs_of(capsys, "--vdd", 1.8, *powerup_options(*runs))
+    by_name = {}
+    for name, value in printed:
+        by_name.setdefault(name, []).append(value)
+    assert by_name["up_code"] == [0, 1, 0]
+    assert by_name["code_clear_us"] == pytest.approx([12.0, 2.0, 5.0], rel=1e-5)
+    assert by_name["dn_code"] == [2]
