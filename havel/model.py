@@ -43,8 +43,6 @@ RAMP_SLOPE     = 1e6         # V/s, supply ramp with rc held
 CHARGE_STEP    = 1e-6        # A, current step into node a
 COUPLING_SWING = 1.0         # V, ramp on vdd or rc with node a held
 
-CODE_BITS = ("up0", "up1", "up2", "dn0", "dn1", "dn2")
-
 MN1_LOW        = 10e-6       # A, square-law fitting points of Mn1
 MN1_HIGH       = 100e-6      # A
 SOFT_LIMITS    = (1e-3, 0.5) # V, search range of Mn1's turn-on width
@@ -281,7 +279,7 @@ def fixture(top):
 
 def codes(suffix):
     """Code bit nets of one top-level copy in a fit deck."""
-    return " ".join(f"{bit}_{suffix}" for bit in CODE_BITS)
+    return " ".join(f"{bit}_{suffix}" for bit in measure.CODE_BITS)
 
 
 def timer_deck(header, netlist):
@@ -498,10 +496,10 @@ def model_include(folder, parameters):
     path = folder / "havel_fit.inc"
     path.write_text("\n".join([
         "* HAVEL detector as its Verilog-A model, written by havel.model",
-        f".subckt havel vdd vss flag {' '.join(CODE_BITS)}",
+        f".subckt havel vdd vss flag {' '.join(measure.CODE_BITS)}",
         "nmodel  vdd vss flag  havel_fit",
         "* no converter in the model yet: every code bit held low",
-        *[f"rcode_{bit}  {bit}  vss  1k" for bit in CODE_BITS],
+        *[f"rcode_{bit}  {bit}  vss  1k" for bit in measure.CODE_BITS],
         ".ends havel",
         parameters.card(),
         "",
