@@ -9,8 +9,12 @@ module havel_capture (
     input  logic       rst_n,
     input  logic       flag,
     input  logic       clear,
+    input  logic [2:0] up,
+    input  logic [2:0] dn,
     output logic       sticky,
-    output logic [7:0] count
+    output logic [7:0] count,
+    output logic [2:0] level_up,
+    output logic [2:0] level_dn
 );
 
     logic [1:0] reset_sync;
@@ -18,6 +22,12 @@ module havel_capture (
     logic [1:0] flag_sync;
     logic       flag_last;
     logic       rise;
+    logic [5:0] code;
+    logic [5:0] code_meta;
+    logic [5:0] code_sync;
+    logic [5:0] code_last;
+    logic [5:0] code_rise;
+    logic [5:0] level;
 
     // Reset release synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -58,5 +68,37 @@ module havel_capture (
                 count <= count + 8'd1;
         end
     end
+
+    // Code synchronisers and rise detectors, one per bit as for the flag
+    assign code = {dn, up};
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            code_meta <= '0;
+            code_sync <= '0;
+            code_last <= '0;
+        end else begin
+            code_meta <= code;
+            code_sync <= code_meta;
+            code_last <= code_sync;
+        end
+    end
+
+    assign code_rise = code_sync & ~code_last;
+
+    // Level register
+    // Bits are set by rises only, never by a code bit that is still high, so
+    // that a clear written during a long code pulse stays cleared.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            level <= '0;
+        else if (clear)
+            level <= code_rise;
+        else
+            level <= level | code_rise;
+    end
+
+    assign level_up = level[2:0];
+    assign level_dn = level[5:3];
 
 endmodule
