@@ -16,17 +16,25 @@ module havel_capture_reset_tb;
     logic [1:0] rst_n;
     logic [1:0] flag;
     logic [1:0] clear;
+    logic [2:0] up [2];
+    logic [2:0] dn [2];
     logic [1:0] sticky;
     logic [7:0] count [2];
+    logic [2:0] level_up [2];
+    logic [2:0] level_dn [2];
 
     for (genvar i = 0; i < 2; i++) begin : copy
         havel_capture dut (
-            .clk    (clk),
-            .rst_n  (rst_n[i]),
-            .flag   (flag[i]),
-            .clear  (clear[i]),
-            .sticky (sticky[i]),
-            .count  (count[i])
+            .clk      (clk),
+            .rst_n    (rst_n[i]),
+            .flag     (flag[i]),
+            .clear    (clear[i]),
+            .up       (up[i]),
+            .dn       (dn[i]),
+            .sticky   (sticky[i]),
+            .count    (count[i]),
+            .level_up (level_up[i]),
+            .level_dn (level_dn[i])
         );
     end
 
@@ -35,9 +43,10 @@ module havel_capture_reset_tb;
     int unknown_outputs = 0;
 
     task automatic sample_outputs(int copy_index);
-        logic [8:0] outputs;
+        logic [14:0] outputs;
 
-        outputs = {sticky[copy_index], count[copy_index]};
+        outputs = {sticky[copy_index], count[copy_index],
+                   level_up[copy_index], level_dn[copy_index]};
         foreach (outputs[i])
             if ($isunknown(outputs[i]))
                 unknown_outputs++;
@@ -49,10 +58,14 @@ module havel_capture_reset_tb;
         rst_n[copy_index] = 1'b0;
         flag[copy_index]  = 1'bx;
         clear[copy_index] = 1'bx;
+        up[copy_index]    = 3'bxxx;
+        dn[copy_index]    = 3'bxxx;
         repeat (5) @(posedge clk);
         #4;
         flag[copy_index]  = level;
         clear[copy_index] = level;
+        up[copy_index]    = {3{level}};
+        dn[copy_index]    = {3{level}};
         #3;
         rst_n[copy_index] = 1'b1;
         sample_outputs(copy_index);
@@ -65,15 +78,23 @@ module havel_capture_reset_tb;
     task automatic two_resets(int copy_index, logic first_level);
         reset_and_release(copy_index, first_level);
 
-        // one flag pulse between the two resets
+        // one flag and code pulse between the two resets
         @(posedge clk);
         #5;
         clear[copy_index] = 1'b0;
         flag[copy_index]  = 1'b0;
+        up[copy_index]    = 3'b000;
+        dn[copy_index]    = 3'b000;
         repeat (3) @(posedge clk);
-        #5 flag[copy_index] = 1'b1;
+        #5;
+        flag[copy_index] = 1'b1;
+        up[copy_index]   = 3'b111;
+        dn[copy_index]   = 3'b111;
         repeat (3) @(posedge clk);
-        #5 flag[copy_index] = 1'b0;
+        #5;
+        flag[copy_index] = 1'b0;
+        up[copy_index]   = 3'b000;
+        dn[copy_index]   = 3'b000;
         repeat (4) @(posedge clk);
 
         #5 reset_and_release(copy_index, !first_level);

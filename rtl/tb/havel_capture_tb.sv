@@ -14,16 +14,23 @@ module havel_capture_tb;
     logic       rst_n = 1'b0;
     logic       flag  = 1'b0;
     logic       clear = 1'b0;
+    logic [5:0] code  = '0;
     logic       sticky;
     logic [7:0] count;
+    logic [2:0] level_up;
+    logic [2:0] level_dn;
 
     havel_capture dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .flag   (flag),
-        .clear  (clear),
-        .sticky (sticky),
-        .count  (count)
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .flag     (flag),
+        .clear    (clear),
+        .up       (code[2:0]),
+        .dn       (code[5:3]),
+        .sticky   (sticky),
+        .count    (count),
+        .level_up (level_up),
+        .level_dn (level_dn)
     );
 
     always #10 clk = ~clk;
@@ -34,8 +41,10 @@ module havel_capture_tb;
     bit checking = 1'b0;
 
     // Pulses that the flag has carried past a sampling edge since the
-    // last clear or reset, kept apart from the cycle model below
-    int expected_rises = 0;
+    // last clear or reset, and code bits that have, kept apart from the
+    // cycle model below
+    int         expected_rises = 0;
+    logic [5:0] expected_level = '0;
 
     function automatic void fail(string text);
         failures++;
@@ -53,11 +62,24 @@ module havel_capture_tb;
     logic [1:0] model_release;
     logic [2:0] model_history;
     logic       model_rise;
+    logic [5:0] model_level;
+    logic [2:0] model_code_history [6];
+    logic [5:0] model_code_rise;
+    logic [5:0] model_code_rise_last;
+    int         model_cycles;
 
     int clears_with_rise    = 0;
     int clears_without_rise = 0;
     int saturated_rises     = 0;
     int resets_with_count   = 0;
+
+    int         clears_with_code_rise     = 0;
+    int         clears_with_code_high     = 0;
+    int         clears_between_code_rises = 0;
+    int         joint_code_rises          = 0;
+    int         split_code_rises          = 0;
+    int         release_code_rises        = 0;
+    logic [5:0] levels_seen               = '0;
 
     // The model samples flag, clear and rst_n at the rising edge, where the
     // bench never changes them, so it shares no race with the design.
@@ -69,6 +91,11 @@ module havel_capture_tb;
             model_history = 3'b000;
             model_sticky  = 1'b0;
             model_count   = 8'd0;
+            model_level   = '0;
+            model_cycles  = 0;
+            model_code_rise_last = '0;
+            foreach (model_code_history[b])
+                model_code_history[b] = 3'b000;
         end else begin
             if (model_release[1]) begin
                 model_rise = model_history[1] && !model_history[2];
@@ -87,16 +114,54 @@ module havel_capture_tb;
                         model_count = model_count + 8'd1;
                 end
                 model_history = {model_history[1:0], flag};
+
+                foreach (model_code_history[b])
+                    model_code_rise[b] = model_code_history[b][1] && !model_code_history[b][2];
+                code_coverage();
+                if (clear)
+                    model_level = model_code_rise;
+                else
+                    model_level = model_level | model_code_rise;
+                foreach (model_code_history[b])
+                    model_code_history[b] = {model_code_history[b][1:0], code[b]};
+                model_code_rise_last = model_code_rise;
+                model_cycles++;
             end
             model_release = {model_release[0], 1'b1};
         end
     end
+
+    // Code coverage
+    // Bits 1, 2, 4 and 5 are each paired with the bit below them.
+    function automatic void code_coverage();
+        levels_seen |= model_code_rise;
+        if (model_cycles == 2 && model_code_rise != 0)
+            release_code_rises++;
+        if (clear && model_code_rise != 0)
+            clears_with_code_rise++;
+        foreach (model_code_history[b])
+            if (clear && model_code_history[b][1] && model_code_history[b][2])
+                clears_with_code_high++;
+        for (int b = 1; b < 6; b++)
+            if (b != 3 && model_code_rise[b]) begin
+                if (model_code_rise[b - 1])
+                    joint_code_rises++;
+                if (model_code_rise_last[b - 1]) begin
+                    split_code_rises++;
+                    if (clear)
+                        clears_between_code_rises++;
+                end
+            end
+    endfunction
 
     // every cycle, between rising edges
     always @(negedge clk) begin
         if (checking && (sticky !== model_sticky || count !== model_count))
             fail($sformatf("sticky %b count %0d, model %b %0d",
                            sticky, count, model_sticky, model_count));
+        if (checking && {level_dn, level_up} !== model_level)
+            fail($sformatf("level_dn %b level_up %b, model %b %b",
+                           level_dn, level_up, model_level[5:3], model_level[2:0]));
     end
 
     // reset is asserted without waiting for the clock
@@ -104,6 +169,8 @@ module havel_capture_tb;
         #0.001;
         if (checking && (sticky !== 1'b0 || count !== 8'd0))
             fail($sformatf("sticky %b count %0d 1 ps into reset", sticky, count));
+        if (checking && (level_up !== 3'b000 || level_dn !== 3'b000))
+            fail($sformatf("level_dn %b level_up %b 1 ps into reset", level_dn, level_up));
     end
 
     // -----------------------------------------------------------------------
@@ -140,6 +207,11 @@ module havel_capture_tb;
         flag = value;
     endtask
 
+    task automatic set_code(int index, logic value);
+        leave_edge();
+        code[index] = value;
+    endtask
+
     task automatic set_reset(logic value);
         leave_edge();
         rst_n = value;
@@ -166,6 +238,23 @@ module havel_capture_tb;
         wait_ps(low_ps);
     endtask
 
+    // One pulse on a code bit after a delay, with no low time after it
+    task automatic code_pulse(int index, int delay_ps, int high_ps);
+        longint rise_ps;
+        longint fall_ps;
+
+        if (high_ps == 0)
+            return;
+        wait_ps(delay_ps);
+        set_code(index, 1'b1);
+        rise_ps = now_ps();
+        wait_ps(high_ps);
+        set_code(index, 1'b0);
+        fall_ps = now_ps();
+        if (rise_ps + PERIOD_PS - clock_phase(rise_ps) < fall_ps)
+            expected_level[index] = 1'b1;
+    endtask
+
     task automatic check_count(string label);
         int expected;
 
@@ -175,6 +264,9 @@ module havel_capture_tb;
         if (count !== expected[7:0] || sticky !== (expected != 0))
             fail($sformatf("%s: sticky %b count %0d, expected %0d pulses",
                            label, sticky, count, expected));
+        if ({level_dn, level_up} !== expected_level)
+            fail($sformatf("%s: level_dn %b level_up %b, expected %b %b",
+                           label, level_dn, level_up, expected_level[5:3], expected_level[2:0]));
     endtask
 
     task automatic firmware_clear();
@@ -183,6 +275,72 @@ module havel_capture_tb;
         @(negedge clk);
         clear = 1'b0;
         expected_rises = 0;
+        expected_level = '0;
+    endtask
+
+    function automatic logic [2:0] thermometer(int level);
+        return 3'b111 >> (3 - level);
+    endfunction
+
+    // One disturbance: the flag and a thermometer code in each direction.
+    // Each code rises bit by bit, lowest first, over spread_ps, and each bit
+    // and the flag last their own time. Low time follows the last fall.
+    task automatic disturbance(int up_level, int dn_level, int spread_ps, int low_ps);
+        int delays[6];
+        int lengths[6];
+        int flag_ps;
+        int level;
+        int position;
+
+        foreach (delays[b]) begin
+            level      = b < 3 ? up_level : dn_level;
+            position   = b % 3;
+            delays[b]  = position == 0         ? 0
+                       : position == level - 1 ? spread_ps
+                       :                         random_range(0, spread_ps);
+            lengths[b] = position < level ? pulse_length() : 0;
+        end
+        flag_ps = pulse_length();
+
+        fork
+            flag_pulse(flag_ps, 0);
+            code_pulse(0, delays[0], lengths[0]);
+            code_pulse(1, delays[1], lengths[1]);
+            code_pulse(2, delays[2], lengths[2]);
+            code_pulse(3, delays[3], lengths[3]);
+            code_pulse(4, delays[4], lengths[4]);
+            code_pulse(5, delays[5], lengths[5]);
+        join
+        wait_ps(low_ps);
+    endtask
+
+    // latch times of 0.3 to 3 us, with pulses down to 40 ns and up to 5 us
+    function automatic int pulse_length();
+        case (random_range(0, 3))
+            0:       return random_range(40_000, 300_000);
+            1, 2:    return random_range(300_000, 3_000_000);
+            default: return random_range(3_000_000, 5_000_000);
+        endcase
+    endfunction
+
+    // Code bit rises 5 ns after an edge. Its rise reaches the level register
+    // at the third edge after that, and clear is held across edge 3 + offset.
+    task automatic clear_against_code_rise(int index, int offset, logic expected);
+        at_phase(5_000);
+        set_code(index, 1'b1);
+        repeat (2 + offset) @(posedge clk);
+        @(negedge clk);
+        clear = 1'b1;
+        @(negedge clk);
+        clear = 1'b0;
+        repeat (5) @(posedge clk);
+        wait_ps(7_000);
+        set_code(index, 1'b0);
+        wait_ps(100_000);
+        expected_rises = 0;
+        expected_level = '0;
+        expected_level[index] = expected;
+        check_count($sformatf("clear at rise offset %0d of code bit %0d", offset, index));
     endtask
 
     // Flag rises 5 ns after an edge. Its rise reaches the counter at the
@@ -209,6 +367,7 @@ module havel_capture_tb;
 
     int phases[3]  = '{1, 10_000, PERIOD_PS - 1};
     int lengths[5] = '{40_000, 40_001, 60_000, 1_000_000, 9_000_000};
+    int code_lengths[6] = '{40_000, 40_001, 60_000, 300_000, 3_000_000, 5_000_000};
 
     initial begin
         // power-up reset
@@ -312,6 +471,111 @@ module havel_capture_tb;
         expected_rises = 1;
         check_count("flag high across reset");
 
+        // code pulses on every bit, 40 ns to 5 us at the edge phases, then
+        // shorter than a clock period, each checked on its own
+        for (int index = 0; index < 6; index++) begin
+            foreach (phases[p])
+                foreach (code_lengths[l]) begin
+                    at_phase(phases[p]);
+                    code_pulse(index, 0, code_lengths[l]);
+                    wait_ps(40_000);
+                end
+            check_count($sformatf("pulses on code bit %0d", index));
+            firmware_clear();
+
+            for (int i = 0; i < 20; i++) begin
+                code_pulse(index, random_range(60_000, 200_000), random_range(1, PERIOD_PS - 1));
+                check_count($sformatf("short pulse on code bit %0d", index));
+                firmware_clear();
+            end
+        end
+
+        // disturbances in small groups, codes rising over 0 to 5 ns
+        for (int group = 0; group < 60; group++) begin
+            int up_level;
+            int dn_level;
+            int highest_up;
+            int highest_dn;
+
+            highest_up = 0;
+            highest_dn = 0;
+            repeat (random_range(1, 4)) begin
+                case (random_range(0, 3))
+                    0:       begin up_level = random_range(1, 3); dn_level = 0; end
+                    1:       begin up_level = 0; dn_level = random_range(1, 3); end
+                    2:       begin up_level = random_range(1, 3); dn_level = random_range(1, 3); end
+                    default: begin up_level = 0; dn_level = 3; end
+                endcase
+                disturbance(up_level, dn_level, group % 5 == 0 ? 0 : random_range(0, 5_000),
+                            random_range(40_000, 2_000_000));
+                if (up_level > highest_up)
+                    highest_up = up_level;
+                if (dn_level > highest_dn)
+                    highest_dn = dn_level;
+            end
+            check_count($sformatf("disturbance group %0d", group));
+            if (level_up !== thermometer(highest_up) || level_dn !== thermometer(highest_dn))
+                fail($sformatf("group %0d: level_dn %b level_up %b, highest levels %0d %0d",
+                               group, level_dn, level_up, highest_dn, highest_up));
+            firmware_clear();
+        end
+
+        // clear one cycle before, in and after the cycle of a code rise
+        for (int index = 0; index < 6; index++)
+            for (int offset = -1; offset <= 1; offset++)
+                clear_against_code_rise(index, offset, offset <= 0);
+
+        // clear 1 us into 2 us code pulses, bit by bit and all at once
+        for (int index = 0; index < 6; index++) begin
+            at_phase(random_range(1, PERIOD_PS - 1));
+            set_code(index, 1'b1);
+            wait_ps(1_000_000);
+            firmware_clear();
+            wait_ps(1_000_000);
+            set_code(index, 1'b0);
+            wait_ps(100_000);
+            check_count($sformatf("clear while code bit %0d is high", index));
+        end
+        at_phase(random_range(1, PERIOD_PS - 1));
+        for (int index = 0; index < 6; index++)
+            set_code(index, 1'b1);
+        wait_ps(1_000_000);
+        firmware_clear();
+        wait_ps(1_000_000);
+        for (int index = 0; index < 6; index++)
+            set_code(index, 1'b0);
+        wait_ps(100_000);
+        check_count("clear while both codes are high");
+
+        // clear between the rises of one code
+        for (int index = 0; index < 6; index++)
+            if (index % 3 != 2)
+                for (int offset = 0; offset <= 1; offset++)
+                    clear_between_code_rises(index, offset);
+
+        // reset across code pulses: a bit still high at release is a rise,
+        // one that falls while reset is asserted is not
+        at_phase(2_000);
+        for (int index = 0; index < 5; index++)
+            set_code(index, 1'b1);
+        wait_ps(30_000);
+        set_reset(1'b0);
+        wait_ps(25_000);
+        set_code(4, 1'b0);
+        wait_ps(10_000);
+        set_code(5, 1'b1);
+        repeat (3) @(posedge clk);
+        wait_ps(9_000);
+        set_reset(1'b1);
+        repeat (6) @(posedge clk);
+        for (int index = 0; index < 6; index++)
+            set_code(index, 1'b0);
+        wait_ps(100_000);
+        expected_rises = 0;
+        expected_level = 6'b101_111;
+        check_count("codes high across reset");
+        firmware_clear();
+
         // cases the model must have seen
         if (clears_with_rise == 0)
             fail("no clear met a rise");
@@ -321,9 +585,27 @@ module havel_capture_tb;
             fail("no rise at a count of 255");
         if (resets_with_count == 0)
             fail("no reset with a count held");
+        if (levels_seen != 6'b111_111)
+            fail($sformatf("rises seen on code bits %b only", levels_seen));
+        if (clears_with_code_rise == 0)
+            fail("no clear met a code rise");
+        if (clears_with_code_high == 0)
+            fail("no clear while a code bit was high");
+        if (clears_between_code_rises == 0)
+            fail("no clear between the rises of one code");
+        if (joint_code_rises == 0)
+            fail("no two bits of a code rose in one cycle");
+        if (split_code_rises == 0)
+            fail("no two bits of a code rose in successive cycles");
+        if (release_code_rises == 0)
+            fail("no code bit high at reset release");
 
         $display("clears with a rise %0d, without %0d, rises at 255 %0d, resets mid-count %0d",
                  clears_with_rise, clears_without_rise, saturated_rises, resets_with_count);
+        $display("clears with a code rise %0d, with a code bit high %0d, between code rises %0d",
+                 clears_with_code_rise, clears_with_code_high, clears_between_code_rises);
+        $display("code rises in one cycle %0d, in successive cycles %0d, at reset release %0d",
+                 joint_code_rises, split_code_rises, release_code_rises);
         $display("failures = %0d", failures);
         $finish;
     end
@@ -333,6 +615,33 @@ module havel_capture_tb;
         repeat (75)
             flag_pulse(high_ps, 10_000_000 - high_ps);
         check_count($sformatf("burst of %0d ns flags", high_ps / 1000));
+        firmware_clear();
+    endtask
+
+    // The lower bit rises 2 ns before an edge and the upper bit 3 ns after
+    // it, so their rises reach the level register one cycle apart. A clear
+    // across the upper rise keeps that rise alone (offset 1), one across the
+    // lower rise keeps both (offset 0).
+    task automatic clear_between_code_rises(int index, int offset);
+        at_phase(PERIOD_PS - 2_000);
+        set_code(index, 1'b1);
+        wait_ps(5_000);
+        set_code(index + 1, 1'b1);
+        repeat (1 + offset) @(posedge clk);
+        @(negedge clk);
+        clear = 1'b1;
+        @(negedge clk);
+        clear = 1'b0;
+        wait_ps(500_000);
+        set_code(index + 1, 1'b0);
+        set_code(index, 1'b0);
+        wait_ps(100_000);
+        expected_rises = 0;
+        expected_level = '0;
+        expected_level[index + 1] = 1'b1;
+        expected_level[index]     = offset == 0;
+        check_count($sformatf("clear between rises of code bits %0d and %0d, offset %0d",
+                              index, index + 1, offset));
         firmware_clear();
     endtask
 
