@@ -14,12 +14,12 @@ set_timing_derate -late  1.05
 
 # firmware side, in the clock domain
 set_input_delay  4.0 -clock clk [get_ports clear]
-set_output_delay 4.0 -clock clk [get_ports {sticky count[*]}]
+set_output_delay 4.0 -clock clk [get_ports {sticky count[*] level_up[*] level_dn[*]}]
 
-# flag comes from the detector and rst_n from the power-on reset, both
-# without a clock. Each enters through a two-stage synchroniser, so its
-# paths are not timed.
-set_false_path -from [get_ports {flag rst_n}]
+# flag and the code bits come from the detector and rst_n from the power-on
+# reset, all without a clock. Each enters through a two-stage synchroniser,
+# so its paths are not timed.
+set_false_path -from [get_ports {flag up[*] dn[*] rst_n}]
 
 set_input_transition 0.2  [all_inputs]
 set_load             0.01 [all_outputs]
