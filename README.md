@@ -77,7 +77,13 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 
 ## 4 Capture logic
 
-havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag passes a two-stage synchroniser and a rise detector, and each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high. A rise in the same cycle as clear is kept, so count reads 1 afterwards. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves the flag synchroniser at 0, so a flag that is already high at the release counts as one rise. The table gives the ports.
+havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag passes a two-stage synchroniser and a rise detector, and each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high. A rise in the same cycle as clear is kept, so count reads 1 afterwards. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves the flag synchroniser at 0, so a flag that is already high at the release counts as one rise.
+
+The level converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous like the flag, and each bit passes its own synchroniser and rise detector. A rise sets its bit of the level register, which clear empties together with sticky and count. As for the flag, a rise in the clear cycle is kept and a bit that is high at reset release counts as one rise. A bit is set by a rise and never by a high level, so a clear written while a code bit is still high leaves that bit cleared until its next rise (HAVEL design review, case 21). Because the codes are thermometer codes, level_up and level_dn hold the highest level seen since the last clear.
+
+The bits of one code rise within a few nanoseconds of each other and can be sampled on two successive clock edges, so their rises reach the register one cycle apart. A clear written in the cycle of the upper rise keeps that rise alone, and level_up then reads 010, for example. The highest set bit still gives the level of that disturbance.
+
+The table gives the ports.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -85,29 +91,46 @@ havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital dom
 | rst_n | in | reset, asserted asynchronously, released on the second rising clock edge after it goes high |
 | flag | in | detector flag, asynchronous |
 | clear | in | one-cycle firmware write, synchronous to clk |
+| up[2:0] | in | overshoot code, thermometer, asynchronous |
+| dn[2:0] | in | dip code, thermometer, asynchronous |
 | sticky | out | set by a flag rise, cleared by clear |
 | count[7:0] | out | flag rises since the last clear or reset, saturating at 255 |
+| level_up[2:0] | out | up bits that rose since the last clear or reset |
+| level_dn[2:0] | out | dn bits that rose since the last clear or reset |
 
 ### 4.1 Verification
 
 The command bench logic (`make logic`) compiles two testbenches with Icarus Verilog and runs them. It fails when either does not compile, does not finish or does not print its figure.
 
-rtl/tb/havel_capture_tb.sv drives the flag as the detector does and prints `failures`. A cycle model of the block checks sticky and count at every falling clock edge and 1 ps into every reset. A second expectation, counted from the stimulus alone (every pulse that a rising edge samples high is one rise), is compared at quiet points. With a fixed seed the stimulus holds 200 pulses of 40 ns to 9 us (half of them under 200 ns) with low times of 40 ns to 3 us at random phases, pulses of 40 ns to 9 us starting 1 ps, 10 ns and 19.999 ns after a clock edge, three 100 kHz bursts of 75 flags (40 ns, 2.2 us and 9 us long), 203 pulses shorter than a clock period and three of exactly one period, 300 pulses for saturation, clear one cycle before, in and after the cycle of a rise, clear with the flag held high and with the flag low, 20 resets in the middle of a count at random phases, and a reset across a flag pulse. The bench fails when the model has seen no clear in a rise cycle, no clear without one, no rise at 255 or no reset with a count held.
+rtl/tb/havel_capture_tb.sv drives the flag and the codes as the detector does and prints `failures`. A cycle model of the block checks sticky, count, level_up and level_dn at every falling clock edge and 1 ps into every reset. A second expectation, counted from the stimulus alone (every pulse that a rising edge samples high is one rise, and sets its code bit), is compared at quiet points. With a fixed seed the flag stimulus holds 200 pulses of 40 ns to 9 us (half of them under 200 ns) with low times of 40 ns to 3 us at random phases, pulses of 40 ns to 9 us starting 1 ps, 10 ns and 19.999 ns after a clock edge, three 100 kHz bursts of 75 flags (40 ns, 2.2 us and 9 us long), 203 pulses shorter than a clock period and three of exactly one period, 300 pulses for saturation, clear one cycle before, in and after the cycle of a rise, clear with the flag held high and with the flag low, 20 resets in the middle of a count at random phases, and a reset across a flag pulse. The code stimulus is listed below.
 
-rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock running, flag and clear are X only while rst_n is low, and take a level 3 ns before the release. One copy of the block is released with both at 0, reset again and released with both at 1, and a second copy gets the two releases in the other order. Every output bit that is X or Z at a release and at each falling edge of the ten cycles after it is counted. doc/notes/reset_test_coverage.rst lists the missing resets that the test catches. A missing reset on flag_last cannot reach an output and is not caught.
+- Pulses of 40 ns to 5 us on each code bit alone, starting at the same three phases, and 20 pulses on each bit shorter than a clock period.
+- 60 groups of one to four disturbances, each a flag pulse with an up code, a dn code or both. The bits of a code rise lowest first, spread over 0 to 5 ns (all at once in every fifth group), and each bit and the flag last their own 40 ns to 5 us. After each group the thermometer value of each register must equal the highest level of the group.
+- Clear one cycle before, in and after the cycle of a rise, on every code bit.
+- Clear 1 us into a 2 us pulse, on each code bit and on all six at once.
+- Clear in the cycle of either of two code rises that arrive one cycle apart, for each adjacent pair of bits.
+- A reset across code pulses. One bit falls and another rises while rst_n is low, and five bits are high at the release.
+
+The bench fails when the model has seen no clear in a rise cycle, no clear without one, no rise at 255, no reset with a count held, a code bit that never rose, no clear in a code rise cycle, no clear while a code bit was high, no clear between the rises of one code, no two bits of a code rising in one cycle or in successive cycles, or no code bit high at reset release.
+
+rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock running, flag, clear, up and dn are X only while rst_n is low, and take a level 3 ns before the release. One copy of the block is released with all inputs at 0, reset again and released with all at 1, and a second copy gets the two releases in the other order. Every output bit (sticky, count, level_up and level_dn) that is X or Z at a release and at each falling edge of the ten cycles after it is counted. doc/notes/reset_test_coverage.rst lists the missing resets that the test catches. A missing reset on flag_last cannot reach an output and is not caught.
+
+The planted fault tests/faults/level_from_sync.patch ORs each code bit's synchronised level into the level register instead of its rise, so a clear written while a bit is high is undone one cycle later. On a scratch copy of the project with the patch applied, `sh rtl/tb/run_logic.sh` printed failures = 979 and unknown_outputs = 0, and the clean copy printed 0 and 0 (2026-12-24).
+
+The capture bench (benches/capture.sp) runs the three-spike train on the whole circuit with the block in d_cosim. Besides count and sticky it prints level_up and level_dn, the number of set bits of each register at the end of the run, and level_bubble, which is 1 when either register holds a value that is not a thermometer code at any time point of the run. While the converter's channels are held low in the top level, `signoff sim signoff/havel.toml capture --corner tt --samples 0` printed count = 3, sticky = 1, level_up = 0, level_dn = 0 and level_bubble = 0 (2026-12-24).
 
 ### 4.2 Layout flow
 
-flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
+flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag, up, dn and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
 
-The table gives the figures of the capture logic from the logic and flow benches of the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b). The earlier runs of `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0` on that day gave the same five figures.
+The table gives the figures of the capture logic with the level register, from `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0` on 2026-12-24. `make logic` and `make flow` on the same day gave the same five figures.
 
 | Row | Limit | Value |
 |---|---|---|
 | logic_bench, testbench failures | at most 0 | 0 |
 | logic_reset, unknown output bits after reset release | at most 0 | 0 |
-| flow_setup, worst setup slack at 50 MHz, slow and fast Liberty | at least 0 ns | 13.569 ns |
-| flow_hold, worst hold slack, slow and fast Liberty | at least 0 ns | 0.089 ns |
+| flow_setup, worst setup slack at 50 MHz, slow and fast Liberty | at least 0 ns | 13.406 ns |
+| flow_hold, worst hold slack, slow and fast Liberty | at least 0 ns | 0.083 ns |
 | flow_violations, routing DRC errors, antenna nets and unrouted nets | at most 0 | 0 |
 
 The table gives the routed block from the same flow run.
@@ -115,13 +138,13 @@ The table gives the routed block from the same flow run.
 | Item | Value |
 |---|---|
 | Die | 60 x 60 um (3,600 um2), core 2,432 um2 |
-| Cells, fill aside | 102, of 830.8 um2 (34 % of the core) |
-| Flip-flops | 14 sky130_fd_sc_hd__dfrtp_1, 350.3 um2 |
-| Port and repair buffers | 20, 197.7 um2 (12 on the ports, 7 delay gates for hold, 1 from placement) |
-| Clock buffers | 3 |
+| Cells, fill aside | 185, of 1,960.6 um2 (81 % of the core) |
+| Flip-flops | 37 sky130_fd_sc_hd__dfrtp_1 and 1 dfrtp_2, 952.2 um2 |
+| Port and repair buffers | 56, 560.5 um2 (24 on the ports, 30 for hold, 2 from placement) |
+| Clock buffers | 6 |
 | Tap cells | 30 |
 
-Hold is the close figure. At the fast corner the flow puts delay gates on the short paths (among them the internal reset to twelve flops) to reach its 0.1 ns margin, and routing leaves 0.089 ns. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
+Hold is the close figure. At the fast corner the flow puts delay gates on the short paths (the internal reset to 36 flops and the synchroniser stages among them) to reach its 0.1 ns margin, and routing leaves 0.083 ns. The die was kept at 60 x 60 um. The 38 flops and their logic fill 81 % of the core, which still routes without a violation. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
 
 ## 5 Results
 
