@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// havel_capture.sv  Flag capture into sticky bit and counter
+// havel_capture.sv  Flag and level-code capture for the firmware
 // ---------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
