@@ -71,3 +71,10 @@ release, and is harmless.
 Reading the outputs only while rst_n is low passes every change to the flag
 path, because rst_n clears sticky and count at once through the
 asynchronous clear of the release synchroniser.
+
+The level register's path was checked the same way once the code inputs
+were added, with the committed test only (scratch copies, Icarus 13.0,
+2026-12-24). With code_meta, code_sync and code_last left out of their reset
+branch the test counted 60 unknown output bits, and with the level register
+left out of its reset branch it counted 90. The copy reading while rst_n is
+low was not run for these two changes.
