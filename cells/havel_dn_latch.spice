@@ -1,0 +1,48 @@
+* ---------------------------------------------------------------------------
+* havel_dn_latch.spice  dn channel latch with its detecting nfet
+* ---------------------------------------------------------------------------
+.subckt havel_dn_latch vdd vss vbp g d q
+
+* ---------------------------------------------------------------------------
+* Detector
+* ---------------------------------------------------------------------------
+* nfet in an isolated p-well (deep n-well on vdd) whose body is the CR node d,
+* so d carries no junction to the substrate; it conducts when g - d passes vth
+* gm/ID table, nfet L 0.15 (tt): 2.75 uA/um at Vgs 0.7 V, so 8 um empties node
+* a within the 2 ns spike; the short length keeps its drain capacitance, which
+* node a must lose, small for that current
+XMD   a    g    d    d    sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* The p-well to deep n-well junction (about 6 um square, 14 fF from d to vdd)
+* is left out. The kit's diode_pw2dn carries a 0.9 nohm series resistance that
+* stalls ngspice's transient at the benches' 20 ns steps. Its bias is read as
+* V(d) - V(vdd) in the stress runs instead.
+
+* ---------------------------------------------------------------------------
+* Timing current
+* ---------------------------------------------------------------------------
+* Mp1: one 1/2 unit of MPB, about 10.5 nA at tt
+XMP1  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ---------------------------------------------------------------------------
+* Latch
+* ---------------------------------------------------------------------------
+* Mfb holds node a at vdd while q is low. gm/ID table, pfet L 0.5 (tt):
+* 9 uA/um at gm/ID 5, about 4 uA at the 0.42 um minimum, which makes the
+* detector's threshold in a long dip close to the one in a 2 ns spike.
+XMFB  a    q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* Mp2 against Mn2: Mn2 sinks about 2 uA at Vgs = vdd (gm/ID table, nfet L 8
+* scaled to 15 um), which Mp2 matches near Vsg 0.7 V (pfet L 0.15, 20 uA/um
+* at gm/ID 5). A long Mn2 keeps the set channel's supply current small.
+XMP2  q    a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMN2  q    vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=15    ad=0.12   as=0.12   pd=1.42   ps=1.42
+
+* kick: qb falls as q rises and pulls node a down through C_k, so a channel
+* that has tripped stays set for its latch time; C_k 8 fF with about 8 fF
+* of device capacitance on node a
+XMPI  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMNI  qb   q    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
+XCK   a    qb             sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+.ends havel_dn_latch
