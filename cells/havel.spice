@@ -44,10 +44,11 @@ xatt_dn2  vdd vss d2                      havel_dn_att2
 * dn0 gate bias, from the main bias leg
 xbias_dn  vdd vss vbp vg_dn               havel_dn_bias
 
-* channels: dn0 gated from vg_dn, dn1 from vss, dn2 from d1
-xlat_dn0  vdd vss vbp vg_dn d0 q_dn0      havel_dn_latch
-xlat_dn1  vdd vss vbp vss   d1 q_dn1      havel_dn_latch
-xlat_dn2  vdd vss vbp d1    d2 q_dn2      havel_dn_latch
+* channels: dn0 gated from vg_dn, dn1 from vss, dn2 from d1; each holds the
+* bit below it (dn0 has none, so its copy drives vdd)
+xlat_dn0  vdd vss vbp vg_dn d0 q_dn0 vdd    havel_dn_latch
+xlat_dn1  vdd vss vbp vss   d1 q_dn1 q_dn0  havel_dn_latch
+xlat_dn2  vdd vss vbp d1    d2 q_dn2 q_dn1  havel_dn_latch
 
 xbuf_dn0  vdd vss q_dn0 dn0  havel_buffer
 xbuf_dn1  vdd vss q_dn1 dn1  havel_buffer

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * havel_dn_latch.spice  dn channel latch with its detecting nfet
 * ---------------------------------------------------------------------------
-.subckt havel_dn_latch vdd vss vbp g d q
+.subckt havel_dn_latch vdd vss vbp g d q qn
 
 * ---------------------------------------------------------------------------
 * Detector
@@ -44,5 +44,14 @@ XMN2  q    vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=15    ad=0.12   as=
 XMPI  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMNI  qb   q    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 XCK   a    qb             sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+* ---------------------------------------------------------------------------
+* Thermometer order
+* ---------------------------------------------------------------------------
+* Mpn copies Mp2 onto q of the level below (qn), so a set channel holds the
+* lower bit high and the lower latch clears no earlier than this one.
+* Without it the three latch times, close to each other, let a higher bit
+* outlive a lower one (code 101 for 27 ns in the -6 V pulse at tt).
+XMPN  qn   a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends havel_dn_latch
