@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 .subckt havel_dn_att0 vdd vss d0
 
-* divider: alpha about 0.72 with the p-well and gate loads on d0, so the
-* dn0 detector, biased from vg, sees 0.72 of a dip of 0.45 to 0.75 V
+* divider: alpha about 0.70 with the gate and wire loads on d0 (spike bench),
+* so the dn0 detector, biased from vg_dn, sees 0.70 of the dip
 * top plates on d0, so that each bottom plate's substrate capacitance
 * loads a rail and not the node
 XCU  d0  vdd       sky130_fd_pr__cap_mim_m3_1  w=13.6  l=13.6

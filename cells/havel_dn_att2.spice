@@ -3,8 +3,8 @@
 * ---------------------------------------------------------------------------
 .subckt havel_dn_att2 vdd vss d2
 
-* divider: alpha about 0.87. The dn2 detector has its gate on d1, so it
-* sees the difference of the two nodes, about 0.28 of the dip. The high
+* divider: alpha about 0.85. The dn2 detector has its gate on d1, so it
+* sees the difference of the two nodes, about 0.27 of the dip. The high
 * alpha keeps d2 below vdd in the -6 V pulse (p-well junction reversed)
 * and d2 below vdd by 1 V or more when a dip near the threshold recovers.
 XCU  d2  vdd       sky130_fd_pr__cap_mim_m3_1  w=14.60  l=14.60

@@ -32,9 +32,10 @@ XMP1  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=
 * detector's threshold in a long dip close to the one in a 2 ns spike.
 XMFB  a    q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.12   as=0.12   pd=1.42   ps=1.42
 
-* Mp2 against Mn2: Mn2 sinks about 2 uA at Vgs = vdd (gm/ID table, nfet L 8
-* scaled to 15 um), which Mp2 matches near Vsg 0.7 V (pfet L 0.15, 20 uA/um
-* at gm/ID 5). A long Mn2 keeps the set channel's supply current small.
+* Mp2 against Mn2: Mn2 sinks 2 to 3 uA at Vgs = vdd (2.7 uA at ss_cold, one
+* DC run), which Mp2 matches near Vsg 0.7 V (gm/ID table, pfet L 0.15 (tt):
+* 4 uA/um at gm/ID 10). The long Mn2 keeps a set channel's current small.
+* 0.42/20 um stops ngspice at ss (negative pclm in its model bin).
 XMP2  q    a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMN2  q    vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=15    ad=0.12   as=0.12   pd=1.42   ps=1.42
 
