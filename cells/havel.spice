@@ -30,11 +30,6 @@ xbuf_up2  vdd vss vss up2  havel_buffer
 * ---------------------------------------------------------------------------
 * Level converter: dn channels
 * ---------------------------------------------------------------------------
-.include havel_dn_att0.spice
-.include havel_dn_att1.spice
-.include havel_dn_att2.spice
-.include havel_dn_bias.spice
-.include havel_dn_latch.spice
 
 * CR nodes, below vss in a dip
 xatt_dn0  vdd vss d0                      havel_dn_att0

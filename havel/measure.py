@@ -286,6 +286,13 @@ def rises_of(time, vdd, vss, bit, start):
     return int(np.count_nonzero(read_flag(time, vdd, vss, bit).rises_from(start)))
 
 
+def well_bias(vdd, nodes):
+    """Least V(vdd) - V(node): the reverse bias of junctions from the nodes to a well on vdd."""
+    if not nodes:
+        raise MeasureError("no node to read for the well bias")
+    return plain({"well_reverse_v": min((vdd - values).min() for values in nodes.values())})
+
+
 def gate_stress(vss, nodes):
     """Least and greatest V(node) - V(vss) over the run and the nodes."""
     if not nodes:
@@ -530,6 +537,9 @@ def _parser():
     parser.add_argument("--gate-nodes", nargs="+", metavar="NODE",
                         help="stress bench: columns of the nodes whose voltage against vss "
                              "gives gate_min_v and gate_max_v")
+    parser.add_argument("--well-nodes", nargs="+", metavar="NODE",
+                        help="stress bench: columns of the nodes whose junction to a well on "
+                             "vdd gives well_reverse_v")
     return parser
 
 
@@ -561,6 +571,8 @@ def measure(options):
         raise MeasureError(f"bench {bench} has no settle window")
     if options.gate_nodes is not None and bench not in DETECTION_BENCHES:
         raise MeasureError(f"bench {bench} reads no gate stress")
+    if options.well_nodes is not None and bench not in DETECTION_BENCHES:
+        raise MeasureError(f"bench {bench} reads no well bias")
     if bench == "powerup":
         return powerup_runs(options, _nominal_supply(options))
     if options.run or options.clamp_run is not None:
@@ -574,11 +586,14 @@ def measure(options):
     vdd_nominal = _nominal_supply(options) if bench == "idle" else None
 
     nodes = options.gate_nodes or []
-    repeated = sorted({name for name in nodes if nodes.count(name) > 1})
-    if repeated:
-        raise MeasureError(f"gate node {repeated[0]} is given more than once")
+    wells = options.well_nodes or []
+    for kind, names in (("gate", nodes), ("well", wells)):
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise MeasureError(f"{kind} node {repeated[0]} is given more than once")
     columns = [name for name in BENCH_COLUMNS[bench] if name not in CODE_BITS]
-    waves = read_waves(path, (*BENCH_COLUMNS[bench], *nodes))
+    extra = [name for name in wells if name not in nodes]
+    waves = read_waves(path, (*BENCH_COLUMNS[bench], *nodes, *extra))
     time = waves["time"]
     check_reach(time, options.until)
     signals = {name: waves[name] for name in columns}
@@ -591,6 +606,8 @@ def measure(options):
         figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
         if nodes:
             figures.update(gate_stress(waves["vss"], {name: waves[name] for name in nodes}))
+        if wells:
+            figures.update(well_bias(waves["vdd"], {name: waves[name] for name in wells}))
     elif bench == "train":
         figures = train_figures(time, **signals, start=options.start)
         figures.update(code_figures(*rails, codes, options.start))

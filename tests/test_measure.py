@@ -1071,3 +1071,32 @@ def test_powerup_codes_of_each_ramp(tmp_path, capsys):
     assert by_name["up_code"] == [0, 1, 0]
     assert by_name["code_clear_us"] == pytest.approx([12.0, 2.0, 5.0], rel=1e-5)
     assert by_name["dn_code"] == [2]
+
+
+@pytest.mark.parametrize("order", [("rc", "u0"), ("u0", "rc")])
+def test_well_bias_is_least_reverse_bias_both_orders(tmp_path, capsys, order):
+    # vdd falls by 3.2 V; one node falls 3.5 V with it, the other 3.0 V
+    run = waves.expo_run([(START + 60 * NS, START + 1 * US)], -3.2)
+    shape = (1.8 - run["vdd"]) / 3.2
+    run["rc"] = -3.5 * shape
+    run["u0"] = -3.0 * shape
+    figures = measure.well_bias(run["vdd"], pick(run, *order))
+    assert figures["well_reverse_v"] == pytest.approx(1.6, rel=1e-6)
+
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    printed = figures_of(capsys, "expo_neg", path, *spike_options(end=START + 251 * NS, until=4 * US),
+                         "--gate-nodes", "rc", "--well-nodes", *order)
+    assert printed["well_reverse_v"] == pytest.approx(1.6, rel=1e-5)
+
+
+def test_well_node_above_vdd_reads_negative():
+    time = np.linspace(0, 1e-6, 11)
+    vdd = np.full_like(time, 1.8)
+    node = np.where(time > 0.5e-6, 2.1, 0.0)
+    assert measure.well_bias(vdd, {"d0": node})["well_reverse_v"] == pytest.approx(-0.3)
+
+
+def test_well_bias_only_for_stress_benches(tmp_path, capsys):
+    path = waves.write_waves(tmp_path / "waves.txt", waves.step_run(start=2 * US))
+    check_failure(capsys, "step", path, "--start", 2 * US, "--until", 30 * US,
+                  "--well-nodes", "rc", message="reads no well bias")
