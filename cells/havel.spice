@@ -23,9 +23,31 @@ Cw_q    q    vss  2f
 * ---------------------------------------------------------------------------
 * Level converter: up channels
 * ---------------------------------------------------------------------------
-xbuf_up0  vdd vss vss up0  havel_buffer
-xbuf_up1  vdd vss vss up1  havel_buffer
-xbuf_up2  vdd vss vss up2  havel_buffer
+.include havel_up_bias.spice
+.include havel_up_divider.spice
+.include havel_up_channel.spice
+
+xup_bias  vdd vss vbp vref_up sg_up             havel_up_bias
+xup_div   vdd vss vref_up u0 u1 u2              havel_up_divider
+xup_ch0   vdd vss vbp sg_up u0 q_up0            havel_up_channel
+xup_ch1   vdd vss vbp sg_up u1 q_up1            havel_up_channel
+xup_ch2   vdd vss vbp sg_up u2 q_up2            havel_up_channel
+xbuf_up0  vdd vss q_up0 up0  havel_buffer
+xbuf_up1  vdd vss q_up1 up1  havel_buffer
+xbuf_up2  vdd vss q_up2 up2  havel_buffer
+
+* estimated loads of the wires between blocks, from a placement of the up
+* block beside the latch (vbp about 80 um, sg_up 50 um along the three
+* channels, u0 to u2 and vref_up about 20 um, q_up0 to q_up2 15 um)
+Cw_vbp_up   vbp      vss  8f
+Cw_sg_up    sg_up    vss  5f
+Cw_vref_up  vref_up  vss  2f
+Cw_u0       u0       vss  2f
+Cw_u1       u1       vss  2f
+Cw_u2       u2       vss  2f
+Cw_q_up0    q_up0    vss  1.5f
+Cw_q_up1    q_up1    vss  1.5f
+Cw_q_up2    q_up2    vss  1.5f
 
 * ---------------------------------------------------------------------------
 * Level converter: dn channels
