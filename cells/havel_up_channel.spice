@@ -33,7 +33,7 @@ XMSW   f    x    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.5   ad=0.12  as=
 XRFB   f    a    vdd       sky130_fd_pr__res_high_po  w=0.35  l=48
 
 * timing: two 1/2 units of MPB in series, 6.2 nA at tt (4.3 to 8.6 nA),
-* charge node a's own capacitance for a latch time of 1.3 to 2.0 us
+* charge node a's own capacitance for a latch time of 1.0 to 1.9 us
 XMP1A  m    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMP1B  a    vbp  m    vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
