@@ -9,7 +9,7 @@
 * vref is the gate level of a wide detector replica in deep weak inversion,
 * and each up node rests on it through its own R. The detector's threshold
 * then sits a fixed gap above vref that no longer carries the nfet's vth:
-* 0.42 to 0.44 V of gap over the corners, against 0.62 to 0.71 V of trip
+* 0.42 to 0.44 V of gap over the corners, against 0.67 to 0.80 V of trip
 * level taken from vss (channel bench, slow ramp of u, 2026-12-24).
 
 * replica current: four 1/2 units of MPB in series, 3.5 nA at tt

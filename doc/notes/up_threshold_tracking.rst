@@ -15,9 +15,9 @@ level of a detector replica in weak inversion.
 
 A replica of the same length tracks sf and fs, which share a temperature,
 but the gap from vref to the trip level is then n Ut ln of a current ratio
-of about 10^4, and Ut moves it by -9 % at ss_cold and +14 % at ff_hot. DC
-sweeps of nfet_01v8 at each corner (scratch, 2026-12-24, drain at 0.9 V)
-gave a gap spread of 3.1 % for a 0.18 um detector at 10 uA/um over a
+of about 10^4, which Ut moves by -8 % at ss_cold and +13 % at ff_hot (DC
+sweeps of nfet_01v8 at each corner, L 0.5 at 0.25 nA/um and 0.75 uA/um,
+scratch, 2026-12-24, drain at 0.9 V). The same sweeps gave a gap spread of 3.1 % for a 0.18 um detector at 10 uA/um over a
 0.25 um replica at 0.3 nA/um, against 5.5 % for the best pair of lengths in
 the gm/ID tables (0.5 over 1 um) and 6.8 % for the trip level taken from
 vss (L 0.5, 1 uA/um). The shorter detector's vth moves more over process and
