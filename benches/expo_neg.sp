@@ -14,16 +14,19 @@ vstress_vss  stress_vss  0          0
 set num_threads=1
 save vdd vss flag vsupply#branch @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
 save up0 up1 up2 dn0 dn1 dn2
-save xdut.rc xdut.d0 xdut.d1 xdut.d2
+save xdut.rc xdut.u0 xdut.u1 xdut.u2 xdut.d0 xdut.d1 xdut.d2
 run
 let iclamp = @m.xdut.xclamp.xm1.msky130_fd_pr__nfet_01v8[id]
 let isupply = -i(vsupply)
 let rc = v(xdut.rc)
+let u0 = v(xdut.u0)
+let u1 = v(xdut.u1)
+let u2 = v(xdut.u2)
 let d0 = v(xdut.d0)
 let d1 = v(xdut.d1)
 let d2 = v(xdut.d2)
 set wr_singlescale wr_vecnames
 option numdgt=8
-wrdata waves.txt vdd vss flag iclamp isupply up0 up1 up2 dn0 dn1 dn2 rc d0 d1 d2
+wrdata waves.txt vdd vss flag iclamp isupply up0 up1 up2 dn0 dn1 dn2 rc u0 u1 u2 d0 d1 d2
 .endc
 .end

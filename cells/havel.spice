@@ -23,10 +23,6 @@ Cw_q    q    vss  2f
 * ---------------------------------------------------------------------------
 * Level converter: up channels
 * ---------------------------------------------------------------------------
-.include havel_up_bias.spice
-.include havel_up_divider.spice
-.include havel_up_channel.spice
-
 xup_bias  vdd vss vbp vref_up sg_up             havel_up_bias
 xup_div   vdd vss vref_up u0 u1 u2              havel_up_divider
 xup_ch0   vdd vss vbp sg_up u0 q_up0            havel_up_channel
