@@ -41,7 +41,10 @@ set num_threads=1
 save flag sticky count0 count1 count2 count3 count4 count5 count6 count7
 save up0 up1 up2 dn0 dn1 dn2
 save level_up0 level_up1 level_up2 level_dn0 level_dn1 level_dn2
-tran 5n 32u 0 5n
+* A 2 ns step limit: with 5 ns steps ngspice rejected steps just across the
+* clock's edges after a spike and the Icarus shim stopped on a time reversal
+* (tt, sf and fs, 2026-12-24).
+tran 5n 32u 0 2n
 
 * count at the end of the run
 meas tran count_b0 find v(count0) at=31.9u
