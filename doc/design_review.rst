@@ -14,9 +14,11 @@ The plan was reviewed before design by reviewers who had only the
 specification, the locked limits, the plan and the reference documents. Each
 finding below was shown by a concrete case worked by reading and calculation.
 A second reading of the plan added cases 9 and 10, and the review of the first
-cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 17. Each fix is now
-part of the plan or the design, and the last column names the test or run
-that covers it. No case is left on the pending list.
+cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 17. The review of
+the drawn core, and of the plan for the level converter, added cases 18 to
+25. Each fix is now part of the plan or the design, and the last column names
+the test or run that covers it. Case 24 stands on the pending list with its
+three recorded attempts.
 
 The table lists every finding with its severity and coverage.
 
@@ -212,3 +214,82 @@ The table lists every finding with its severity and coverage.
      - [[fault]] tests/faults/ca_side_as_area.patch on model_burst, caught
        at every corner (burst_count 0) by ``signoff run signoff/havel.toml
        --only faults`` of 2026-12-24 on the extracted core
+   * - 18
+     - A channel latch copied from the main one comes up set after a supply
+       collapse and on a 1 us power-up ramp, whatever its detecting device
+       saw, so up would read 111 after the -6 V pulse.
+     - Wrong up code for negative stresses; false codes at power-up
+     - Node a of an up channel carries no capacitor to vss. Its capacitance
+       is gates and poly over a well on vdd, so node a rides the supply. A
+       supply-good node, charged from vbp and dragged down by a collapse or
+       a fast ramp, holds the up detectors off while the supply recovers.
+     - project rows up_code_expo_neg, up_code_powerup, dn_code_powerup,
+       code_clear_powerup and dn_code_idle at every corner; the planted
+       fault tests/faults/up_filter_on_node_a.patch (40 fF from node a to
+       vss, up_code_expo_neg reads 3)
+   * - 19
+     - An nfet with its source on a dn node clips the node near -0.65 V, so
+       its capacitor loses charge in the -6 V pulse and the node returns
+       high, firing the clamp or an up bit.
+     - Breaks clamp_release_expo_neg; false up bits
+     - Separate up and dn nodes, none with a junction to the substrate or a
+       rail's well. Each dn detector sits in an isolated p-well whose body is
+       its node. The up nodes reach only gates and return through poly
+       resistors to a bias node.
+     - project rows gate_low_* and gate_high_* on rc and the six converter
+       nodes, well_reverse_* (reverse bias of the p-well junctions, read
+       from the nodes because the kit's junction model stalls the transient,
+       doc/notes/dn_pwell_diode.rst), clamp_release_expo_neg and
+       up_code_expo_neg at every corner
+   * - 20
+     - The converter's capacitance lowers the 1 V spike's overshoot, and a
+       2 ns spike needs more drive than a 50 ns pulse, so a window found with
+       the EFT shape alone passes while the spike reads up = 001.
+     - The spike's up code fails unseen
+     - The command bench levels finds every threshold with the spike shape
+       and the EFT shape, and both rows of each bit hold its window. The
+       pin figures are taken with the converter fitted.
+     - the levels rows (two a bit) and up_code_spike at every corner,
+       up_code_mismatch over 40 samples at tt
+   * - 21
+     - A level register that ORs in the synchronised code bits is set again
+       one cycle after a firmware clear while the bit is still high.
+     - Firmware sees an event that did not happen
+     - Each level bit is set by its synchronised rise, as sticky is.
+     - logic_bench (clear while a code bit is high, reset released while a
+       bit is high, bits rising a few ns apart); the planted fault
+       tests/faults/level_from_sync.patch, 979 failures
+   * - 22
+     - clear_us started when the loaded pins reached the level. Seven set
+       latches hold the pins about 20 mV low, so the pins reach it only when
+       the latches clear and clear_us reads near 0.
+     - powerup_clear could pass a 30 us clear
+     - clear_us and code_clear_us start at the time in the deck at which the
+       open-circuit source reaches the level.
+     - tests/test_measure.py, ramp loaded by set latches; powerup_clear and
+       code_clear_powerup at every corner
+   * - 23
+     - The oxide on rc sees V(rc) - V(vss), -3.06 V at tt in the -6 V pulse,
+       and no row bounded it.
+     - A gate-oxide overstress that can grow unseen
+     - Rows on the least and greatest V(node) - V(vss) of rc and of each
+       converter node in the four large stresses, and the README states the
+       stress across the oxide.
+     - project rows gate_low_* (at least -3.6 V) and gate_high_* (at most
+       2.0 V) on expo_pos, expo_neg, sine_pos and sine_neg
+   * - 24
+     - The stretch row detect_small_spike was pending with one analysis and
+       no recorded attempt.
+     - It could not stand at a release
+     - Three attempts with a fast CR branch on node a are recorded. The third
+       flags the spike in a scratch copy but needs a sixth drawn block, a
+       new port on the drawn latch, 167 nA more idle current and a junction
+       on its CR node, so it was not adopted.
+     - doc/notes/small_spike_attempts.rst; the pending row
+       detect_small_spike
+   * - 25
+     - The README gave the table of results in its fifth section.
+     - A reader cannot see the results first
+     - The README opens with the design, its block diagram and the table of
+       results.
+     - README
