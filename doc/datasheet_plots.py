@@ -37,20 +37,21 @@ STRESS_ROWS = (
     ("negative sinusoid", "latch_sine_neg"),
 )
 RESPONSE_WINDOW = (0.9e-6, 4.5e-6)
+LEVEL_BITS = ("up0", "up1", "up2", "dn0", "dn1", "dn2")
 DPI = 80
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "havel.limits.toml", ROOT / "signoff" / "havel.toml",
            ROOT / "signoff" / "havel_core.toml")
 NETLISTS = {
-    "schematic": "extracted core, schematic clamp",
+    "schematic": "extracted core, schematic clamp and converter",
     "configured": "extracted",
     "layout": "extracted",
 }
 # Rows of the project's own commands, which simulate no netlist of the detector
 # alone: what each one's figure comes from.
 ROW_SOURCES = {
-    "model_agreement": "model against extracted core, schematic clamp",
+    "model_agreement": "model against extracted core, schematic clamp and converter",
     "model_burst": "model with havel_capture RTL",
     "logic_bench": "havel_capture RTL, Icarus",
     "logic_reset": "havel_capture RTL, Icarus",
@@ -140,7 +141,7 @@ def spike_response(spec, date, out):
     axes[0].legend(fontsize=8, loc="upper right")
     axes[-1].set_xlabel("time (us)", fontsize=8)
     figure.suptitle(f"Response to a 1 V, 2 ns spike at 1 us (signoff run {date}, "
-                    "extracted core, schematic clamp)", fontsize=9)
+                    "extracted core, schematic clamp and converter)", fontsize=9)
     save(figure, out, "datasheet_spike_response.png")
 
 
@@ -160,8 +161,8 @@ def latch_corners(values, date, out):
     axis.legend(fontsize=7, ncol=3, loc="upper left")
     axis.tick_params(labelsize=8)
     axis.grid(True, axis="y", linewidth=0.3)
-    axis.set_title(f"Latch time against corner (signoff run {date}, extracted core, "
-                   "schematic clamp)", fontsize=9)
+    axis.set_title(f"Latch time against corner (signoff run {date}, extracted core,\n"
+                   "schematic clamp and converter)", fontsize=9)
     save(figure, out, "datasheet_latch_corners.png")
 
 
@@ -177,8 +178,37 @@ def mismatch(values, date, out):
     axis.set_ylabel("samples", fontsize=8)
     axis.tick_params(labelsize=8)
     axis.set_title(f"Latch time, 40 mismatch samples at tt\n(signoff run {date}, "
-                   "extracted core, schematic clamp)", fontsize=8)
+                   "extracted core, schematic clamp and converter)", fontsize=8)
     save(figure, out, "datasheet_mismatch.png")
+
+
+def levels(values, date, out):
+    """Each code bit's threshold at every corner, both shapes, against its window."""
+    rows = {row["name"]: row for row in entries(CONFIGS, "spec")}
+    figure, axis = plt.subplots(figsize=(7.0, 3.8))
+    for index, bit in enumerate(LEVEL_BITS):
+        window = rows.get(f"{bit}_spike")
+        if not window or "min" not in window or "max" not in window:
+            raise PlotError(f"no window of row {bit}_spike in the configuration")
+        low, high = window["min"], window["max"]
+        axis.add_patch(plt.Rectangle((index - 0.4, low), 0.8, high - low,
+                                     color="0.88", linewidth=0))
+        for offset, shape, marker in ((-0.15, "spike", "o"), (0.15, "eft", "s")):
+            heights = [corner_value(values, f"{bit}_{shape}", corner) for corner in CORNERS]
+            places = [index + offset + (place - 2) * 0.04 for place in range(len(CORNERS))]
+            axis.scatter(places, heights, s=12, marker=marker,
+                         color=[f"C{place}" for place in range(len(CORNERS))])
+    for place, corner in enumerate(CORNERS):
+        axis.scatter([], [], s=12, color=f"C{place}", label=corner)
+    axis.set_xticks(range(len(LEVEL_BITS)), LEVEL_BITS, fontsize=8)
+    axis.set_ylabel("excursion at the pins (V)", fontsize=8)
+    axis.tick_params(labelsize=8)
+    axis.grid(True, axis="y", linewidth=0.3)
+    axis.legend(fontsize=7, ncol=5, loc="upper left")
+    axis.set_title(f"Code bit thresholds, spike (circles) and EFT shape (squares), windows grey\n"
+                   f"(levels bench, signoff run {date}, extracted core, schematic clamp "
+                   "and converter)", fontsize=8)
+    save(figure, out, "datasheet_levels.png")
 
 
 # ---------------------------------------------------------------------------
@@ -294,6 +324,7 @@ def main(argv=None):
         spike_response(spec, date, options.out)
         latch_corners(values, date, options.out)
         mismatch(values, date, options.out)
+        levels(values, date, options.out)
         burst(spec, date, options.out)
         if options.datasheet:
             if not options.core:

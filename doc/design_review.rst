@@ -224,9 +224,10 @@ The table lists every finding with its severity and coverage.
        supply-good node, charged from vbp and dragged down by a collapse or
        a fast ramp, holds the up detectors off while the supply recovers.
      - project rows up_code_expo_neg, up_code_powerup, dn_code_powerup,
-       code_clear_powerup and dn_code_idle at every corner; the planted
-       fault tests/faults/up_filter_on_node_a.patch (40 fF from node a to
-       vss, up_code_expo_neg reads 3)
+       code_clear_powerup and up_code_idle at every corner; dn_code_idle,
+       missed at tt, ff_hot and fs and listed in signoff/pending; the
+       planted fault tests/faults/up_filter_on_node_a.patch (40 fF from
+       node a to vss, up_code_expo_neg reads 3 at every corner)
    * - 19
      - An nfet with its source on a dn node clips the node near -0.65 V, so
        its capacitor loses charge in the -6 V pulse and the node returns

@@ -4,9 +4,9 @@
 
 # HAVEL
 
-HAVEL is a self-resetting supply-transient detector for the 1.8 V digital domain of a low-power radio SoC, on SKY130. A system-level ESD or electrical-fast-transient disturbance on VDD or VSS raises its flag within nanoseconds. The flag clears itself after a latch time of about 2 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. A capture block in the digital domain turns each flag into a sticky bit and a count for the firmware.
+HAVEL is a self-resetting supply-transient detector for the 1.8 V digital domain of a low-power radio SoC, on SKY130. A system-level ESD or electrical-fast-transient disturbance on VDD or VSS raises its flag within nanoseconds. The flag clears itself after a latch time of about 2 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot of the pins and dn for a dip, so that firmware can scale its recovery. A capture block in the digital domain turns each flag into a sticky bit and a count, and each code into a level register.
 
-The circuit is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II), with two changes. Its microsecond CR timer also drives a rail clamp of 1000 um, and the latch-time device Mp1 runs from a diode-connected pfet bias leg instead of off-state leakage.
+The detector is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II), with two changes. Its microsecond CR timer also drives a rail clamp of 1000 um, and the latch-time device Mp1 runs from a diode-connected pfet bias leg instead of off-state leakage. The converter's channels are built on the same principle, each with its own attenuated CR node and a self-clearing latch timed from the same bias leg.
 
 ## 1 Block diagram
 
@@ -21,14 +21,108 @@ The circuit is the self-reset transient detection circuit of Kang and Ker ("Self
        │        ┌───────────┐ rcb  ┌──────────────────┴─┐ q  ┌──────┴─┐ flag  ┌─────────┐
        │   rc ─►│  input    ├─────►│ latch (Mn1 Mn2     ├───►│ output ├──────►│ capture │─► sticky
        │        │  inverter │  rc─►│ Mp1 Mp2, bias leg) │    │ buffer │       │  (RTL)  │─► count[7:0]
- VSS ──┴────────┴───────────┴──────┴────────────────────┴────┴────────┘       └─────────┘
+ VSS ──┴────────┴───────────┴──────┴─────────┬──────────┴────┴────────┘       │         │─► level_up[2:0]
+                                             │ vbp                            │         │─► level_dn[2:0]
+           level converter                   ▼                                │         │
+          ┌─────────────────┐ u0 u1 u2  ┌─────────────────┐ q_up  ┌─────────┐ │         │
+ VDD, VSS │ up divider and  ├──────────►│ 3 up channels   ├──────►│ buffers ├─┤ up[2:0] │
+          │ bias (vref, sg) │           │ (detector+latch)│       └─────────┘ │         │
+          └─────────────────┘           └─────────────────┘                   │         │
+          ┌─────────────────┐ d0 d1 d2  ┌─────────────────┐ q_dn  ┌─────────┐ │         │
+ VDD, VSS │ 3 dn attenuators├──────────►│ 3 dn latches    ├──────►│ buffers ├─┤ dn[2:0] │
+          │ and dn0 bias    │           │ (p-well nfets)  │       └─────────┘ └─────────┘
+          └─────────────────┘           └─────────────────┘
 ```
 
 A positive transient couples through C_T onto rc. Mn1 pulls node a low, Mp2 pulls q high and the buffer raises the flag. Once the supply settles, rc returns to about zero and Mp1 charges node a with I_P1 (21 nA at tt). When node a reaches the trip level set by Mp2 against Mn2, q falls and the flag clears. A negative transient drags node a down with VDD; when VDD recovers, node a lags and the latch comes up set. The clamp driver turns the array on while rc is above its first stage's threshold, and the clamp then regulates the pin.
 
-## 2 Cells
+In the converter each level has a CR node of its own that moves by a fixed fraction of the excursion. An overshoot lifts an up node above its detector's threshold, and a dip pulls a dn node below its detector's gate. The detector sets its channel latch, whose bit then clears after its own latch time of 1 to 2 us. Section 4 describes the converter.
 
-The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/. The top level `havel` (ports vdd vss flag) is in cells/havel.spice and is included by every bench. It also holds the estimated loads of the wires between blocks.
+## 2 Results
+
+Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit f825ba6 (`bash .ci/run`, with the spec check of signoff/havel.toml taking 696 s on 8 cores, and signoff/havel_core.toml run to its end in the same clone). The spec check of signoff/havel.toml passed 92 of 94 items, and the two that failed are the dn rows of signoff/pending. signoff/havel_core.toml ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
+
+The table lists each locked row of the specification with its worst value and where it occurs, with the converter fitted.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| function_tt, re-arm after a 1 V spike | at most 10 us | 2.37 us | tt | | met |
+| function, re-arm after a 1 V spike | at most 10 us | 2.69 us | ss_cold | 1.97 to 2.69 us | met |
+| detect_spike, detect_expo_pos, detect_expo_neg, detect_sine_pos, detect_sine_neg | flag asserted | 1 | every corner | | met |
+| latch_spike_max | at most 9 us | 2.69 us | ss_cold | | met |
+| latch_spike_min | at least 0.04 us | 1.97 us | ff_hot | | met |
+| latch_expo_pos | 0.04 to 9 us | 2.63 us | ss_cold | 2.00 to 2.63 us | met |
+| latch_expo_neg | 0.04 to 9 us | 2.97 us | ss_cold | 1.64 to 2.97 us | met |
+| latch_sine_pos | 0.04 to 9 us | 2.56 us | ss_cold | 1.99 to 2.56 us | met |
+| latch_sine_neg | 0.04 to 9 us | 2.52 us | ss_cold | 1.91 to 2.52 us | met |
+| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.74 us | tt | 2.16 to 2.74 us | met |
+| train_flags | 3 | 3 | every corner | | met |
+| powerup_clamp | at most 10 uA | 0.69 uA | sf | | met |
+| step_flag | no flag | 0 | every corner | | met |
+| step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
+| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 15.0 us | ss_cold, 1 us ramp | 7.3 to 15.0 us (1 us ramp) | met |
+| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 11.0 us | tt sample 18, 1 us ramp | | met |
+| idle_current | at most 0.4 uA | 0.073 uA | tt | | met |
+| leakage_ratio | at least 10 | 1455 | ff_hot | | met |
+| capture_count | 3 | 3 | every corner | | met |
+| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.32 % | ff_hot | 0.16 to 5.32 % | met (model against the circuit above) |
+| model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model only) |
+| logic_bench, logic_reset | 0 | 0 | | | met (RTL in Icarus, section 6) |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.406 ns setup, 0.083 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 6) |
+| detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
+| latch_ratio (stretch, below 20) | | 1.37 | | | met (signoff prints the goal without a bound) |
+
+powerup_clear is read from the time at which the source, not the loaded pins, reaches 1.62 V (design review, case 22). The measurement from the pins gave 12.07 us at ss_cold before that change and before the converter was fitted. The model rows compare the Verilog-A model, which has no converter yet, with the circuit above, and section 7 gives their figures. doc/datasheet.md gives every row with its minimum, typical and maximum over the corners, with the netlist each comes from.
+
+The project's own rows for the converter are given in the next table, from the same run at the five corners.
+
+| Rows | Limit | Figures | Status |
+|---|---|---|---|
+| up0_spike_v, up0_eft_v, threshold excursion | 0.45 to 0.65 V | 0.522 to 0.582 V | met |
+| up1_spike_v, up1_eft_v | 0.70 to 0.85 V | 0.745 to 0.813 V | met |
+| up2_spike_v, up2_eft_v | 1.00 to 1.25 V | 1.089 to 1.183 V | met |
+| dn0_spike_v, dn0_eft_v | 0.45 to 0.75 V | 0.557 to 0.709 V | met |
+| dn1_spike_v, dn1_eft_v | 0.90 to 1.30 V | 0.940 to 1.285 V | met |
+| dn2_spike_v, dn2_eft_v | 1.50 to 2.10 V | 1.505 to 2.072 V | met |
+| up_code in spike, expo_pos, expo_neg | 2, 3 and 0 | 2, 3 and 0 at every corner | met |
+| dn_code in spike and expo_neg | 0 and 3 | 0 and 3 at every corner | met |
+| dn_code_expo_pos | 0 | 1 at ss_cold, 0 at the other corners | missed, on signoff/pending |
+| up_code and dn_code in the step | 0 | 0 | met |
+| up_code_idle | 0 | 0 | met |
+| dn_code_idle | 0 | 3 at tt, ff_hot and fs, 0 at ss_cold and sf | missed, on signoff/pending |
+| up_code on the 1, 10 and 100 us ramps, dn_code on the 100 us ramp | 0 | 0 | met |
+| code_clear_powerup, every bit low after the source reaches 1.62 V | at most 20 us | 9.31 us (fs, 1 us ramp) | met |
+| code_clear in the six stress benches, from the stress start | at most 9 us | 3.57 us (ss_cold, -6 V pulse) | met |
+| code_bubble in the six stress benches and the train | at most 20 ns | 0 ns | met |
+| up_code_mismatch, 40 samples of the spike at tt | 2 | 2 in every sample | met |
+| train_up1_rises | 3 | 3 | met |
+| gate_low, least V(node) - V(vss) of rc and every converter node, four large stresses | at least -3.6 V | -3.20 V (rc, ff_hot, -6 V pulse) | met |
+| gate_high, greatest V(node) - V(vss) | at most 2.0 V | 1.83 V (fs, +5 V pulse) | met |
+| well_reverse, least reverse bias of the dn p-well junctions | at least 0 V | 0.28 V (ss_cold, -6 V pulse) | met |
+| capture_level_up, capture_level_dn, capture_level_bubble | 2, 0 and 0 | 2, 0 and 0 | met |
+
+The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| bias_current, bias leg current I_B | at most 100 nA | 73.6 nA | ff_hot (36.5 nA at ss_cold) |
+| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.045 uA | ss_cold |
+| clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.6 mA | ff_hot |
+| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.60 V | ff_hot |
+| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.051 V | ff_hot |
+| clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
+
+The converter draws 16.3 nA at tt. The idle bench read 0.0732 uA with it and 0.0569 uA on a scratch copy of the top level in which each converter cell was replaced by a buffer with its input tied low (`signoff sim signoff/havel.toml idle --corner tt --samples 0` on each, schematic converter and extracted core, 2026-12-24). Its budget is 20 nA. rc's coupling, which the converter's load on the pins must not cut by more than 2 %, is 0.978 at tt and 0.975 at ff_hot in the model bench of the run above.
+
+Before the converter, the spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures. The crossings have not been run again with the converter fitted.
+
+Six planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures. tests/faults/level_from_sync.patch sets the capture's level register from the synchronised code bits instead of their rises (section 6.1), and logic_bench fails. tests/faults/up_filter_on_node_a.patch wires an up channel's 40 fF filter capacitor from node a to vss instead of from q, so node a no longer rides the supply, and up_code_expo_neg reads 3 at every corner. In the run of section 2 the patched copies of rc_load_unit, count_wraps, level_from_sync and up_filter_on_node_a each failed their row, and signoff/havel_core.toml reported layout_drain_via as caught. The run of ca_side_as_area had not ended when the run was stopped. It was caught in the sign-off runs of 2026-12-24 before the converter was fitted.
+
+Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## 3 Cells
+
+The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/. The top level `havel` (ports vdd vss flag up0 up1 up2 dn0 dn1 dn2) is in cells/havel.spice and is included by every bench. It also holds the estimated loads of the wires between blocks. The fixture loads the flag and each code bit with a sky130_fd_sc_hd__dfrtp_1 D pin and 10 fF.
 
 | Cell | Ports | Contents | Drawn |
 |---|---|---|---|
@@ -36,15 +130,75 @@ The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/
 | havel_clamp_driver | vdd vss rc gate | two inverters, first stage trips at 0.76 V (tt, 1.8 V); 1 pF MIM from vdd to the gate | yes |
 | havel_clamp | vdd vss gate | nfet_01v8, 1000/0.15 um in 200 fingers | no, schematic |
 | havel_input_inv | vdd vss rc rcb | one inverter, 0.81 V threshold (tt) | yes |
-| havel_latch | vdd vss rc rcb q | Mn1 (two units), Mn2, Mp1, Mp2, feedback pfet, MPB with R_B 17 Mohm, C_a 32 fF | yes |
-| havel_buffer | vdd vss q flag | two inverters | yes |
-| havel_capture | clk rst_n flag clear sticky count[7:0] | SystemVerilog, rtl/havel_capture.sv | logic |
+| havel_latch | vdd vss rc rcb q vbp | Mn1 (two units), Mn2, Mp1, Mp2, feedback pfet, MPB with R_B 17 Mohm, C_a 32 fF; vbp is exported to the converter | yes |
+| havel_buffer | vdd vss q flag | two inverters, also the output buffer of each code bit | yes |
+| havel_up_bias | vdd vss vbp vref sg | detector replica in weak inversion that sets vref (0.32 V at tt), and the supply-good node sg | no, schematic |
+| havel_up_divider | vdd vss vref u0 u1 u2 | three MIM attenuators (alpha 0.88, 0.62, 0.43), each node on vref through 0.65 Mohm | no, schematic |
+| havel_up_channel | vdd vss vbp sg u q | 2/0.18 um detector with a cascode on sg, latch with a 46 kohm contest resistor, Mp1 from vbp | no, schematic |
+| havel_dn_att0, _att1, _att2 | vdd vss d | MIM attenuators (alpha 0.70, 0.58, 0.85), each node on vss through 0.93 Mohm | no, schematic |
+| havel_dn_bias | vdd vss vbp vg | gate bias of the dn0 detector from a 16-fold replica | no, schematic |
+| havel_dn_latch | vdd vss vbp g d q qn | 8/0.15 um nfet in an isolated p-well whose body is d, latch with a kick capacitor, Mpn that holds the bit below | no, schematic |
+| havel_capture | clk rst_n flag clear up[2:0] dn[2:0] sticky count[7:0] level_up[2:0] level_dn[2:0] | SystemVerilog, rtl/havel_capture.sv | logic |
 
 Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice sweeps (build/gmid/summary.txt); the reason for each size is given beside the device.
 
-## 3 Layout
+## 4 Level converter
 
-layout/havel_layout.py draws the five core blocks with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array stays schematic. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the CI run of 2026-12-24. The table gives the area of each block from the same run.
+The converter grades the peak excursion of V(vdd) - V(vss) from its nominal value at the pins, which is what the digital domain sees. Each bit's threshold must lie in its window at every corner, for the spike shape (0.5 ns edges, 2 ns at half height) and for the EFT shape (5 ns rise, 50 ns decay) alike. Because the windows do not overlap, each code is monotonic in the excursion. Overshoot is graded below about 1.3 V, where the clamp starts to hold the pins.
+
+The table gives the windows and the thresholds that the levels bench found in the run of section 2, as the excursion at the pins, for the spike shape and then the EFT shape.
+
+| Bit | Window | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| up0 | 0.45 to 0.65 V overshoot | 0.563, 0.538 | 0.553, 0.525 | 0.563, 0.536 | 0.550, 0.522 | 0.582, 0.552 |
+| up1 | 0.70 to 0.85 V overshoot | 0.789, 0.769 | 0.779, 0.750 | 0.780, 0.769 | 0.764, 0.745 | 0.813, 0.791 |
+| up2 | 1.00 to 1.25 V overshoot | 1.149, 1.128 | 1.135, 1.097 | 1.164, 1.136 | 1.111, 1.089 | 1.183, 1.158 |
+| dn0 | 0.45 to 0.75 V dip | 0.667, 0.655 | 0.665, 0.557 | 0.660, 0.709 | 0.657, 0.622 | 0.666, 0.687 |
+| dn1 | 0.90 to 1.30 V dip | 1.186, 1.035 | 1.285, 1.087 | 1.070, 1.048 | 1.124, 0.940 | 1.246, 1.135 |
+| dn2 | 1.50 to 2.10 V dip | 1.924, 1.770 | 1.969, 2.072 | 1.719, 1.505 | 1.839, 1.628 | 1.978, 1.889 |
+
+The next table gives the codes that the stresses of the specification produced in the same run. The excursions are read at the pins at tt with the converter fitted. Its capacitance on the pins lowers the 1 V spike's overshoot to 0.92 V, from 0.96 V with the detector alone (design review, case 20).
+
+| Stress | Excursion at tt | up | dn |
+|---|---|---|---|
+| 1 V spike | 0.92 V overshoot | 2 at every corner | 0 |
+| 0.3 V spike | 0.29 V overshoot | 0 | 0 |
+| 150 mV step and its return | 0.15 V | 0 | 0 |
+| +5 V exponential pulse | 1.60 V overshoot, clamped | 3 at every corner | 0, and 1 at ss_cold (missed) |
+| -6 V exponential pulse | 3.22 V dip, reversed supply | 0 | 3 at every corner |
+| positive damped sinusoid | 1.23 V overshoot, 0.96 V dip | 3 | 2 at tt and sf, 1 at ss_cold, ff_hot and fs |
+| negative damped sinusoid | 0.93 V overshoot, 1.57 V dip | 0, and 1 at ff_hot | 2, and 3 at ff_hot |
+| three spikes 10 us apart | 0.92 V overshoot each | 2, with three rises of up1 | 0 |
+
+The sinusoids are graded on both of their half-waves. Each corner runs on its own nominal supply (1.62 V at ss_cold, 1.98 V at ff_hot), so the same source gives a different excursion at each corner. The sinusoid's codes are printed by the benches and judged by no row.
+
+### 4.1 Up channels
+
+The three up nodes u0 to u2 rest on vref through 0.65 Mohm each, and move by alpha times the overshoot. vref is the gate level of a wide replica of the detector in deep weak inversion (0.22 nA/um), so each detector trips a fixed gap of 0.42 to 0.44 V above vref over the corners, free of the nfet's threshold spread (doc/notes/up_threshold_tracking.rst). The alphas (0.88, 0.62 and 0.43) are that gap over each window's centre, trimmed on the levels bench. The time constant of about 130 ns takes about 3 % more off the EFT's peak than off the spike's, which offsets the latch's need for more drive in the 2 ns spike. No up node carries a junction.
+
+The detector sinks the contest current of a 46 kohm resistor that holds node a at vdd. When node a falls by about Mp2's threshold, Mp2 turns the switch off, and node a falls to vss. Mp1 (two 1/2 units of MPB in series, 6.2 nA at tt, mirrored from the main bias leg's vbp) then charges node a, and the bit clears after 1.0 to 1.9 us. Node a has no timing capacitor of its own. 93 % of its capacitance returns to vdd, so node a rides the supply through a collapse, and only its own detector can set the channel (design review, case 18). q carries a 40 fF filter capacitor, which keeps a node a dip just under the threshold from reaching the buffer.
+
+Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns.
+
+### 4.2 Dn channels
+
+The three dn nodes d0 to d2 rest on vss through 0.93 Mohm each (time constant about 0.5 us), and a dip pulls each below vss by alpha times the dip. Each detector is an 8/0.15 um nfet in an isolated p-well (deep n-well on vdd) whose body and source are the dn node, so no dn node carries a junction to the substrate (design review, case 19). It conducts when its gate rises above the node by its threshold. dn0's gate is held by vg_dn, 0.35 V under the nfet's threshold from a 16-fold replica fed with 5 nA. dn1's gate is on vss, and dn2's on d1, so that dn2 sees the difference of two nodes (about 0.27 of the dip).
+
+When the detector pulls node a down, q rises and the inverted q pulls node a further down through a kick capacitor, so a tripped channel stays set for its latch time. Mp1 (one 1/2 unit of MPB, 10.5 nA at tt) then charges node a. Each channel also carries Mpn, a copy of its Mp2 that drives q of the channel below, so a lower bit clears with the higher one or after it, and the dn code stays a thermometer code as it clears (doc/notes/dn_clear_order.rst).
+
+The p-well to deep n-well junction (about 14 fF from each dn node to vdd) is left out of the netlist, because the kit's diode model stalls ngspice's transient (doc/notes/dn_pwell_diode.rst). The well_reverse rows read its bias as V(vdd) - V(node) instead, and it stays reversed by at least 0.28 V in every stress.
+
+### 4.3 Codes that are not yet met
+
+The dn latches have no capacitor from node a to vdd, and while the bias leg is not yet running nothing holds node a up with vdd. On the idle bench's 20 us power-up ramp every dn latch therefore comes up set, and dn reads 3 at tt, ff_hot and fs. The bits clear within 9.3 us of the source reaching 1.62 V, as they do on the 1 and 10 us ramps. After the +5 V pulse dn0 sets at ss_cold. Three changes to the dn latch are recorded in doc/notes/dn_false_codes.rst. A capacitor from node a to vdd mends both rows, but it moves dn1's spike threshold to 1.340 V at ss_cold and spreads dn2's EFT threshold over 0.70 V, more than its window. Both rows stand on signoff/pending with the figures of the cells as they stand.
+
+### 4.4 Benches
+
+The command bench levels (havel/levels.py) finds each bit's threshold at each corner, once with the spike shape and once with the EFT shape, through the 50 ohm fixture. It runs one ngspice deck a corner, in which every bit is searched by eight steps of bisection over the source amplitude within a bracket shared by the bits of one code, and prints the excursion at the pins at each threshold (up0_spike_v to dn2_eft_v) and the source amplitude (up0_spike_source_v and so on). It took 164 to 203 s a corner in the run of section 2. Every other bench prints up_code and dn_code, the highest thermometer value reached after the stress starts (from t = 0 in the idle bench), code_bubble_ns, the longest time that a code is not a thermometer code, and code_clear_us, the time from the stress start until every bit is low again. The power-up bench prints its codes for each ramp, and the train bench counts the rises of up1. The four large stresses also print gate_min_v and gate_max_v over rc and every converter node, and well_reverse_v.
+
+## 5 Layout
+
+layout/havel_layout.py draws the five core blocks with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array and the level converter are not drawn yet. The latch carries vbp as a pin for the converter. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the run of section 2. The table gives the area of each block from the same run.
 
 | Block | Area (um2) |
 |---|---|
@@ -65,21 +219,21 @@ The pictures below show the five blocks, each at its own scale. layout/plot_layo
 ![havel_input_inv](doc/img/havel_input_inv.png)
 ![havel_buffer](doc/img/havel_buffer.png)
 
-signoff/havel_core.toml checks the drawn blocks on their own. Each block has one row of the project's, from a deck in benches/blocks/ that drives it through a source resistance and loads it with its next stage. The table gives their figures from the run of 2026-12-24 on the extracted blocks, at tt, ss_cold and ff_hot.
+signoff/havel_core.toml checks the drawn blocks on their own. Each block has one row of the project's, from a deck in benches/blocks/ that drives it through a source resistance and loads it with its next stage. The table gives their figures from the run of section 2 on the extracted blocks, at tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | timer_tau, rc's time constant with its loads | 0.7 to 1.4 us | 1.04 us | 1.26 us | 0.84 us |
 | driver_delay, rc to clamp gate into the 1000 um array | at most 20 ns | 11.5 ns | 17.6 ns | 9.0 ns |
 | inverter_margin, inverter threshold above the latch's set level | at least 0.1 V | 0.240 V | 0.105 V | 0.459 V |
-| latch_time, q high after the rc pulse of a 1 V spike | 0.3 to 3 us | 2.21 us | 2.48 us | 1.88 us |
+| latch_time, q high after the rc pulse of a 1 V spike | 0.3 to 3 us | 2.21 us | 2.48 us | 1.87 us |
 | buffer_delay, q to flag on the set edge | at most 1 ns | 0.18 ns | 0.26 ns | 0.13 ns |
 
-## 4 Capture logic
+## 6 Capture logic
 
 havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag passes a two-stage synchroniser and a rise detector, and each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high. A rise in the same cycle as clear is kept, so count reads 1 afterwards. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves the flag synchroniser at 0, so a flag that is already high at the release counts as one rise.
 
-The level converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous like the flag, and each bit passes its own synchroniser and rise detector. A rise sets its bit of the level register, which clear empties together with sticky and count. As for the flag, a rise in the clear cycle is kept and a bit that is high at reset release counts as one rise. A bit is set by a rise and never by a high level, so a clear written while a code bit is still high leaves that bit cleared until its next rise (HAVEL design review, case 21). Because the codes are thermometer codes, level_up and level_dn hold the highest level seen since the last clear.
+The converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous like the flag, and each bit passes its own synchroniser and rise detector. A rise sets its bit of the level register, which clear empties together with sticky and count. As for the flag, a rise in the clear cycle is kept and a bit that is high at reset release counts as one rise. A bit is set by a rise and never by a high level, so a clear written while a code bit is still high leaves that bit cleared until its next rise (design review, case 21). Because the codes are thermometer codes, level_up and level_dn hold the highest level seen since the last clear.
 
 The bits of one code rise within a few nanoseconds of each other and can be sampled on two successive clock edges, so their rises reach the register one cycle apart. A clear written in the cycle of the upper rise keeps that rise alone, and level_up then reads 010, for example. The highest set bit still gives the level of that disturbance.
 
@@ -98,7 +252,7 @@ The table gives the ports.
 | level_up[2:0] | out | up bits that rose since the last clear or reset |
 | level_dn[2:0] | out | dn bits that rose since the last clear or reset |
 
-### 4.1 Verification
+### 6.1 Verification
 
 The command bench logic (`make logic`) compiles two testbenches with Icarus Verilog and runs them. It fails when either does not compile, does not finish or does not print its figure.
 
@@ -117,13 +271,13 @@ rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock runnin
 
 The planted fault tests/faults/level_from_sync.patch ORs each code bit's synchronised level into the level register instead of its rise, so a clear written while a bit is high is undone one cycle later. On a scratch copy of the project with the patch applied, `sh rtl/tb/run_logic.sh` printed failures = 979 and unknown_outputs = 0, and the clean copy printed 0 and 0 (2026-12-24).
 
-The capture bench (benches/capture.sp) runs the three-spike train on the whole circuit with the block in d_cosim. Besides count and sticky it prints level_up and level_dn, the number of set bits of each register at the end of the run, and level_bubble, which is 1 when either register holds a value that is not a thermometer code at any time point of the run. While the converter's channels are held low in the top level, `signoff sim signoff/havel.toml capture --corner tt --samples 0` printed count = 3, sticky = 1, level_up = 0, level_dn = 0 and level_bubble = 0 (2026-12-24).
+The capture bench (benches/capture.sp) runs the three-spike train on the whole circuit with the block in d_cosim. Besides count and sticky it prints level_up and level_dn, the number of set bits of each register at the end of the run, and level_bubble, which is 1 when either register holds a value that is not a thermometer code at any time point of the run. In the run of section 2 it printed count = 3, sticky = 1, level_up = 2, level_dn = 0 and level_bubble = 0 at every corner. The bench steps by at most 2 ns, because longer steps let the co-simulation see time run backwards (doc/notes/capture_time_reversal.rst).
 
-### 4.2 Layout flow
+### 6.2 Layout flow
 
 flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag, up, dn and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
 
-The table gives the figures of the capture logic with the level register, from `signoff sim signoff/havel.toml logic --corner tt --samples 0` and `signoff sim signoff/havel.toml flow --corner tt --samples 0` on 2026-12-24. `make logic` and `make flow` on the same day gave the same five figures.
+The table gives the figures of the capture logic with the level register, from the logic and flow benches of the run of section 2. `signoff sim signoff/havel.toml logic --corner tt --samples 0`, the same for flow, and `make logic` and `make flow`, run earlier on 2026-12-24, gave the same five figures.
 
 | Row | Limit | Value |
 |---|---|---|
@@ -146,60 +300,9 @@ The table gives the routed block from the same flow run.
 
 Hold is the close figure. At the fast corner the flow puts delay gates on the short paths (the internal reset to 36 flops and the synchroniser stages among them) to reach its 0.1 ns margin, and routing leaves 0.083 ns. The die was kept at 60 x 60 um. The 38 flops and their logic fill 81 % of the core, which still routes without a violation. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
 
-## 5 Results
+## 7 Behavioural model
 
-Every figure below is from `signoff run signoff/havel.toml` in the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b, 3 min 53 s on 8 cores), which ended SIGNOFF PASS for both configurations. That run simulates the extraction (capacitance only) of the five drawn blocks, the schematic of the clamp array and the kit's netlist of the flag's load flop. signoff's own table marks a row "met on the schematic" whenever a schematic cell (here the clamp array) is in the deck. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C). The table lists each locked row with its worst value and where it occurs.
-
-| Row | Limit | Worst | Where | Range over corners | Status |
-|---|---|---|---|---|---|
-| function_tt, re-arm after a 1 V spike | at most 10 us | 2.39 us | tt | | met |
-| function, re-arm after a 1 V spike | at most 10 us | 2.75 us | ss_cold | 1.98 to 2.75 us | met |
-| detect_spike, detect_expo_pos, detect_expo_neg, detect_sine_pos, detect_sine_neg | flag asserted | 1 | every corner | | met |
-| latch_spike_max | at most 9 us | 2.74 us | ss_cold | | met |
-| latch_spike_min | at least 0.04 us | 1.98 us | ff_hot | | met |
-| latch_expo_pos | 0.04 to 9 us | 2.55 us | ss_cold | 1.93 to 2.55 us | met |
-| latch_expo_neg | 0.04 to 9 us | 3.09 us | ss_cold | 1.73 to 3.09 us | met |
-| latch_sine_pos | 0.04 to 9 us | 2.55 us | ss_cold | 1.96 to 2.55 us | met |
-| latch_sine_neg | 0.04 to 9 us | 2.54 us | ss_cold | 1.91 to 2.54 us | met |
-| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.76 us | tt sample 18 | 2.18 to 2.76 us | met |
-| train_flags | 3 | 3 | every corner | | met |
-| powerup_clamp | at most 10 uA | 0.69 uA | sf | | met |
-| step_flag | no flag | 0 | every corner | | met |
-| step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
-| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 12.07 us | ss_cold, 1 us ramp | 6.13 to 12.07 us (1 us ramp) | met |
-| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 9.09 us | tt sample 18, 1 us ramp | | met |
-| idle_current | at most 0.4 uA | 0.055 uA | tt | | met |
-| leakage_ratio | at least 10 | 1455 | ff_hot | | met |
-| capture_count | 3 | 3 | every corner | | met |
-| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.96 % | ff_hot | 0.01 to 5.96 % | met (model against extracted core) |
-| model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model only) |
-| logic_bench, logic_reset | 0 | 0 | | | met (RTL in Icarus, section 4) |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.569 ns setup, 0.089 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 4) |
-| detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
-| latch_ratio goal (stretch, below 20) | | 1.38 | | | met |
-
-The model rows compare the Verilog-A model with the extracted core (schematic clamp) in the model bench of that run, and section 6 gives their figures. The logic and flow rows come from the capture block's RTL in Icarus and its routed layout. doc/datasheet.md gives every row with its minimum, typical and maximum over the corners, with the netlist each comes from; this table is its short form.
-
-The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| bias_current, bias leg current I_B | at most 100 nA | 73.6 nA | ff_hot (36.5 nA at ss_cold) |
-| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.037 uA | ss_cold |
-| clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.5 mA | ff_hot |
-| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.58 V | ff_hot |
-| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.053 V | ff_hot |
-| clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
-
-The spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures.
-
-Four planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails at every corner. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails at every corner because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures. Each was caught in the signoff runs of 2026-12-24 on the extracted core.
-
-Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
-
-## 6 Behavioural model
-
-models/havel.va is a Verilog-A model of the detector with the top level's ports (vdd, vss, flag), compiled by OpenVAF into build/model/havel.osdi (`make model`). rc, node a and q are continuous states, and every threshold is a smooth function, because OpenVAF is continuous-time only. The model holds these parts:
+models/havel.va is a Verilog-A model of the detector with the ports vdd, vss and flag, compiled by OpenVAF into build/model/havel.osdi (`make model`). rc, node a and q are continuous states, and every threshold is a smooth function, because OpenVAF is continuous-time only. The model holds these parts:
 
 - rc is the CR high-pass of V(vdd, vss): C_T from vdd to rc, C_rc and R_T from rc to vss, with tau = R_T (C_T + C_rc) and the coupling C_T / (C_T + C_rc).
 - Mn1 pulls node a down with a square law in rc above its threshold, softened below it, and loses its drain current as node a reaches vss.
@@ -207,7 +310,7 @@ models/havel.va is a Verilog-A model of the detector with the top level's ports 
 - q follows a logistic step in V(vdd, a) at the trip level, and the flag follows q. Mfb's regeneration current I_fb is a logistic step in V(vdd, q), so Mn1 must beat I_P1 + I_fb to set the latch.
 - Drain junctions let node a follow a collapsing supply down and stop one diode drop below vss, so the latch comes up set when vdd recovers.
 
-The model bench (`model` in signoff/havel.toml, havel/model.py) fits the model afresh at each corner from short ngspice runs of the extracted blocks, read only through sources on ports and on the labelled nets a and rc. It then runs the top level on transistors and the model in the 50 ohm fixture of the stress benches, with the spike bench's 1 V spike (and the expo_neg bench's -6 V pulse, below), and prints latch_err_pct from the latch times that havel/measure.py reads. Last it runs the model with havel_capture in d_cosim through 75 spikes 10 us apart and prints burst_count. Each corner takes about 40 s. The table gives where each parameter comes from.
+The converter is not modelled yet. The model bench wraps the model in a subcircuit with the top level's ports, whose code bits are tied low through 1 kohm, so that the fixture and its loads are the same for the transistors and the model. The model bench (`model` in signoff/havel.toml, havel/model.py) fits the model afresh at each corner from short ngspice runs of the extracted blocks, read only through sources on ports and on the labelled nets a and rc. It then runs the top level on transistors and the model in the 50 ohm fixture of the stress benches, with the spike bench's 1 V spike (and the expo_neg bench's -6 V pulse, below), and prints latch_err_pct from the latch times that havel/measure.py reads. Last it runs the model with havel_capture in d_cosim through 75 spikes 10 us apart and prints burst_count. Each corner takes about 40 s. The table gives where each parameter comes from.
 
 | Parameter | Run |
 |---|---|
@@ -221,43 +324,44 @@ The model bench (`model` in signoff/havel.toml, havel/model.py) fits the model a
 | Trip level and width | DC sweep of node a with q free into the output buffer, where the flag crosses half supply, and the slope of q there |
 | I_fb and its turn-on | DC sweep of q with node a at the trip level |
 
-The table below gives the main fitted values at each corner from the model bench of the CI run of 2026-12-24 (clean clone of commit 9e6b94b, extracted core), whose values are the same to three figures as those of `signoff sim signoff/havel.toml model --corner C --samples 0` run earlier that day. C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
+The table below gives the main fitted values at each corner from the model bench of the run of section 2 (extracted core, schematic clamp and converter). C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
 
 | Parameter | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
 | tau (us) | 1.04 | 1.26 | 0.84 | 1.04 | 1.04 |
-| rc coupling | 0.980 | 0.984 | 0.978 | 0.980 | 0.979 |
+| rc coupling | 0.978 | 0.980 | 0.975 | 0.978 | 0.978 |
 | Mn1 threshold (V) | 0.579 | 0.619 | 0.528 | 0.548 | 0.610 |
 | Mn1 strength (mA/V2) | 1.45 | 1.55 | 1.27 | 1.44 | 1.45 |
 | I_P1 (nA) | 21.1 | 14.7 | 29.7 | 20.1 | 22.1 |
 | C_a (fF) | 53.7 | 60.2 | 47.7 | 52.7 | 54.5 |
-| Trip level, node a (V) | 0.744 | 0.495 | 1.043 | 0.672 | 0.820 |
+| Trip level, node a (V) | 0.744 | 0.495 | 1.042 | 0.672 | 0.820 |
 | I_fb (uA) | 1.39 | 0.77 | 2.15 | 1.23 | 1.56 |
 | Set level of rc (V) | 0.567 | 0.585 | 0.534 | 0.531 | 0.603 |
 
-The next table compares the latch time after the 1 V spike and gives the burst count, from the same runs. The transistor figures are the extracted core's, and the model's come from the model alone.
+The next table compares the latch time after the 1 V spike and gives the burst count, from the same runs. The transistor figures are those of the circuit of section 2, and the model's come from the model alone.
 
 | Corner | Transistors (us) | Model (us) | latch_err_pct | burst_count, model |
 |---|---|---|---|---|
-| tt | 2.385 | 2.362 | 0.95 | 75 |
-| ss_cold | 2.744 | 2.815 | 2.58 | 75 |
-| ff_hot | 1.983 | 1.865 | 5.96 | 75 |
-| sf | 2.260 | 2.260 | 0.01 | 75 |
-| fs | 2.497 | 2.459 | 1.52 | 75 |
+| tt | 2.366 | 2.363 | 0.16 | 75 |
+| ss_cold | 2.692 | 2.814 | 4.53 | 75 |
+| ff_hot | 1.970 | 1.865 | 5.32 | 75 |
+| sf | 2.242 | 2.260 | 0.80 | 75 |
+| fs | 2.422 | 2.460 | 1.59 | 75 |
 
 Over the 75-pulse burst the capture block counts every flag of the model at every corner. The sticky bit rises 1.05 us into the run, on the first flag after the synchroniser, and still reads 1 at the end of the burst, since no clear is written. These burst figures come from the model only. A 750 us burst on the transistors was not run.
 
-The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 17 to 25 % short (1.87 us against 2.41 us at tt). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
+The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 13 to 22 % short (1.87 us against 2.31 us at tt, the run of section 2). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written before the converter was fitted, 2026-12-24). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
 
-## 7 Operating notes
+## 8 Operating notes
 
-- During the -6 V pulse rc swings as low as -4.43 V against ground and stays below -1.98 V for 53 ns (tt, extracted core and schematic clamp, the expo_neg deck of `signoff sim` rerun with rc saved, 2026-12-24), so the thin gates on rc see more than their 1.98 V rating for that time. A diode on rc would avoid this but discharge C_T and fire the clamp after the pulse. The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24: the expo_neg deck run alone with rc and the gate also written).
-- The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration: the pin peaks at 3.1 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
+- The thin gates on rc and on the converter's nodes see V(node) - V(vss). In the -6 V pulse that reaches -3.13 V on rc at tt (-3.04 to -3.20 V over the corners), and stays below the 1.98 V rating for 53 to 54 ns. At tt u0 reaches -2.51 V (22 ns below -1.98 V), d2 -2.69 V (35 ns) and d0 -2.21 V (14 ns), and the other converter nodes stay within -1.98 V. These figures were read from the expo_neg bench's waveforms of the run of section 2, and the gate_low rows bound the stress at -3.6 V. Against ground rc swings to -4.43 V. A diode on rc would avoid the stress but discharge C_T and fire the clamp after the pulse (design review, case 5). The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24, the expo_neg deck run alone with rc and the gate written, before the converter was fitted).
+- The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration. The pin peaks at 3.2 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt, schematic). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
-- A fast power-up leaves the latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. The flag then clears 6.1 to 12.1 us after VDD reaches 1.62 V on a 1 us ramp, and V(vdd) - V(vbp) settles within 10 mV of its final value 5.5 to 11.9 us after that point (ff_hot to ss_cold, signoff run of 2026-12-24, extracted latch). On the 100 us ramp the latch powers up clear.
-- A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below the 0.57 V at which the latch sets (tt), and the 150 mV step immunity rules out a much lower set level.
+- A fast power-up leaves the main latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. On a 1 us ramp the flag clears 7.3 to 15.0 us after the source reaches 1.62 V, and V(vdd) - V(vbp) settles within 10 mV of its final value 6.9 to 15.1 us after that point (ff_hot to ss_cold, run of section 2). Until then sg stays low and the up channels are blind, as they are for a few us after the -6 V pulse. The dn latches come up set on the 1 and 10 us ramps, and every code bit is low within 9.3 us of the source reaching 1.62 V. On the 100 us ramp the latch and the converter power up clear.
+- While set, each channel latch draws its ratioed Mn2 current, so with the flag and six bits set the pins carry a few hundred uA and sag by tens of mV across the fixture. Power-up times are therefore read from the source in the deck, never from the loaded pins.
+- A 0.3 V spike is not detected. It lifts rc by about 0.27 V, below the 0.57 V at which the latch sets (tt), and the 150 mV step immunity rules out a much lower set level. Three attempts are recorded in doc/notes/small_spike_attempts.rst.
 
-## 8 Use
+## 9 Use
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF, Icarus Verilog, Magic, netgen and KLayout (which signoff calls for DRC, extraction and LVS), Yosys and OpenROAD, Python 3.11 with gdstk and matplotlib from PyPI, and `signoff`, the project's sign-off command. OpenROAD-flow-scripts must lie in `$FLOW_HOME`. Only a last line of `SIGNOFF PASS` from signoff is signed off; `SIGNOFF OPEN` means that every failing item stands on the pending list.
 
@@ -273,18 +377,19 @@ Three commands do all the set-up and work. Each installs the pinned Python packa
 
 `make datasheet`, after `make`, draws the datasheet's plots into doc/img/ and writes its characteristics table and model table in doc/datasheet.md again, from the signoff runs in build/signoff/ (or those of another folder, `make datasheet RUN=folder`).
 
-While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner.
+While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner. The threshold search takes about three minutes a corner (`signoff sim signoff/havel.toml levels --corner tt --samples 0`).
 
-## 9 Files
+## 10 Files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf subcircuits and the top level |
+| cells/ | leaf subcircuits of the detector and the level converter, and the top level |
 | benches/ | ngspice decks, one for each bench, and the shared 50 ohm fixture |
 | benches/blocks/ | one deck for each drawn core block, run by signoff/havel_core.toml |
 | havel/measure.py | waveform figures of the benches (the decks' post command) |
 | havel/gmid.py | gm/ID tables from ngspice sweeps |
 | havel/model.py | the model bench: block fits, agreement run and burst (the model bench's command) |
+| havel/levels.py | the levels bench: threshold search of each code bit with the spike and EFT shapes (the levels bench's command) |
 | havel/limits.py | rows and corners of the signoff configurations and their limits in words, for the generated tables of doc/ (the datasheet and the crossing table) |
 | models/ | Verilog-A model of the detector |
 | rtl/ | havel_capture and its d_cosim build |

@@ -6,9 +6,9 @@
 
 ## 1 Description
 
-HAVEL watches the 1.8 V digital supply of a radio SoC on SKY130 and raises a flag within nanoseconds of a system-level ESD or electrical-fast-transient disturbance on VDD or VSS. The flag clears itself after a latch time of about 2 to 3 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. The same microsecond CR timer drives a 1000 um rail clamp, which conducts while a fast overshoot lasts. A capture block in the digital domain turns each flag into a sticky bit and a saturating 8-bit count for the firmware.
+HAVEL watches the 1.8 V digital supply of a radio SoC on SKY130 and raises a flag within nanoseconds of a system-level ESD or electrical-fast-transient disturbance on VDD or VSS. The flag clears itself after a latch time of about 2 to 3 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. The same microsecond CR timer drives a 1000 um rail clamp, which conducts while a fast overshoot lasts. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot and dn for a dip of the pins. A capture block in the digital domain turns each flag into a sticky bit and a saturating 8-bit count, and each code into a level register that holds the highest level since the firmware last cleared it.
 
-The circuit is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II). Its latch-time device Mp1 runs from a diode-connected pfet bias leg rather than from off-state leakage, so that the latch time stays near 2 us over process, supply and temperature. The five core blocks are drawn; the clamp array stays a schematic.
+The circuit is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II). Its latch-time device Mp1 runs from a diode-connected pfet bias leg rather than from off-state leakage, so that the latch time stays near 2 us over process, supply and temperature. The five core blocks are drawn. The clamp array and the converter are still schematics, with estimated wire loads.
 
 ## 2 Pins
 
@@ -19,12 +19,24 @@ The table gives the pins of the analog top level `havel` and of the capture bloc
 | vdd | havel | supply | 1.8 V digital supply, watched and clamped |
 | vss | havel | supply | ground of the same domain |
 | flag | havel | out | high from a disturbance until the latch clears, CMOS levels on vdd |
+| up0, up1, up2 | havel | out | overshoot code, thermometer, each bit high until its channel clears |
+| dn0, dn1, dn2 | havel | out | dip code, thermometer, each bit high until its channel clears |
 | clk | havel_capture | in | 50 MHz clock |
 | rst_n | havel_capture | in | reset, asserted asynchronously and released synchronously |
 | flag | havel_capture | in | the detector's flag, asynchronous |
 | clear | havel_capture | in | one-cycle firmware clear, synchronous to clk |
+| up[2:0], dn[2:0] | havel_capture | in | the converter's codes, asynchronous |
 | sticky | havel_capture | out | set on a flag rise, cleared by clear |
 | count[7:0] | havel_capture | out | flag rises, saturating at 255, cleared by clear |
+| level_up[2:0], level_dn[2:0] | havel_capture | out | code bits that rose since the last clear or reset |
+
+The converter's bits set for the excursions below, at every corner and for both the spike shape (0.5 ns edges, 2 ns) and the EFT shape (5 ns rise, 50 ns decay). The windows do not overlap, so each code is monotonic in the excursion.
+
+| Bit | Overshoot or dip at the pins | Bit | Overshoot or dip at the pins |
+|---|---|---|---|
+| up0 | 0.45 to 0.65 V overshoot | dn0 | 0.45 to 0.75 V dip |
+| up1 | 0.70 to 0.85 V overshoot | dn1 | 0.90 to 1.30 V dip |
+| up2 | 1.00 to 1.25 V overshoot | dn2 | 1.50 to 2.10 V dip |
 
 ## 3 Operating conditions
 
@@ -40,52 +52,107 @@ The sign-off corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and 
 
 ## 4 Electrical characteristics
 
-The table gives every row of the sign-off with its minimum, typical (tt) and maximum value over the corners and samples of the run. The netlist column says what was simulated: "extracted core, schematic clamp" is the extraction (capacitance only) of the five drawn blocks with the clamp array's schematic, and "extracted" is the extraction of drawn blocks alone (the leakage bench's latch copies and the block benches of signoff/havel_core.toml). The model rows come from the model bench, which compares the extracted core with the Verilog-A model, and the logic and flow rows from the capture block's RTL and its routed layout. The table is written by doc/datasheet_plots.py (`make datasheet`) from the values of the two signoff runs, of signoff/havel.toml and signoff/havel_core.toml, dated in its first line. The table committed here comes from the CI run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b), which ended SIGNOFF PASS for both.
+The table gives every row of the sign-off with its minimum, typical (tt) and maximum value over the corners and samples of the run. The netlist column says what was simulated: "extracted core, schematic clamp and converter" is the extraction (capacitance only) of the five drawn blocks with the schematics of the clamp array and the level converter, and "extracted" is the extraction of drawn blocks alone (the leakage bench's latch copies and the block benches of signoff/havel_core.toml). The model rows come from the model bench, which compares the extracted core with the Verilog-A model, and the logic and flow rows from the capture block's RTL and its routed layout. The table is written by doc/datasheet_plots.py (`make datasheet`) from the values of the two signoff runs, of signoff/havel.toml and signoff/havel_core.toml, dated in its first line. The table committed here comes from the sign-off run of 2026-12-24 on a clean clone of commit f825ba6. Its spec check of signoff/havel.toml passed 92 of 94 items, and signoff/havel_core.toml ended SIGNOFF PASS.
 
 <!-- characteristics: generated by doc/datasheet_plots.py from the signoff run of 2026-12-24 -->
 
 | Row | Condition | Limit | Minimum | Typical | Maximum | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| function_tt | Re-arm after a 1 V spike, typical | at most 10 us | 2.39 | 2.39 | 2.39 | us | extracted core, schematic clamp |
-| function | Re-arm after a 1 V spike, every corner | at most 10 us | 1.98 | 2.39 | 2.75 | us | extracted core, schematic clamp |
-| detect_spike | Flag for a 1 V, 2 ns VDD spike | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp |
-| detect_expo_pos | Flag for a +5 V exponential pulse | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp |
-| detect_expo_neg | Flag for a -6 V exponential pulse | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp |
-| detect_sine_pos | Flag for the positive damped sinusoid | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp |
-| detect_sine_neg | Flag for the negative damped sinusoid | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp |
-| latch_spike_max | Latch time after a 1 V spike, greatest | at most 9 us | 1.98 | 2.38 | 2.74 | us | extracted core, schematic clamp |
-| latch_spike_min | Latch time after a 1 V spike, least | at least 0.04 us | 1.98 | 2.38 | 2.74 | us | extracted core, schematic clamp |
-| latch_expo_pos | Latch time after a +5 V exponential pulse | 0.04 to 9 us | 1.93 | 2.27 | 2.55 | us | extracted core, schematic clamp |
-| latch_expo_neg | Latch time after a -6 V exponential pulse | 0.04 to 9 us | 1.73 | 2.41 | 3.09 | us | extracted core, schematic clamp |
-| latch_sine_pos | Latch time after the positive damped sinusoid | 0.04 to 9 us | 1.96 | 2.3 | 2.55 | us | extracted core, schematic clamp |
-| latch_sine_neg | Latch time after the negative damped sinusoid | 0.04 to 9 us | 1.91 | 2.25 | 2.54 | us | extracted core, schematic clamp |
-| latch_mismatch | Latch time after a 1 V spike, 40 mismatch samples at typical | 0.04 to 9 us | 2.18 |  | 2.76 | us | extracted core, schematic clamp |
-| train_flags | Separate flags for three spikes 10 us apart | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp |
-| powerup_clamp | Clamp current during a 100 us power-up ramp | at most 10 uA | 0.0978 | 0.122 | 0.691 | uA | extracted core, schematic clamp |
-| step_flag | Flag for a 150 mV step with 5 ns edges | at most 0 | 0 | 0 | 0 |  | extracted core, schematic clamp |
-| step_clamp | Clamp current for a 150 mV step with 5 ns edges | at most 10 uA | 2.19e-05 | 0.000411 | 0.0135 | uA | extracted core, schematic clamp |
-| powerup_clear | Flag low after VDD reaches 1.62 V | at most 20 us | 0 | 8.79 | 12.1 | us | extracted core, schematic clamp |
-| powerup_clear_mismatch | Flag low after VDD reaches 1.62 V, 40 mismatch samples | at most 20 us | 0 |  | 9.09 | us | extracted core, schematic clamp |
-| idle_current | Static supply current | at most 0.4 uA | 0.0546 | 0.0546 | 0.0546 | uA | extracted core, schematic clamp |
+| function_tt | Re-arm after a 1 V spike, typical | at most 10 us | 2.37 | 2.37 | 2.37 | us | extracted core, schematic clamp and converter |
+| function | Re-arm after a 1 V spike, every corner | at most 10 us | 1.97 | 2.37 | 2.69 | us | extracted core, schematic clamp and converter |
+| detect_spike | Flag for a 1 V, 2 ns VDD spike | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp and converter |
+| detect_expo_pos | Flag for a +5 V exponential pulse | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp and converter |
+| detect_expo_neg | Flag for a -6 V exponential pulse | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp and converter |
+| detect_sine_pos | Flag for the positive damped sinusoid | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp and converter |
+| detect_sine_neg | Flag for the negative damped sinusoid | at least 1 | 1 | 1 | 1 |  | extracted core, schematic clamp and converter |
+| latch_spike_max | Latch time after a 1 V spike, greatest | at most 9 us | 1.97 | 2.37 | 2.69 | us | extracted core, schematic clamp and converter |
+| latch_spike_min | Latch time after a 1 V spike, least | at least 0.04 us | 1.97 | 2.37 | 2.69 | us | extracted core, schematic clamp and converter |
+| latch_expo_pos | Latch time after a +5 V exponential pulse | 0.04 to 9 us | 2 | 2.35 | 2.63 | us | extracted core, schematic clamp and converter |
+| latch_expo_neg | Latch time after a -6 V exponential pulse | 0.04 to 9 us | 1.64 | 2.31 | 2.97 | us | extracted core, schematic clamp and converter |
+| latch_sine_pos | Latch time after the positive damped sinusoid | 0.04 to 9 us | 1.99 | 2.31 | 2.56 | us | extracted core, schematic clamp and converter |
+| latch_sine_neg | Latch time after the negative damped sinusoid | 0.04 to 9 us | 1.91 | 2.24 | 2.52 | us | extracted core, schematic clamp and converter |
+| latch_mismatch | Latch time after a 1 V spike, 40 mismatch samples at typical | 0.04 to 9 us | 2.16 |  | 2.74 | us | extracted core, schematic clamp and converter |
+| train_flags | Separate flags for three spikes 10 us apart | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| powerup_clamp | Clamp current during a 100 us power-up ramp | at most 10 uA | 0.0978 | 0.122 | 0.691 | uA | extracted core, schematic clamp and converter |
+| step_flag | Flag for a 150 mV step with 5 ns edges | at most 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| step_clamp | Clamp current for a 150 mV step with 5 ns edges | at most 10 uA | 2.17e-05 | 0.000406 | 0.0133 | uA | extracted core, schematic clamp and converter |
+| powerup_clear | Flag low after VDD reaches 1.62 V | at most 20 us | 0 | 10.7 | 15 | us | extracted core, schematic clamp and converter |
+| powerup_clear_mismatch | Flag low after VDD reaches 1.62 V, 40 mismatch samples | at most 20 us | 0 |  | 11 | us | extracted core, schematic clamp and converter |
+| idle_current | Static supply current | at most 0.4 uA | 0.0732 | 0.0732 | 0.0732 | uA | extracted core, schematic clamp and converter |
 | leakage_ratio | Mp1 current over summed off-state leakage on its node | at least 10 | 1455 |  | 1455 |  | extracted |
-| capture_count | Capture counter after the three-spike train | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp |
-| model_agreement | Model latch time against the transistors | at most 25 % | 0.0119 | 0.953 | 5.96 | % | model against extracted core, schematic clamp |
+| capture_count | Capture counter after the three-spike train | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| model_agreement | Model latch time against the transistors | at most 25 % | 0.161 | 0.161 | 5.32 | % | model against extracted core, schematic clamp and converter |
 | model_burst | Capture count for a 75-pulse burst at 100 kHz, model | exactly 75 | 75 | 75 | 75 |  | model with havel_capture RTL |
 | logic_bench | Capture bench failures | at most 0 | 0 | 0 | 0 |  | havel_capture RTL, Icarus |
 | logic_reset | Unknown outputs after reset, Icarus | at most 0 | 0 | 0 | 0 |  | havel_capture RTL, Icarus |
-| flow_setup | Worst setup slack at 50 MHz, slow and fast corners | at least 0 ns | 13.6 | 13.6 | 13.6 | ns | havel_capture routed, OpenROAD |
-| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.089 | 0.089 | 0.089 | ns | havel_capture routed, OpenROAD |
+| flow_setup | Worst setup slack at 50 MHz, slow and fast corners | at least 0 ns | 13.4 | 13.4 | 13.4 | ns | havel_capture routed, OpenROAD |
+| flow_hold | Worst hold slack, slow and fast corners | at least 0 ns | 0.083 | 0.083 | 0.083 | ns | havel_capture routed, OpenROAD |
 | flow_violations | Routing and DRC violations of the capture block | at most 0 | 0 | 0 | 0 |  | havel_capture routed, OpenROAD |
-| detect_small_spike (stretch) | Flag for a 0.3 V spike, typical | at least 1 | 0 | 0 | 0 |  | extracted core, schematic clamp |
+| detect_small_spike (stretch) | Flag for a 0.3 V spike, typical | at least 1 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
 | bias_current | Bias leg current I_B | at most 100 nA | 36.5 | 52.3 | 73.6 | nA | extracted |
-| idle_current_ss_cold | Static supply current at the slow and cold corner | at most 0.4 uA | 0.0365 |  | 0.0365 | uA | extracted core, schematic clamp |
-| clamp_conducts_expo_pos | Clamp conducts during the +5 V pulse | at least 20 mA | 37.5 | 38.7 | 39.4 | mA | extracted core, schematic clamp |
-| pin_peak_expo_pos | Peak pin voltage during the +5 V pulse | at most 4 V | 3.14 | 3.37 | 3.58 | V | extracted core, schematic clamp |
-| clamp_settles_expo_pos | Pin peak-to-peak 20 to 50 ns into the +5 V pulse, while the clamp regulates | at most 0.1 V | 0.0337 | 0.0378 | 0.0528 | V | extracted core, schematic clamp |
-| clamp_release_expo_pos | Clamp on-time after the +5 V pulse | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp |
-| clamp_release_expo_neg | Clamp on-time after the -6 V pulse | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp |
-| clamp_release_sine_pos | Clamp on-time after the positive sinusoid | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp |
-| clamp_release_sine_neg | Clamp on-time after the negative sinusoid | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp |
+| idle_current_ss_cold | Static supply current at the slow and cold corner | at most 0.4 uA | 0.0453 |  | 0.0453 | uA | extracted core, schematic clamp and converter |
+| clamp_conducts_expo_pos | Clamp conducts during the +5 V pulse | at least 20 mA | 37.6 | 38.7 | 39.4 | mA | extracted core, schematic clamp and converter |
+| pin_peak_expo_pos | Peak pin voltage during the +5 V pulse | at most 4 V | 3.16 | 3.4 | 3.6 | V | extracted core, schematic clamp and converter |
+| clamp_settles_expo_pos | Pin peak-to-peak 20 to 50 ns into the +5 V pulse, while the clamp regulates | at most 0.1 V | 0.0377 | 0.0402 | 0.0512 | V | extracted core, schematic clamp and converter |
+| clamp_release_expo_pos | Clamp on-time after the +5 V pulse | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp and converter |
+| clamp_release_expo_neg | Clamp on-time after the -6 V pulse | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp and converter |
+| clamp_release_sine_pos | Clamp on-time after the positive sinusoid | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp and converter |
+| clamp_release_sine_neg | Clamp on-time after the negative sinusoid | at most 0.3 us | 0 | 0 | 0 | us | extracted core, schematic clamp and converter |
+| up0_spike | up0 threshold, overshoot at the pins, spike shape (0.5 ns edges, 2 ns) | 0.45 to 0.65 V | 0.55 | 0.563 | 0.582 | V | extracted core, schematic clamp and converter |
+| up0_eft | up0 threshold, overshoot at the pins, EFT shape (5 ns rise, 50 ns decay) | 0.45 to 0.65 V | 0.522 | 0.538 | 0.552 | V | extracted core, schematic clamp and converter |
+| up1_spike | up1 threshold, overshoot at the pins, spike shape (0.5 ns edges, 2 ns) | 0.7 to 0.85 V | 0.764 | 0.789 | 0.813 | V | extracted core, schematic clamp and converter |
+| up1_eft | up1 threshold, overshoot at the pins, EFT shape (5 ns rise, 50 ns decay) | 0.7 to 0.85 V | 0.745 | 0.769 | 0.791 | V | extracted core, schematic clamp and converter |
+| up2_spike | up2 threshold, overshoot at the pins, spike shape (0.5 ns edges, 2 ns) | 1 to 1.25 V | 1.11 | 1.15 | 1.18 | V | extracted core, schematic clamp and converter |
+| up2_eft | up2 threshold, overshoot at the pins, EFT shape (5 ns rise, 50 ns decay) | 1 to 1.25 V | 1.09 | 1.13 | 1.16 | V | extracted core, schematic clamp and converter |
+| dn0_spike | dn0 threshold, dip at the pins, spike shape (0.5 ns edges, 2 ns) | 0.45 to 0.75 V | 0.657 | 0.667 | 0.667 | V | extracted core, schematic clamp and converter |
+| dn0_eft | dn0 threshold, dip at the pins, EFT shape (5 ns rise, 50 ns decay) | 0.45 to 0.75 V | 0.557 | 0.655 | 0.709 | V | extracted core, schematic clamp and converter |
+| dn1_spike | dn1 threshold, dip at the pins, spike shape (0.5 ns edges, 2 ns) | 0.9 to 1.3 V | 1.07 | 1.19 | 1.29 | V | extracted core, schematic clamp and converter |
+| dn1_eft | dn1 threshold, dip at the pins, EFT shape (5 ns rise, 50 ns decay) | 0.9 to 1.3 V | 0.94 | 1.03 | 1.14 | V | extracted core, schematic clamp and converter |
+| dn2_spike | dn2 threshold, dip at the pins, spike shape (0.5 ns edges, 2 ns) | 1.5 to 2.1 V | 1.72 | 1.92 | 1.98 | V | extracted core, schematic clamp and converter |
+| dn2_eft | dn2 threshold, dip at the pins, EFT shape (5 ns rise, 50 ns decay) | 1.5 to 2.1 V | 1.51 | 1.77 | 2.07 | V | extracted core, schematic clamp and converter |
+| up_code_spike | Up code after a 1 V spike | exactly 2 | 2 | 2 | 2 |  | extracted core, schematic clamp and converter |
+| dn_code_spike | Dn code after a 1 V spike | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| up_code_expo_pos | Up code after the +5 V pulse | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| dn_code_expo_pos | Dn code after the +5 V pulse | exactly 0 | 0 | 0 | 1 |  | extracted core, schematic clamp and converter |
+| up_code_expo_neg | Up code after the -6 V pulse | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| dn_code_expo_neg | Dn code after the -6 V pulse | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| up_code_step | Up code for the 150 mV step | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| dn_code_step | Dn code for the 150 mV step and its return | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| up_code_idle | Up code through power-up and idle | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| dn_code_idle | Dn code through power-up and idle | exactly 0 | 0 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| up_code_powerup | Up code on the 1, 10 and 100 us ramps | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| dn_code_powerup | Dn code on the 100 us ramp | exactly 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| code_clear_powerup | Every code bit low after the source reaches 1.62 V, each ramp | at most 20 us | 0 | 0 | 9.31 | us | extracted core, schematic clamp and converter |
+| up_code_mismatch | up code after a 1 V spike, 40 mismatch samples at typical | exactly 2 | 2 |  | 2 |  | extracted core, schematic clamp and converter |
+| train_up1_rises | Rises of up1 for three spikes 10 us apart | exactly 3 | 3 | 3 | 3 |  | extracted core, schematic clamp and converter |
+| code_clear_spike | Every code bit low after the 1 V spike, from the stress start | at most 9 us | 1.05 | 1.22 | 1.39 | us | extracted core, schematic clamp and converter |
+| code_bubble_spike | Longest code that is not a thermometer code, 1 V spike | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_clear_small_spike | Every code bit low after the 0.3 V spike, from the stress start | at most 9 us | 0 | 0 | 0 | us | extracted core, schematic clamp and converter |
+| code_bubble_small_spike | Longest code that is not a thermometer code, 0.3 V spike | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_clear_expo_pos | Every code bit low after the +5 V pulse, from the stress start | at most 9 us | 1.49 | 1.68 | 1.87 | us | extracted core, schematic clamp and converter |
+| code_bubble_expo_pos | Longest code that is not a thermometer code, +5 V pulse | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_clear_expo_neg | Every code bit low after the -6 V pulse, from the stress start | at most 9 us | 1.79 | 2.57 | 3.57 | us | extracted core, schematic clamp and converter |
+| code_bubble_expo_neg | Longest code that is not a thermometer code, -6 V pulse | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_clear_sine_pos | Every code bit low after the positive sinusoid, from the stress start | at most 9 us | 1.71 | 2.15 | 2.66 | us | extracted core, schematic clamp and converter |
+| code_bubble_sine_pos | Longest code that is not a thermometer code, positive sinusoid | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_clear_sine_neg | Every code bit low after the negative sinusoid, from the stress start | at most 9 us | 1.75 | 2.21 | 3.08 | us | extracted core, schematic clamp and converter |
+| code_bubble_sine_neg | Longest code that is not a thermometer code, negative sinusoid | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| code_bubble_train | Longest code that is not a thermometer code, three spikes | at most 20 ns | 0 | 0 | 0 | ns | extracted core, schematic clamp and converter |
+| gate_low_expo_pos | Least V(node) - V(vss) of rc and the converter nodes, +5 V pulse | at least -3.6 V | -0.184 | -0.147 | -0.12 | V | extracted core, schematic clamp and converter |
+| gate_high_expo_pos | Greatest V(node) - V(vss) of rc and the converter nodes, +5 V pulse | at most 2 V | 1.63 | 1.73 | 1.83 | V | extracted core, schematic clamp and converter |
+| gate_low_expo_neg | Least V(node) - V(vss) of rc and the converter nodes, -6 V pulse | at least -3.6 V | -3.2 | -3.13 | -3.04 | V | extracted core, schematic clamp and converter |
+| gate_high_expo_neg | Greatest V(node) - V(vss) of rc and the converter nodes, -6 V pulse | at most 2 V | 0.333 | 0.342 | 0.448 | V | extracted core, schematic clamp and converter |
+| gate_low_sine_pos | Least V(node) - V(vss) of rc and the converter nodes, positive sinusoid | at least -3.6 V | -0.97 | -0.961 | -0.956 | V | extracted core, schematic clamp and converter |
+| gate_high_sine_pos | Greatest V(node) - V(vss) of rc and the converter nodes, positive sinusoid | at most 2 V | 1.27 | 1.35 | 1.43 | V | extracted core, schematic clamp and converter |
+| gate_low_sine_neg | Least V(node) - V(vss) of rc and the converter nodes, negative sinusoid | at least -3.6 V | -1.52 | -1.52 | -1.51 | V | extracted core, schematic clamp and converter |
+| gate_high_sine_neg | Greatest V(node) - V(vss) of rc and the converter nodes, negative sinusoid | at most 2 V | 1.17 | 1.24 | 1.28 | V | extracted core, schematic clamp and converter |
+| capture_level_up | Capture level_up after the three-spike train | exactly 2 | 2 | 2 | 2 |  | extracted core, schematic clamp and converter |
+| capture_level_dn | Capture level_dn after the three-spike train | at most 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| capture_level_bubble | Capture level register never outside a thermometer code | at most 0 | 0 | 0 | 0 |  | extracted core, schematic clamp and converter |
+| well_reverse_expo_pos | Least reverse bias of the dn p-well junctions, +5 V pulse | at least 0 V | 1.62 | 1.79 | 1.97 | V | extracted core, schematic clamp and converter |
+| well_reverse_expo_neg | Least reverse bias of the dn p-well junctions, -6 V pulse | at least 0 V | 0.28 | 0.416 | 0.563 | V | extracted core, schematic clamp and converter |
+| well_reverse_sine_pos | Least reverse bias of the dn p-well junctions, positive sinusoid | at least 0 V | 1.23 | 1.38 | 1.48 | V | extracted core, schematic clamp and converter |
+| well_reverse_sine_neg | Least reverse bias of the dn p-well junctions, negative sinusoid | at least 0 V | 0.915 | 1.07 | 1.22 | V | extracted core, schematic clamp and converter |
 | timer_tau | Decay time constant of rc after a 150 mV supply step, with its loads | 0.7 to 1.4 us | 0.841 | 1.04 | 1.26 | us | extracted |
 | driver_delay | rc to clamp gate at half supply, into the 1000 um array | at most 20 ns | 9.02 | 11.5 | 17.6 | ns | extracted |
 | inverter_margin | Inverter threshold above the rc level at which a latch at rest sets | at least 0.1 V | 0.105 | 0.24 | 0.459 | V | extracted |
@@ -94,9 +161,11 @@ The table gives every row of the sign-off with its minimum, typical (tt) and max
 
 <!-- end of characteristics -->
 
+Three rows of the table are not met, and each stands on signoff/pending. dn_code_idle reads 3 at tt, ff_hot and fs, because the dn latches come up set on the idle bench's 20 us power-up ramp. dn_code_expo_pos reads 1 at ss_cold, where dn0 sets after the +5 V pulse. The stretch row detect_small_spike reads 0. doc/notes/dn_false_codes.rst and doc/notes/small_spike_attempts.rst record the attempts at each.
+
 ## 5 Behavioural model
 
-models/havel.va models the detector with the top level's ports (vdd, vss, flag) for system simulation and for records too long for the transistors. The model bench fits its parameters afresh at each corner from short runs of the extracted blocks, then runs the transistors and the model on the same 1 V spike (model_agreement, at most 25 %) and the model with havel_capture through 75 spikes at 100 kHz (model_burst). README section 6 gives how each parameter is found and the fitted values at each corner.
+models/havel.va models the detector with its flag (the code bits are not modelled yet and are tied low in the model bench) for system simulation and for records too long for the transistors. The model bench fits its parameters afresh at each corner from short runs of the extracted blocks, then runs the transistors and the model on the same 1 V spike (model_agreement, at most 25 %) and the model with havel_capture through 75 spikes at 100 kHz (model_burst). README section 6 gives how each parameter is found and the fitted values at each corner.
 
 The table gives the latch time after the 1 V spike on the extracted core and on the model, their difference and the model's burst count at each corner, from the model bench's log. It is written by doc/datasheet_plots.py.
 
@@ -104,41 +173,42 @@ The table gives the latch time after the 1 V spike on the extracted core and on 
 
 | Corner | Transistors, extracted core (us) | Model (us) | latch_err_pct | burst_count, model | sticky at the end, model |
 |---|---|---|---|---|---|
-| tt | 2.385 | 2.362 | 0.95 | 75 | 1 |
-| ss_cold | 2.744 | 2.815 | 2.58 | 75 | 1 |
-| ff_hot | 1.983 | 1.865 | 5.96 | 75 | 1 |
-| sf | 2.260 | 2.260 | 0.01 | 75 | 1 |
-| fs | 2.497 | 2.459 | 1.52 | 75 | 1 |
+| tt | 2.366 | 2.363 | 0.16 | 75 | 1 |
+| ss_cold | 2.692 | 2.814 | 4.53 | 75 | 1 |
+| ff_hot | 1.970 | 1.865 | 5.32 | 75 | 1 |
+| sf | 2.242 | 2.260 | 0.80 | 75 | 1 |
+| fs | 2.422 | 2.460 | 1.59 | 75 | 1 |
 
 <!-- end of model -->
 
-The model's latch time after the -6 V pulse of the expo_neg bench is 17 to 25 % short of the transistors' over the five corners (1.87 against 2.41 us at tt, 2.31 against 3.09 us at ss_cold; model bench of the CI run of 2026-12-24, extracted core); no row judges it, and it is a known limit of the model. Figures of the burst come from the model only: a 750 us burst on the transistors was not run.
+The model's latch time after the -6 V pulse of the expo_neg bench is 13 to 22 % short of the transistors' over the five corners (1.87 against 2.31 us at tt, 2.31 against 2.97 us at ss_cold, model bench of the sign-off run named in section 4, extracted core); no row judges it, and it is a known limit of the model. Figures of the burst come from the model only: a 750 us burst on the transistors was not run.
 
 ## 6 Capture logic
 
-havel_capture (rtl/havel_capture.sv) samples the flag through a two-stage synchroniser and a rise detector at 50 MHz. Each rise sets sticky and adds one to count, which saturates at 255; a rise appears on the outputs 40 to 60 ns after the flag goes high, and a rise in the cycle of a clear is kept.
+havel_capture (rtl/havel_capture.sv) samples the flag through a two-stage synchroniser and a rise detector at 50 MHz. Each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high, and a rise in the cycle of a clear is kept. Each code bit has its own synchroniser and rise detector, and its rise sets its bit of level_up or level_dn. A clear written while a code bit is high leaves that bit clear until its next rise.
 
-The table gives the capture block's figures from the signoff run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b): the bench and reset test run the RTL in Icarus, and the flow takes it through the kit's OpenROAD flow (platform sky130hd) at 50 MHz, timed at the slow and fast Liberty with a 5 % derate.
+The table gives the capture block's figures from the sign-off run named in section 4. The bench and reset test run the RTL in Icarus, and the flow takes it through the kit's OpenROAD flow (platform sky130hd) at 50 MHz, timed at the slow and fast Liberty with a 5 % derate.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | Bench failures (reference model checked every cycle) | 0 | at most 0 | RTL, Icarus |
 | Unknown output bits in the ten cycles after each reset release | 0 | at most 0 | RTL, Icarus |
-| Worst setup slack | 13.569 ns | at least 0 ns | routed layout, OpenROAD |
-| Worst hold slack | 0.089 ns | at least 0 ns | routed layout, OpenROAD |
+| Worst setup slack | 13.406 ns | at least 0 ns | routed layout, OpenROAD |
+| Worst hold slack | 0.083 ns | at least 0 ns | routed layout, OpenROAD |
 | Routing DRC errors, antenna nets and unrouted nets | 0 | at most 0 | routed layout, OpenROAD |
-| Standard-cell area | 830.8 um2 | | routed layout, OpenROAD |
+| Standard-cell area | 1960.6 um2 | | routed layout, OpenROAD |
 | Die | 60 by 60 um (3600 um2) | | flow/config.mk |
+| level_up, level_dn after the three-spike train, whole circuit | 2 and 0 set bits | exactly 2, at most 0 | extracted core, schematic clamp and converter, d_cosim |
 
-The bench's log of that run counts the cases it drove: clears in the cycle of a rise 1, clears without a rise 14, rises at the saturated count 45, resets in the middle of a count 21. In runs of the reset test on scratch copies of the block (Icarus, 2026-12-24, doc/notes/reset_test_coverage.rst), a missing reset on the synchroniser (flag_sync) was caught with 6 unknown output bits, while a missing reset on the rise detector's flop (flag_last) is not seen at the outputs and is not caught.
+The bench's log of that run counts the cases it drove: clears in the cycle of a flag rise 1, clears without one 242, rises at the saturated count 45, resets in the middle of a count 21, clears in the cycle of a code rise 14, clears while a code bit was high 22, clears between the rises of one code 4, and code bits that rose in one cycle 225, in successive cycles 15 and at reset release 1. In runs of the reset test on scratch copies of the block (Icarus, 2026-12-24, doc/notes/reset_test_coverage.rst), a missing reset on the synchroniser (flag_sync) was caught with 6 unknown output bits, while a missing reset on the rise detector's flop (flag_last) is not seen at the outputs and is not caught.
 
 The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
 
 ## 7 Layout
 
-The five core blocks are drawn by layout/havel_layout.py, DRC-clean in KLayout and Magic and LVS-matched by netgen in the sign-off of signoff/havel_core.toml; the clamp array (1000/0.15 um) is not drawn. The area goes mostly to R_B, the bias leg's 17 Mohm res_high_po resistor in the latch.
+The five core blocks are drawn by layout/havel_layout.py, DRC-clean in KLayout and Magic and LVS-matched by netgen in the sign-off of signoff/havel_core.toml. The clamp array (1000/0.15 um) and the level converter are not drawn yet. The area goes mostly to R_B, the bias leg's 17 Mohm res_high_po resistor in the latch.
 
-The table gives each block's area as the lvs check of signoff/havel_core.toml measures it, from the signoff run of 2026-12-24 (`bash .ci/run` on a clean clone of commit 9e6b94b). The project's goal on their sum is at most 60,000 um2.
+The table gives each block's area as the lvs check of signoff/havel_core.toml measures it, from the sign-off run named in section 4. The project's goal on their sum is at most 60,000 um2.
 
 | Block | Area (um2) |
 |---|---|
@@ -161,19 +231,23 @@ The pictures are drawn from the GDS by layout/plot_layout.py (`make pictures`).
 
 ## 8 Plots
 
-doc/datasheet_plots.py (`make datasheet`) draws the plots below from a signoff run; each plot's title names its run and its netlist. The plots committed here come from the CI run of 2026-12-24 named in section 4.
+doc/datasheet_plots.py (`make datasheet`) draws the plots below from a signoff run; each plot's title names its run and its netlist. The plots committed here come from the sign-off run named in section 4.
 
 ![Response to a 1 V spike](img/datasheet_spike_response.png)
 
-The response to a 1 V, 2 ns spike on VDD at tt, ss_cold and ff_hot (spike bench, extracted core, schematic clamp): rc jumps with the supply and decays with the timer's time constant, node a is pulled to vss and then charged by I_P1, q and the flag follow it.
+The response to a 1 V, 2 ns spike on VDD at tt, ss_cold and ff_hot (spike bench, extracted core, schematic clamp and converter): rc jumps with the supply and decays with the timer's time constant, node a is pulled to vss and then charged by I_P1, q and the flag follow it.
 
 ![Latch time against corner](img/datasheet_latch_corners.png)
 
-The latch time at each corner for each of the five stresses (stress benches, extracted core, schematic clamp), against the 9 us limit.
+The latch time at each corner for each of the five stresses (stress benches, extracted core, schematic clamp and converter), against the 9 us limit.
 
 ![Mismatch histogram](img/datasheet_mismatch.png)
 
-The latch time after the 1 V spike for the 40 mismatch samples at tt (spike bench, extracted core, schematic clamp).
+The latch time after the 1 V spike for the 40 mismatch samples at tt (spike bench, extracted core, schematic clamp and converter).
+
+![Code bit thresholds](img/datasheet_levels.png)
+
+The threshold of each code bit at the five corners, as the excursion at the pins for the spike shape and for the EFT shape, against its window (levels bench, extracted core, schematic clamp and converter).
 
 ![Burst with the capture count](img/datasheet_burst.png)
 
