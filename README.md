@@ -40,7 +40,7 @@ In the converter each level has a CR node of its own that moves by a fixed fract
 
 ## 2 Results
 
-Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit f825ba6 (`bash .ci/run`, with the spec check of signoff/havel.toml taking 696 s on 8 cores, and signoff/havel_core.toml run to its end in the same clone). The spec check of signoff/havel.toml passed 92 of 94 items, and the two that failed are the dn rows of signoff/pending. signoff/havel_core.toml ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
+Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit f825ba6 (`bash .ci/run`, with the spec check of signoff/havel.toml taking 696 s on 8 cores, and signoff/havel_core.toml run to its end in the same clone). The run was stopped during the planted-fault runs of signoff/havel.toml, after its spec check had ended. That spec check passed 92 of 94 items, and the two that failed are the dn rows of signoff/pending. signoff/havel_core.toml ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
 
 The table lists each locked row of the specification with its worst value and where it occurs, with the converter fitted.
 
