@@ -46,6 +46,15 @@ havel.measure and havel.levels.
      - 0, 3, 2 (8 fF); 0, 3, 0 (18 and 32 fF)
      - 0
      - not run
+   * - 8 fF of MIM from node a to vdd with C_k raised to 16 fF (4 fF
+       with 12 fF)
+     - 0, 3, 0 (4 fF: 0, 3, 1)
+     - 0
+     - not run
+   * - power-up pull-down on q, Mq 0.42/0.5 um (0.42/0.3 um)
+     - 0, 1, 2 (ff_hot: 0)
+     - 0
+     - not run
    * - none (the cells as they stand)
      - 3, 3, 3
      - 1
@@ -56,3 +65,47 @@ The capacitor from node a to vdd mends both rows but spreads dn2's EFT
 threshold over 0.70 V, more than its 0.60 V window, because the kick from qb
 then moves node a less. The two rows stand on the pending list with the
 figures of the cells as they stand.
+
+Power-up clear
+--------------
+
+The two changes above the last row were run later on scratch copies of the
+idle, expo_pos and expo_neg decks that signoff sim writes, with the latch
+cell replaced, in ngspice under the same start-up file, and read with
+havel.measure (schematic converter, extracted core, 2026-12-24). The levels
+bench was not run for either, because each already misses a code row.
+
+In the idle deck at tt, Mp1 of dn1 carries 0.1 nA at 17 us, with vdd at
+1.44 V and vbp 0.63 V below it, and 3.6 nA at 20 us, so nothing charges node
+a until the end of the ramp and the bits fall at 22 us. At ff_hot q already
+follows vdd in the first 0.1 V of the ramp, where the leakage of Mp2 and of
+the Mpn above outruns the long Mn2.
+
+A larger kick capacitor keeps the kick at half of qb's swing, but the 16 fF
+also tie node a to qb, which sits at vss once q is high, and ff_hot still
+comes up with dn 3. expo_pos reads 0 at ss_cold. With 16 fF more on node a, the dn bits after the -6 V pulse fall 4.68 us (tt) and 6.52 us
+(ss_cold) after its start, against 2.57 and 3.57 us as the cells stand.
+
+The power-up pull-down adds, in each latch, an nfet Mq from q to vss whose
+gate p sits on 18 fF of MIM to vdd and is drawn to vss by a 0.42/15 um nfet
+gated from vdd. p rides the ramp up to about 0.5 V of supply and Mq holds q
+low meanwhile. p also jumps with vdd on the edge of the +5 V pulse, and
+expo_pos reads 0 at tt, ss_cold and ff_hot. In the -6 V pulse, though, the
+drain junction of the long nfet keeps p from following vdd far below vss, and
+the returning supply carries p to 1.55 V above vss at 1.12 us (tt, Mq
+0.42/0.3 um), while the long nfet is still off. Mq then meets the latches that
+the pulse set:
+
+- Mq 0.42/0.5 um: expo_neg reads 3 at tt and ff_hot but 0 at ss_cold, and
+  dn0 still comes up set at ff_hot (its q is also pulled up by the Mpn of
+  dn1), and dn0 and dn1 at fs.
+- Mq 0.42/0.3 um: idle reads 0 at ff_hot, expo_neg 0 at tt.
+- Mq 0.42/0.15 or 1/0.15 um: expo_neg 0 at tt.
+- a diode-connected nfet (4/0.5 um) under the long nfet, so p lets go near
+  1 V of supply: idle 0 at ff_hot, expo_neg 2 (Mq 0.42/0.5 um) or 0 (Mq
+  0.42/0.3 um) at tt.
+
+No size keeps the pull-down strong enough for the ramp and weak enough for
+the pulse, because p rises faster after the reversal than on the ramp. A
+clear of this kind needs a gate that stays low when the supply returns from
+below vss, which no node of the dn cells provides.
