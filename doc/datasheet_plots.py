@@ -23,8 +23,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from havel import limits  # noqa: E402
-from havel.limits import LimitsError, entries  # noqa: E402
-from havel.measure import MeasureError, read_waves  # noqa: E402
+from havel.limits import LimitsError, by_name, entries  # noqa: E402
+from havel.measure import CODE_BITS, MeasureError, read_waves  # noqa: E402
 from havel.model import read_figures  # noqa: E402
 
 RESPONSE_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -37,21 +37,21 @@ STRESS_ROWS = (
     ("negative sinusoid", "latch_sine_neg"),
 )
 RESPONSE_WINDOW = (0.9e-6, 4.5e-6)
-LEVEL_BITS = ("up0", "up1", "up2", "dn0", "dn1", "dn2")
 DPI = 80
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "havel.limits.toml", ROOT / "signoff" / "havel.toml",
            ROOT / "signoff" / "havel_core.toml")
+WHOLE = "extracted core, schematic clamp and converter"
 NETLISTS = {
-    "schematic": "extracted core, schematic clamp and converter",
+    "schematic": WHOLE,
     "configured": "extracted",
     "layout": "extracted",
 }
 # Rows of the project's own commands, which simulate no netlist of the detector
 # alone: what each one's figure comes from.
 ROW_SOURCES = {
-    "model_agreement": "model against extracted core, schematic clamp and converter",
+    "model_agreement": f"model against {WHOLE}",
     "model_burst": "model with havel_capture RTL",
     "logic_bench": "havel_capture RTL, Icarus",
     "logic_reset": "havel_capture RTL, Icarus",
@@ -140,8 +140,8 @@ def spike_response(spec, date, out):
         axis.tick_params(labelsize=8)
     axes[0].legend(fontsize=8, loc="upper right")
     axes[-1].set_xlabel("time (us)", fontsize=8)
-    figure.suptitle(f"Response to a 1 V, 2 ns spike at 1 us (signoff run {date}, "
-                    "extracted core, schematic clamp and converter)", fontsize=9)
+    figure.suptitle(f"Response to a 1 V, 2 ns spike at 1 us (signoff run {date}, {WHOLE})",
+                    fontsize=9)
     save(figure, out, "datasheet_spike_response.png")
 
 
@@ -161,8 +161,7 @@ def latch_corners(values, date, out):
     axis.legend(fontsize=7, ncol=3, loc="upper left")
     axis.tick_params(labelsize=8)
     axis.grid(True, axis="y", linewidth=0.3)
-    axis.set_title(f"Latch time against corner (signoff run {date}, extracted core,\n"
-                   "schematic clamp and converter)", fontsize=9)
+    axis.set_title(f"Latch time against corner\n(signoff run {date}, {WHOLE})", fontsize=9)
     save(figure, out, "datasheet_latch_corners.png")
 
 
@@ -177,16 +176,16 @@ def mismatch(values, date, out):
     axis.set_xlabel("latch time (us)", fontsize=8)
     axis.set_ylabel("samples", fontsize=8)
     axis.tick_params(labelsize=8)
-    axis.set_title(f"Latch time, 40 mismatch samples at tt\n(signoff run {date}, "
-                   "extracted core, schematic clamp and converter)", fontsize=8)
+    axis.set_title(f"Latch time, 40 mismatch samples at tt\n(signoff run {date}, {WHOLE})",
+                   fontsize=8)
     save(figure, out, "datasheet_mismatch.png")
 
 
 def levels(values, date, out):
     """Each code bit's threshold at every corner, both shapes, against its window."""
-    rows = {row["name"]: row for row in entries(CONFIGS, "spec")}
+    rows = by_name(CONFIGS, "spec")
     figure, axis = plt.subplots(figsize=(7.0, 3.8))
-    for index, bit in enumerate(LEVEL_BITS):
+    for index, bit in enumerate(CODE_BITS):
         window = rows.get(f"{bit}_spike")
         if not window or "min" not in window or "max" not in window:
             raise PlotError(f"no window of row {bit}_spike in the configuration")
@@ -200,14 +199,13 @@ def levels(values, date, out):
                          color=[f"C{place}" for place in range(len(CORNERS))])
     for place, corner in enumerate(CORNERS):
         axis.scatter([], [], s=12, color=f"C{place}", label=corner)
-    axis.set_xticks(range(len(LEVEL_BITS)), LEVEL_BITS, fontsize=8)
+    axis.set_xticks(range(len(CODE_BITS)), CODE_BITS, fontsize=8)
     axis.set_ylabel("excursion at the pins (V)", fontsize=8)
     axis.tick_params(labelsize=8)
     axis.grid(True, axis="y", linewidth=0.3)
     axis.legend(fontsize=7, ncol=5, loc="upper left")
     axis.set_title(f"Code bit thresholds, spike (circles) and EFT shape (squares), windows grey\n"
-                   f"(levels bench, signoff run {date}, extracted core, schematic clamp "
-                   "and converter)", fontsize=8)
+                   f"(levels bench, signoff run {date}, {WHOLE})", fontsize=8)
     save(figure, out, "datasheet_levels.png")
 
 

@@ -17,12 +17,14 @@ extracted core, 2026-12-24).
   a low node a. The powerup bench's 1 and 10 us ramps set the same latches,
   which its rows allow, and they clear within 9.3 us.
 - dn_code_expo_pos: after the +5 V pulse dn reads 1 at ss_cold (0 at the
-  other corners). In that deck q of dn0 peaks at 1.538 V, against the
-  1.57 V half-supply of the pins at that moment, so the miss is close.
+  other corners). In a scratch copy of that deck at ss_cold, which gives
+  the same figures, q of dn0 peaks at 1.538 V against the 1.57 V
+  half-supply of the pins at that moment, so the miss is close.
 
 Five changes to the dn channel latch are listed below. The first three were
-run on scratch copies of the cells, the same benches and the levels bench (schematic converter, extracted
-core, 2026-12-24). The figures below were read from their waveforms with
+run on scratch copies of the cells with the same benches, and the first two
+also with the levels bench (schematic converter, extracted core,
+2026-12-24). The figures below were read from their waveforms with
 havel.measure and havel.levels.
 
 .. list-table::

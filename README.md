@@ -190,7 +190,7 @@ The p-well to deep n-well junction (about 14 fF from each dn node to vdd) is lef
 
 ### 4.3 Codes that are not yet met
 
-The dn latches have no capacitor from node a to vdd, and while the bias leg is not yet running nothing holds node a up with vdd. On the idle bench's 20 us power-up ramp every dn latch therefore comes up set, and dn reads 3 at tt, ff_hot and fs. On the powerup bench's 1 and 10 us ramps, where the specification allows it, the same latches come up set and clear within 9.3 us of the source reaching 1.62 V. After the +5 V pulse dn0 sets at ss_cold. Five changes to the dn latch are recorded in doc/notes/dn_false_codes.rst. A capacitor from node a to vdd mends both rows, but it moves dn1's spike threshold to 1.340 V at ss_cold and spreads dn2's EFT threshold over 0.70 V, more than its window. A power-up pull-down on q mends the ramp only where it also clears the latches that the -6 V pulse set, because its gate rises faster when the supply returns from below vss than on a ramp. Both rows stand on signoff/pending with the figures of the cells as they stand.
+The dn latches have no capacitor from node a to vdd, and while the bias leg is not yet running nothing holds node a up with vdd. On the idle bench's 20 us power-up ramp every dn latch therefore comes up set, and dn reads 3 at tt, ff_hot and fs. On the powerup bench's 1 and 10 us ramps, where the specification allows it, the same latches come up set and clear within 9.3 us of the source reaching 1.62 V. After the +5 V pulse dn0 sets at ss_cold. doc/notes/dn_false_codes.rst records five changes to the dn latch with their figures. None of them meets both rows while it keeps the dn windows and the -6 V pulse's code, so both rows stand on signoff/pending with the figures of the cells as they stand.
 
 ### 4.4 Benches
 
