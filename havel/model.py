@@ -525,13 +525,27 @@ def stress_deck(bench, header, netlist, top, osdi=None):
     ])
 
 
+CAPTURE_VVP = ROOT / "build" / "cosim" / "havel_capture.vvp"
+CAPTURE_LINK = "capture.vvp"
+
+
+def link_capture(folder):
+    """Link the capture block's vvp into folder under a lower-case name.
+
+    ngspice lower-cases the d_cosim model's sim_args, so an absolute path with
+    capitals in it names no file, and the run then hangs instead of failing.
+    """
+    if not CAPTURE_VVP.is_file():
+        raise SimulationError(f"{CAPTURE_VVP}: no such file (make cosim)")
+    link = folder / CAPTURE_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(CAPTURE_VVP)
+
+
 def burst_deck(header, netlist, top, osdi):
     starts = [BURST_START + index * BURST_PERIOD for index in range(BURST_PULSES)]
     stop = starts[-1] + BURST_TAIL
     read = stop - 0.1e-6
-    vvp = ROOT / "build" / "cosim" / "havel_capture.vvp"
-    if not vvp.is_file():
-        raise SimulationError(f"{vvp}: no such file (make cosim)")
     bits = [f"count{bit}" for bit in range(7, -1, -1)]
     lines = [
         f"* HAVEL model check: {BURST_PULSES} spikes {BURST_PERIOD * 1e6:g} us apart into havel_capture",
@@ -553,7 +567,7 @@ def burst_deck(header, netlist, top, osdi):
         "acap  [cap_clk cap_rst_n_d cap_flag_d cap_clear_d]",
         "+     [cap_sticky_d " + " ".join(f"cap_{bit}_d" for bit in bits) + "]",
         "+     capture_rtl",
-        f'.model capture_rtl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model capture_rtl d_cosim simulation="ivlng" sim_args=["./{CAPTURE_LINK}"]',
         "acap_out  [cap_sticky_d " + " ".join(f"cap_{bit}_d" for bit in bits) + "]",
         "+         [sticky " + " ".join(bits) + "]  capture_out",
         ".model capture_out dac_bridge out_low=0 out_high=1 out_undef=0.5",
@@ -672,6 +686,7 @@ def main(argv=None):
                 print(f"{prefix}latch_err_pct = {error:.6g}")
 
         # burst
+        link_capture(folder)
         burst = run_deck(folder, "burst_model", burst_deck(header, netlist, top, osdi),
                          expected=("burst_count", "burst_sticky"))
         print(f"burst_count = {int(round(burst['burst_count'])):d}")

@@ -213,3 +213,25 @@ def test_command_without_signoff_environment_fails(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "SIGNOFF_DIR is not set" in captured.err
+
+
+def test_burst_deck_names_the_capture_block_in_lower_case(tmp_path, monkeypatch):
+    built = tmp_path / "Build" / "havel_capture.vvp"
+    built.parent.mkdir()
+    built.write_text("")
+    monkeypatch.setattr(model, "CAPTURE_VVP", built)
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    model.link_capture(folder)
+    model.link_capture(folder)
+    assert (folder / model.CAPTURE_LINK).resolve() == built.resolve()
+    deck = model.burst_deck(tmp_path / "Header.spice", tmp_path / "Cells.spice", "top.spice", None)
+    arguments = re.search(r"sim_args=\[\"([^\"]+)\"\]", deck).group(1)
+    assert arguments == arguments.lower()
+    assert arguments == f"./{model.CAPTURE_LINK}"
+
+
+def test_burst_without_the_built_capture_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "CAPTURE_VVP", tmp_path / "missing.vvp")
+    with pytest.raises(model.SimulationError, match="make cosim"):
+        model.link_capture(tmp_path)
