@@ -40,6 +40,8 @@ BENCH_COLUMNS = {
     "step":    ("vdd", "vss", "flag", "iclamp", *CODE_BITS),
     "powerup": ("vdd", "vss", "flag", "vbp", "iclamp", "source", *CODE_BITS),
     "idle":    ("vdd", "vss", "flag", "isupply", *CODE_BITS),
+    "dip":      ("vdd", "vss", "flag", *CODE_BITS),
+    "recovery": ("vdd", "vss", "flag", *CODE_BITS),
 }
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
@@ -242,6 +244,17 @@ def highest_code(stretches, start):
     return max(values, default=0)
 
 
+def highest_code_between(stretches, start, stop):
+    """Highest thermometer value reached from start and before stop.
+
+    Only a code that begins inside the window counts, so a code still held
+    from the event before does not enter the next event's figure.
+    """
+    values = [stretch.value for stretch in stretches
+              if start <= stretch.start < stop and stretch.thermometer]
+    return max(values, default=0)
+
+
 def longest_bubble(stretches):
     """Longest time in which the code is not a thermometer code, s."""
     longest, begin = 0.0, None
@@ -429,6 +442,54 @@ def step_figures(time, vdd, vss, flag, iclamp, start):
     return plain({"asserted": int(asserted), "clamp_peak_ua": peak * 1e6})
 
 
+def dip_figures(time, vdd, vss, flag, start):
+    """dip_v, the dip of V(vdd) - V(vss) below its level at the start, and flags."""
+    check_inside(time, start, "stress start")
+    supply = vdd - vss
+    before = np.interp(start, time, supply)
+    reading = read_flag(time, vdd, vss, flag)
+    check_ends_low(reading)
+    return plain({"dip_v": before - supply[time >= start].min(),
+                  "flags": int(np.count_nonzero(reading.rises_from(start)))})
+
+
+def event_figures(time, vdd, vss, flag, codes, events):
+    """Flag rises and codes of each event, from its time to the next event's.
+
+    events is a list of (name, time) in increasing time; the last event's
+    window runs to the end of the run. Every code bit and the flag must end
+    low, and code_bubble_ns covers the whole run.
+    """
+    if not events:
+        raise MeasureError("no event given")
+    names = [name for name, _ in events]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"event {repeated[0]} is given more than once")
+    moments = [moment for _, moment in events]
+    for name, moment in events:
+        check_inside(time, moment, f"event {name}")
+    if any(later <= earlier for earlier, later in zip(moments, moments[1:])):
+        raise MeasureError("events are not in increasing time")
+
+    reading = read_flag(time, vdd, vss, flag)
+    check_ends_low(reading)
+    figures = code_figures(time, vdd, vss, codes, moments[0], clear_from=moments[-1])
+    bits = {name: read_flag(time, vdd, vss, codes[name]) for name in CODE_BITS}
+    up = code_stretches(time, [bits[name] for name in UP_BITS])
+    dn = code_stretches(time, [bits[name] for name in DN_BITS])
+
+    result = {}
+    for (name, begin), end in zip(events, [*moments[1:], math.inf]):
+        rises = reading.rises_from(begin) & (reading.rise_reads < end)
+        result[f"{name}_flags"] = int(np.count_nonzero(rises))
+        result[f"{name}_up_code"] = highest_code_between(up, begin, end)
+        result[f"{name}_dn_code"] = highest_code_between(dn, begin, end)
+    result["code_bubble_ns"] = figures["code_bubble_ns"]
+    result["code_clear_us"] = figures["code_clear_us"]
+    return plain(result)
+
+
 def powerup_figures(time, vdd, vss, flag, vbp, iclamp, source, vdd_nominal, **codes):
     """clear_us and bias_start_us from the source reference, and clamp_peak_ua.
 
@@ -534,6 +595,9 @@ def _parser():
     parser.add_argument("--clamp-run", metavar="FILE",
                         help="powerup: the run whose clamp current gives clamp_peak_ua "
                              "and whose dn_code is printed")
+    parser.add_argument("--event", nargs=2, action="append", metavar=("NAME", "TIME"),
+                        help="recovery: one event's name and start time, s, in increasing "
+                             "time; its window ends at the next event's start")
     parser.add_argument("--gate-nodes", nargs="+", metavar="NODE",
                         help="stress bench: columns of the nodes whose voltage against vss "
                              "gives gate_min_v and gate_max_v")
@@ -573,6 +637,8 @@ def measure(options):
         raise MeasureError(f"bench {bench} reads no gate stress")
     if options.well_nodes is not None and bench not in DETECTION_BENCHES:
         raise MeasureError(f"bench {bench} reads no well bias")
+    if options.event is not None and bench != "recovery":
+        raise MeasureError(f"bench {bench} takes no --event")
     if bench == "powerup":
         return powerup_runs(options, _nominal_supply(options))
     if options.run or options.clamp_run is not None:
@@ -615,10 +681,28 @@ def measure(options):
     elif bench == "step":
         figures = step_figures(time, **signals, start=options.start)
         figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
+    elif bench == "dip":
+        figures = dip_figures(time, **signals, start=options.start)
+        figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
+    elif bench == "recovery":
+        figures = event_figures(*rails, waves["flag"], codes, event_times(options.event))
     else:
         figures = idle_figures(time, **signals, vdd_nominal=vdd_nominal)
         figures.update(code_figures(*rails, codes, time[0]))
     return list(figures.items())
+
+
+def event_times(pairs):
+    """The --event pairs as (name, time), each time a finite number."""
+    if not pairs:
+        raise MeasureError("bench recovery needs at least one --event")
+    events = []
+    for name, text in pairs:
+        try:
+            events.append((name, _finite(text)))
+        except (ValueError, argparse.ArgumentTypeError):
+            raise MeasureError(f"--event {name}: '{text}' is not a time") from None
+    return events
 
 
 def powerup_runs(options, vdd_nominal):

@@ -1100,3 +1100,110 @@ def test_well_bias_only_for_stress_benches(tmp_path, capsys):
     path = waves.write_waves(tmp_path / "waves.txt", waves.step_run(start=2 * US))
     check_failure(capsys, "step", path, "--start", 2 * US, "--until", 30 * US,
                   "--well-nodes", "rc", message="reads no well bias")
+
+
+# ---------------------------------------------------------------------------
+# Dip and recovery benches
+# ---------------------------------------------------------------------------
+
+def test_dip_reads_depth_and_codes(tmp_path, capsys):
+    codes = staggered(("dn0", "dn1"), START + 3 * NS, START + 2 * US)
+    run = waves.spike_run([], height=-1.4, codes=codes)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "dip", path, "--start", START, "--until", 5 * US)
+    assert figures["dip_v"] == pytest.approx(1.4, rel=1e-6)
+    assert (figures["up_code"], figures["dn_code"]) == (0, 2)
+    assert figures["flags"] == 0
+    assert figures["code_clear_us"] == pytest.approx(2.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("heights", [(-1.4, -0.7), (-0.7, -1.4)])
+def test_dip_takes_deepest_both_orders(heights):
+    run = waves.spike_run([], spikes=(START, START + 1 * US), height=list(heights))
+    figures = measure.dip_figures(**pick(run, "time", "vdd", "vss", "flag"), start=START)
+    assert figures["dip_v"] == pytest.approx(1.4, rel=1e-6)
+
+
+def test_dip_before_start_is_not_read():
+    run = waves.spike_run([], spikes=(0.5 * US, START), height=[-2.0, -1.1])
+    figures = measure.dip_figures(**pick(run, "time", "vdd", "vss", "flag"), start=START)
+    assert figures["dip_v"] == pytest.approx(1.1, rel=1e-6)
+
+
+RECOVERY_EVENTS = (("pulse", START), ("spike", START + 10 * US),
+                   ("second_pulse", START + 20 * US), ("dip", START + 30 * US))
+
+
+def recovery_run(codes, flags=None):
+    """Four events 10 us apart, with flags for the first three by default."""
+    spikes = [moment for _, moment in RECOVERY_EVENTS]
+    if flags is None:
+        flags = [(moment + 4 * NS, moment + 2004 * NS) for moment in spikes[:3]]
+    return waves.spike_run(flags, spikes=spikes, height=[-3.2, 1.0, -3.2, -1.4],
+                           stop=40 * US, codes=codes)
+
+
+def recovery_options():
+    return [option for name, moment in RECOVERY_EVENTS
+            for option in ("--event", name, moment)] + ["--until", 40 * US]
+
+
+def test_recovery_reads_each_window(tmp_path, capsys):
+    spike, dip = START + 10 * US, START + 30 * US
+    codes = {"dn0": [(START + 60 * NS, START + 2.5 * US), (dip + 3 * NS, dip + 2 * US)],
+             "dn1": [(START + 60 * NS, START + 2.5 * US), (dip + 4 * NS, dip + 1.9 * US)],
+             "dn2": [(START + 60 * NS, START + 2.5 * US)],
+             "up0": [(spike + 3 * NS, spike + 1.5 * US)]}
+    path = waves.write_waves(tmp_path / "waves.txt", recovery_run(codes))
+    figures = figures_of(capsys, "recovery", path, *recovery_options())
+    assert [figures[f"{name}_flags"] for name, _ in RECOVERY_EVENTS] == [1, 1, 1, 0]
+    assert [figures[f"{name}_up_code"] for name, _ in RECOVERY_EVENTS] == [0, 1, 0, 0]
+    assert [figures[f"{name}_dn_code"] for name, _ in RECOVERY_EVENTS] == [3, 0, 0, 2]
+    assert figures["code_clear_us"] == pytest.approx(2.0, rel=1e-5)
+
+
+def test_recovery_code_held_into_next_window_is_not_counted():
+    spike = START + 10 * US
+    codes = {"dn0": [(START + 60 * NS, spike + 1 * US)],
+             "up0": [(spike + 3 * NS, spike + 1.5 * US)], "up1": [(spike + 4 * NS, spike + 1.4 * US)]}
+    run = recovery_run(codes)
+    figures = measure.event_figures(run["time"], run["vdd"], run["vss"], run["flag"],
+                                    pick(run, *waves.CODE_BITS), list(RECOVERY_EVENTS))
+    assert (figures["pulse_dn_code"], figures["spike_dn_code"]) == (1, 0)
+    assert figures["spike_up_code"] == 2
+
+
+def test_recovery_two_flags_in_one_window():
+    spike = START + 10 * US
+    flags = [(START + 4 * NS, START + 2004 * NS),
+             (spike + 4 * NS, spike + 1004 * NS), (spike + 2 * US, spike + 3 * US)]
+    run = recovery_run({}, flags=flags)
+    figures = measure.event_figures(run["time"], run["vdd"], run["vss"], run["flag"],
+                                    pick(run, *waves.CODE_BITS), list(RECOVERY_EVENTS))
+    assert [figures[f"{name}_flags"] for name, _ in RECOVERY_EVENTS] == [1, 2, 0, 0]
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--until", 40 * US], "needs at least one --event"),
+    (["--event", "pulse", START, "--event", "spike", START, "--until", 40 * US],
+     "not in increasing time"),
+    (["--event", "pulse", START, "--event", "pulse", 11 * US, "--until", 40 * US],
+     "given more than once"),
+    (["--event", "pulse", "soon", "--until", 40 * US], "is not a time"),
+    (["--event", "pulse", 50 * US, "--until", 40 * US], "lies outside the run"),
+])
+def test_recovery_option_errors(tmp_path, capsys, options, message):
+    path = waves.write_waves(tmp_path / "waves.txt", recovery_run({}))
+    check_failure(capsys, "recovery", path, *options, message=message)
+
+
+def test_recovery_code_high_at_end_fails(tmp_path, capsys):
+    dip = START + 30 * US
+    path = waves.write_waves(tmp_path / "waves.txt",
+                             recovery_run({"dn0": [(dip + 3 * NS, 41 * US)]}))
+    check_failure(capsys, "recovery", path, *recovery_options(), message="dn0 still high")
+
+
+def test_event_only_for_recovery(spike_file, capsys):
+    check_failure(capsys, "spike", spike_file, *spike_options(), "--event", "pulse", START,
+                  message="takes no --event")

@@ -1,0 +1,27 @@
+* HAVEL recovery bench: codes one burst period after a supply reversal
+* ---------------------------------------------------------------------------
+* recovery.sp  -6 V pulse, 1 V spike, -6 V pulse and dip, 10 us apart
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/fixture.inc
+
+* stress
+* Four sources in series on the vdd side, one for each event. Each -6 V
+* pulse reverses the supply and drags the converter's bias nodes below vss,
+* so the spike and the dip 10 us later are graded only if those nodes are
+* back at rest within a burst period.
+vstress_vdd     stress_vdd  pulse_first   exp(0 -6  1u 0.455n  1.0025u 50n)
+vstress_spike   pulse_first spike_out     pwl(0 0  11u 0  11.0005u 1  11.002u 1  11.0025u 0)
+vstress_second  spike_out   pulse_second  exp(0 -6  21u 0.455n  21.0025u 50n)
+vstress_dip     pulse_second supply_dc    pwl(0 0  31u 0  31.0005u -1.44  31.002u -1.44  31.0025u 0)
+vstress_vss     stress_vss  0             0
+
+.tran 5n 42u 0 5n
+.control
+set num_threads=1
+save vdd vss flag up0 up1 up2 dn0 dn1 dn2
+run
+set wr_singlescale wr_vecnames
+option numdgt=8
+wrdata waves.txt vdd vss flag up0 up1 up2 dn0 dn1 dn2
+.endc
+.end
