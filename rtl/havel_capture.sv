@@ -17,6 +17,10 @@ module havel_capture (
     output logic [2:0] level_dn
 );
 
+    // merge window, in cycles after an event
+    localparam int MERGE_CYCLES = 3;
+    localparam int WINDOW_BITS  = $clog2(MERGE_CYCLES + 1);
+
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [1:0] flag_sync;
@@ -28,6 +32,11 @@ module havel_capture (
     logic [5:0] code_last;
     logic [5:0] code_rise;
     logic [5:0] level;
+    logic [6:0] rises;
+    logic [6:0] risen;
+    logic [WINDOW_BITS-1:0] window;
+    logic                   window_open;
+    logic                   event_rise;
 
     // Reset release synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -52,23 +61,6 @@ module havel_capture (
 
     assign rise = flag_sync[1] && !flag_last;
 
-    // Sticky bit and saturating count
-    // A rise in the clear cycle is kept, so that no flag is lost to a
-    // firmware write.
-    always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) begin
-            sticky <= 1'b0;
-            count  <= 8'd0;
-        end else if (clear) begin
-            sticky <= rise;
-            count  <= {7'd0, rise};
-        end else if (rise) begin
-            sticky <= 1'b1;
-            if (count != 8'hff)
-                count <= count + 8'd1;
-        end
-    end
-
     // Code synchronisers and rise detectors, one per bit as for the flag
     assign code = {dn, up};
 
@@ -85,6 +77,45 @@ module havel_capture (
     end
 
     assign code_rise = code_sync & ~code_last;
+
+    // Event merge
+    // The first rise of the flag or of any code bit opens a window of
+    // MERGE_CYCLES cycles, in which the rises of the other inputs belong to
+    // the same disturbance. An input that rises a second time has cleared and
+    // set again, so it starts a new event even inside the window.
+    assign rises       = {code_rise, rise};
+    assign window_open = window != '0;
+    assign event_rise  = (rises != '0) && (!window_open || (rises & risen) != '0);
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            window <= '0;
+            risen  <= '0;
+        end else if (event_rise) begin
+            window <= WINDOW_BITS'(MERGE_CYCLES);
+            risen  <= rises;
+        end else if (window_open) begin
+            window <= window - 1'b1;
+            risen  <= risen | rises;
+        end
+    end
+
+    // Sticky bit and saturating count
+    // An event in the clear cycle is kept, so that no disturbance is lost to
+    // a firmware write.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sticky <= 1'b0;
+            count  <= 8'd0;
+        end else if (clear) begin
+            sticky <= event_rise;
+            count  <= {7'd0, event_rise};
+        end else if (event_rise) begin
+            sticky <= 1'b1;
+            if (count != 8'hff)
+                count <= count + 8'd1;
+        end
+    end
 
     // Level register
     // Bits are set by rises only, never by a code bit that is still high, so

@@ -9,6 +9,7 @@ module havel_capture_tb;
     localparam int PERIOD_PS     = 20_000;
     localparam int FIRST_EDGE_PS = 10_000;
     localparam int MAX_MESSAGES  = 20;
+    localparam int MERGE_CYCLES  = 3;
 
     logic       clk   = 1'b0;
     logic       rst_n = 1'b0;
@@ -40,11 +41,11 @@ module havel_capture_tb;
     int messages = 0;
     bit checking = 1'b0;
 
-    // Pulses that the flag has carried past a sampling edge since the
+    // Events that the stimulus has carried past a sampling edge since the
     // last clear or reset, and code bits that have, kept apart from the
     // cycle model below
-    int         expected_rises = 0;
-    logic [5:0] expected_level = '0;
+    int         expected_events = 0;
+    logic [5:0] expected_level  = '0;
 
     function automatic void fail(string text);
         failures++;
@@ -67,11 +68,25 @@ module havel_capture_tb;
     logic [5:0] model_code_rise;
     logic [5:0] model_code_rise_last;
     int         model_cycles;
+    logic [6:0] model_rises;
+    logic [6:0] model_window_rises;
+    int         model_window_age;
+    logic       model_event;
 
     int clears_with_rise    = 0;
     int clears_without_rise = 0;
     int saturated_rises     = 0;
     int resets_with_count   = 0;
+
+    int merged_rises           = 0;
+    int last_window_merges     = 0;
+    int rises_after_window     = 0;
+    int repeats_in_window      = 0;
+    int code_events            = 0;
+    int flag_code_events       = 0;
+    int clears_before_merge    = 0;
+    int clears_with_merge      = 0;
+    logic model_clear_in_event = 1'b0;
 
     int         clears_with_code_rise     = 0;
     int         clears_with_code_high     = 0;
@@ -94,19 +109,26 @@ module havel_capture_tb;
             model_level   = '0;
             model_cycles  = 0;
             model_code_rise_last = '0;
+            model_window_rises   = '0;
+            model_window_age     = MERGE_CYCLES + 2;
+            model_clear_in_event = 1'b0;
             foreach (model_code_history[b])
                 model_code_history[b] = 3'b000;
         end else begin
             if (model_release[1]) begin
                 model_rise = model_history[1] && !model_history[2];
+                foreach (model_code_history[b])
+                    model_code_rise[b] = model_code_history[b][1] && !model_code_history[b][2];
+                model_merge();
+
                 if (clear) begin
-                    if (model_rise)
+                    if (model_event)
                         clears_with_rise++;
                     else
                         clears_without_rise++;
-                    model_sticky = model_rise;
-                    model_count  = {7'd0, model_rise};
-                end else if (model_rise) begin
+                    model_sticky = model_event;
+                    model_count  = {7'd0, model_event};
+                end else if (model_event) begin
                     model_sticky = 1'b1;
                     if (model_count == 8'd255)
                         saturated_rises++;
@@ -115,8 +137,6 @@ module havel_capture_tb;
                 end
                 model_history = {model_history[1:0], flag};
 
-                foreach (model_code_history[b])
-                    model_code_rise[b] = model_code_history[b][1] && !model_code_history[b][2];
                 code_coverage();
                 if (clear)
                     model_level = model_code_rise;
@@ -130,6 +150,56 @@ module havel_capture_tb;
             model_release = {model_release[0], 1'b1};
         end
     end
+
+    // Event merge
+    // Rises up to MERGE_CYCLES cycles after an event join it, unless their
+    // input has already risen since the event. The window's age saturates
+    // one past its end, so that a rise just after the window is seen.
+    function automatic void model_merge();
+        model_rises = {model_code_rise, model_rise};
+        model_event = 1'b0;
+        if (model_rises != 0) begin
+            if (model_window_age > MERGE_CYCLES) begin
+                model_event = 1'b1;
+                if (model_window_age == MERGE_CYCLES + 1)
+                    rises_after_window++;
+            end else if ((model_rises & model_window_rises) != 0) begin
+                model_event = 1'b1;
+                repeats_in_window++;
+            end else begin
+                merged_rises++;
+                if (model_window_age == MERGE_CYCLES)
+                    last_window_merges++;
+                if (clear)
+                    clears_with_merge++;
+                if (model_clear_in_event)
+                    clears_before_merge++;
+            end
+        end
+
+        if (model_event) begin
+            window_coverage();
+            model_window_rises   = model_rises;
+            model_window_age     = 1;
+            model_clear_in_event = clear;
+        end else begin
+            model_window_rises |= model_rises;
+            if (model_window_age == MERGE_CYCLES)
+                window_coverage();
+            if (model_window_age <= MERGE_CYCLES + 1)
+                model_window_age++;
+        end
+    endfunction
+
+    // what the window that ends here held
+    function automatic void window_coverage();
+        if (model_window_age > MERGE_CYCLES)
+            return;
+        if (model_window_rises[0] && model_window_rises[6:1] != 0)
+            flag_code_events++;
+        if (!model_window_rises[0] && model_window_rises[6:1] != 0)
+            code_events++;
+    endfunction
 
     // Code coverage
     // Bits 1, 2, 4 and 5 are each paired with the bit below them.
@@ -234,12 +304,13 @@ module havel_capture_tb;
         set_flag(1'b0);
         fall_ps = now_ps();
         if (rise_ps + PERIOD_PS - clock_phase(rise_ps) < fall_ps)
-            expected_rises++;
+            expected_events++;
         wait_ps(low_ps);
     endtask
 
-    // One pulse on a code bit after a delay, with no low time after it
-    task automatic code_pulse(int index, int delay_ps, int high_ps);
+    // One pulse on a code bit after a delay, with no low time after it. A
+    // pulse on its own is an event, one inside a disturbance is not.
+    task automatic code_pulse(int index, int delay_ps, int high_ps, bit alone = 1'b1);
         longint rise_ps;
         longint fall_ps;
 
@@ -251,14 +322,17 @@ module havel_capture_tb;
         wait_ps(high_ps);
         set_code(index, 1'b0);
         fall_ps = now_ps();
-        if (rise_ps + PERIOD_PS - clock_phase(rise_ps) < fall_ps)
+        if (rise_ps + PERIOD_PS - clock_phase(rise_ps) < fall_ps) begin
             expected_level[index] = 1'b1;
+            if (alone)
+                expected_events++;
+        end
     endtask
 
     task automatic check_count(string label);
         int expected;
 
-        expected = expected_rises > 255 ? 255 : expected_rises;
+        expected = expected_events > 255 ? 255 : expected_events;
         repeat (4) @(posedge clk);
         @(negedge clk);
         if (count !== expected[7:0] || sticky !== (expected != 0))
@@ -274,7 +348,7 @@ module havel_capture_tb;
         clear = 1'b1;
         @(negedge clk);
         clear = 1'b0;
-        expected_rises = 0;
+        expected_events = 0;
         expected_level = '0;
     endtask
 
@@ -304,12 +378,12 @@ module havel_capture_tb;
 
         fork
             flag_pulse(flag_ps, 0);
-            code_pulse(0, delays[0], lengths[0]);
-            code_pulse(1, delays[1], lengths[1]);
-            code_pulse(2, delays[2], lengths[2]);
-            code_pulse(3, delays[3], lengths[3]);
-            code_pulse(4, delays[4], lengths[4]);
-            code_pulse(5, delays[5], lengths[5]);
+            code_pulse(0, delays[0], lengths[0], 1'b0);
+            code_pulse(1, delays[1], lengths[1], 1'b0);
+            code_pulse(2, delays[2], lengths[2], 1'b0);
+            code_pulse(3, delays[3], lengths[3], 1'b0);
+            code_pulse(4, delays[4], lengths[4], 1'b0);
+            code_pulse(5, delays[5], lengths[5], 1'b0);
         join
         wait_ps(low_ps);
     endtask
@@ -337,7 +411,7 @@ module havel_capture_tb;
         wait_ps(7_000);
         set_code(index, 1'b0);
         wait_ps(100_000);
-        expected_rises = 0;
+        expected_events = expected;
         expected_level = '0;
         expected_level[index] = expected;
         check_count($sformatf("clear at rise offset %0d of code bit %0d", offset, index));
@@ -357,7 +431,7 @@ module havel_capture_tb;
         wait_ps(7_000);
         set_flag(1'b0);
         wait_ps(100_000);
-        expected_rises = expected;
+        expected_events = expected;
         check_count($sformatf("clear at rise offset %0d", offset));
     endtask
 
@@ -368,6 +442,10 @@ module havel_capture_tb;
     int phases[3]  = '{1, 10_000, PERIOD_PS - 1};
     int lengths[5] = '{40_000, 40_001, 60_000, 1_000_000, 9_000_000};
     int code_lengths[6] = '{40_000, 40_001, 60_000, 300_000, 3_000_000, 5_000_000};
+
+    // codes of the spike, the -6 V pulse and the +5 V pulse
+    logic [5:0] joint_codes[3]   = '{6'b000_011, 6'b111_000, 6'b111_111};
+    int         joint_spreads[4] = '{0, 300, 1_400, 2_000};
 
     initial begin
         // power-up reset
@@ -436,7 +514,7 @@ module havel_capture_tb;
         set_flag(1'b1);
         repeat (6) @(posedge clk);
         firmware_clear();
-        expected_rises = 0;
+        expected_events = 0;
         check_count("clear with the flag held high");
         set_flag(1'b0);
         wait_ps(100_000);
@@ -452,7 +530,7 @@ module havel_capture_tb;
             repeat (random_range(1, 4)) @(posedge clk);
             wait_ps(random_range(1, PERIOD_PS - 1));
             set_reset(1'b1);
-            expected_rises = 0;
+            expected_events = 0;
             check_count("after reset");
         end
 
@@ -468,7 +546,7 @@ module havel_capture_tb;
         repeat (6) @(posedge clk);
         set_flag(1'b0);
         wait_ps(100_000);
-        expected_rises = 1;
+        expected_events = 1;
         check_count("flag high across reset");
 
         // code pulses on every bit, 40 ns to 5 us at the edge phases, then
@@ -571,10 +649,44 @@ module havel_capture_tb;
         for (int index = 0; index < 6; index++)
             set_code(index, 1'b0);
         wait_ps(100_000);
-        expected_rises = 0;
+        expected_events = 1;
         expected_level = 6'b101_111;
         check_count("codes high across reset");
         firmware_clear();
+
+        // a code bit rising alone is one event
+        for (int index = 0; index < 6; index++) begin
+            at_phase(random_range(1, PERIOD_PS - 1));
+            code_pulse(index, 0, 500_000);
+            wait_ps(100_000);
+            check_count($sformatf("code bit %0d alone", index));
+            firmware_clear();
+        end
+
+        // the flag with the codes of the spike, the -6 V pulse and the +5 V
+        // pulse, rising 0 to 2 ns after it, with a clock edge between them
+        foreach (joint_codes[j])
+            foreach (joint_spreads[k])
+                joint_rises(joint_codes[j], joint_spreads[k]);
+
+        // a second input 0 to MERGE_CYCLES + 1 cycles after the first
+        for (int cycles = 0; cycles <= MERGE_CYCLES + 1; cycles++) begin
+            rises_apart(0, 1, cycles);
+            rises_apart(1, 0, cycles);
+            rises_apart(4, 3, cycles);
+            rises_apart(6, 0, cycles);
+        end
+
+        // one input rising twice inside the window
+        for (int index = 0; index < 7; index++)
+            repeat_in_window(index);
+
+        // clear in the event's cycle, in the merged rise's cycle and after
+        for (int offset = 0; offset <= 2; offset++)
+            clear_across_merge(offset);
+
+        // reset inside the window: the next rise is an event of its own
+        reset_in_window();
 
         // cases the model must have seen
         if (clears_with_rise == 0)
@@ -600,15 +712,175 @@ module havel_capture_tb;
         if (release_code_rises == 0)
             fail("no code bit high at reset release");
 
-        $display("clears with a rise %0d, without %0d, rises at 255 %0d, resets mid-count %0d",
+        if (code_events == 0)
+            fail("no event of code bits alone");
+        if (flag_code_events == 0)
+            fail("no event of the flag with code bits");
+        if (merged_rises == 0)
+            fail("no rise merged into an event");
+        if (last_window_merges == 0)
+            fail("no rise merged in the window's last cycle");
+        if (rises_after_window == 0)
+            fail("no rise in the cycle after a window");
+        if (repeats_in_window == 0)
+            fail("no input rose twice in a window");
+        if (clears_before_merge == 0)
+            fail("no clear in an event's cycle before a merged rise");
+        if (clears_with_merge == 0)
+            fail("no clear in a merged rise's cycle");
+
+        $display("clears with an event %0d, without %0d, events at 255 %0d, resets mid-count %0d",
                  clears_with_rise, clears_without_rise, saturated_rises, resets_with_count);
         $display("clears with a code rise %0d, with a code bit high %0d, between code rises %0d",
                  clears_with_code_rise, clears_with_code_high, clears_between_code_rises);
         $display("code rises in one cycle %0d, in successive cycles %0d, at reset release %0d",
                  joint_code_rises, split_code_rises, release_code_rises);
+        $display("events of codes alone %0d, of the flag with codes %0d, merged rises %0d",
+                 code_events, flag_code_events, merged_rises);
+        $display("merges in the last cycle %0d, rises after a window %0d, repeats %0d",
+                 last_window_merges, rises_after_window, repeats_in_window);
+        $display("clears in an event's cycle before a merge %0d, in a merge's cycle %0d",
+                 clears_before_merge, clears_with_merge);
         $display("failures = %0d", failures);
         $finish;
     end
+
+    // ---------------------------------------------------------------------
+    // Event merge
+    // ---------------------------------------------------------------------
+
+    // Input 0 is the flag, inputs 1 to 6 are code bits 0 to 5.
+    task automatic set_input(int index, logic value);
+        if (index == 0)
+            set_flag(value);
+        else
+            set_code(index - 1, value);
+    endtask
+
+    // The flag rises 1 ps to 2 ns before an edge and the code bits spread_ps
+    // after it, so that the two sides reach the counter in the same cycle or
+    // in successive ones.
+    task automatic joint_rises(logic [5:0] bits, int spread_ps);
+        at_phase(PERIOD_PS - (spread_ps > 1 ? spread_ps / 2 : 1));
+        set_flag(1'b1);
+        wait_ps(spread_ps);
+        foreach (bits[b])
+            if (bits[b])
+                set_code(b, 1'b1);
+        wait_ps(1_000_000);
+        set_flag(1'b0);
+        code = '0;
+        wait_ps(100_000);
+        expected_events = 1;
+        expected_level  = bits;
+        check_count($sformatf("flag with codes %b %b, %0d ps apart",
+                              bits[5:3], bits[2:0], spread_ps));
+        firmware_clear();
+    endtask
+
+    // Both inputs rise 5 ns after an edge, the second a whole number of
+    // cycles after the first.
+    task automatic rises_apart(int first, int second, int cycles);
+        at_phase(5_000);
+        set_input(first, 1'b1);
+        repeat (cycles) @(posedge clk);
+        if (cycles > 0)
+            wait_ps(5_000);
+        set_input(second, 1'b1);
+        wait_ps(300_000);
+        set_input(first, 1'b0);
+        set_input(second, 1'b0);
+        wait_ps(100_000);
+        expected_events = cycles <= MERGE_CYCLES ? 1 : 2;
+        expected_level  = '0;
+        if (first > 0)
+            expected_level[first - 1] = 1'b1;
+        if (second > 0)
+            expected_level[second - 1] = 1'b1;
+        check_count($sformatf("input %0d %0d cycles after input %0d", second, cycles, first));
+        firmware_clear();
+    endtask
+
+    // Rises two cycles apart on one input, with another input merged between
+    // them. The second rise is a new event.
+    task automatic repeat_in_window(int index);
+        int other;
+
+        other = index == 0 ? 1 : 0;
+        at_phase(5_000);
+        set_input(index, 1'b1);
+        wait_ps(20_000);
+        set_input(other, 1'b1);
+        wait_ps(10_000);
+        set_input(index, 1'b0);
+        wait_ps(10_000);
+        set_input(index, 1'b1);
+        wait_ps(300_000);
+        set_input(index, 1'b0);
+        set_input(other, 1'b0);
+        wait_ps(100_000);
+        expected_events = 2;
+        expected_level  = '0;
+        if (index > 0)
+            expected_level[index - 1] = 1'b1;
+        if (other > 0)
+            expected_level[other - 1] = 1'b1;
+        check_count($sformatf("input %0d twice in a window", index));
+        firmware_clear();
+    endtask
+
+    // The flag rises 5 ns after an edge and up0 one cycle later. Their rises
+    // reach the counter at the third and fourth edges after the flag's, and
+    // clear is held across edge 3 + offset. A merged rise is never counted,
+    // even after a clear.
+    task automatic clear_across_merge(int offset);
+        at_phase(5_000);
+        set_flag(1'b1);
+        @(posedge clk);
+        wait_ps(5_000);
+        set_code(0, 1'b1);
+        repeat (1 + offset) @(posedge clk);
+        @(negedge clk);
+        clear = 1'b1;
+        @(negedge clk);
+        clear = 1'b0;
+        wait_ps(300_000);
+        set_flag(1'b0);
+        set_code(0, 1'b0);
+        wait_ps(100_000);
+        expected_events = offset == 0;
+        expected_level  = {5'b0, offset <= 1};
+        check_count($sformatf("clear at merge offset %0d", offset));
+        firmware_clear();
+    endtask
+
+    // The flag's event is counted and reset falls one cycle later. The flag
+    // falls during reset, and up0, already high at the release, is an event
+    // of its own.
+    task automatic reset_in_window();
+        at_phase(5_000);
+        set_flag(1'b1);
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        if (count !== 8'd1)
+            fail($sformatf("count %0d before the reset in a window", count));
+        set_code(0, 1'b1);
+        @(posedge clk);
+        wait_ps(3_000);
+        set_reset(1'b0);
+        wait_ps(20_000);
+        set_flag(1'b0);
+        @(posedge clk);
+        wait_ps(9_000);
+        set_reset(1'b1);
+        repeat (6) @(posedge clk);
+        set_code(0, 1'b0);
+        wait_ps(100_000);
+        expected_events = 1;
+        expected_level  = 6'b000_001;
+        check_count("reset inside a window");
+        firmware_clear();
+    endtask
 
     task automatic burst(int high_ps);
         at_phase(random_range(1, PERIOD_PS - 1));
@@ -620,8 +892,9 @@ module havel_capture_tb;
 
     // The lower bit rises 2 ns before an edge and the upper bit 3 ns after
     // it, so their rises reach the level register one cycle apart. A clear
-    // across the upper rise keeps that rise alone (offset 1), one across the
-    // lower rise keeps both (offset 0).
+    // across the upper rise keeps that rise alone (offset 1) and no event,
+    // since the rise is merged, and one across the lower rise keeps both
+    // and the event (offset 0).
     task automatic clear_between_code_rises(int index, int offset);
         at_phase(PERIOD_PS - 2_000);
         set_code(index, 1'b1);
@@ -636,7 +909,7 @@ module havel_capture_tb;
         set_code(index + 1, 1'b0);
         set_code(index, 1'b0);
         wait_ps(100_000);
-        expected_rises = 0;
+        expected_events = offset == 0;
         expected_level = '0;
         expected_level[index + 1] = 1'b1;
         expected_level[index]     = offset == 0;
