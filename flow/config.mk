@@ -19,7 +19,7 @@ export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# 38 flops and their logic
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5 5 55 55
+# 47 flops and their logic
+export DIE_AREA      = 0 0 70 70
+export CORE_AREA     = 5 5 65 65
 export PLACE_DENSITY = 0.5
