@@ -78,3 +78,42 @@ were added, with the committed test only (scratch copies, Icarus 13.0,
 branch the test counted 60 unknown output bits, and with the level register
 left out of its reset branch it counted 90. The copy reading while rst_n is
 low was not run for these two changes.
+
+With the event merge (the window counter and the record of inputs that have
+risen in it) the changes were run again on scratch copies with the committed
+test (Icarus 13.0, 2026-12-24). The table gives unknown_outputs for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Change to the block
+     - After release
+   * - none
+     - 0
+   * - flag_last left out of the reset branch
+     - 0
+   * - flag_sync left out of the reset branch
+     - 4
+   * - flag_sync and flag_last left out of the reset branch
+     - 4
+   * - sticky and count left out of the reset branch
+     - 167
+   * - reset_sync without its reset
+     - 261
+   * - code_meta, code_sync and code_last left out of their reset branch
+     - 64
+   * - level register left out of its reset branch
+     - 90
+   * - window and risen left out of their reset branch
+     - 4
+   * - window left out of the reset branch
+     - 4
+   * - risen left out of the reset branch
+     - 0
+
+Every change that was caught before is still caught. A missing reset on
+risen is not caught, for the reason that holds for flag_last. risen is read
+only while the window is open, the window is reset, and the first event loads
+risen whole, so its unknown value never reaches an output. In silicon it can
+power up at either level without effect.

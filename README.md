@@ -4,7 +4,7 @@
 
 # HAVEL
 
-HAVEL is a self-resetting supply-transient detector for the 1.8 V digital domain of a low-power radio SoC, on SKY130. A system-level ESD or electrical-fast-transient disturbance on VDD or VSS raises its flag within nanoseconds. The flag clears itself after a latch time of about 2 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot of the pins and dn for a dip, so that firmware can scale its recovery. A capture block in the digital domain turns each flag into a sticky bit and a count, and each code into a level register.
+HAVEL is a self-resetting supply-transient detector for the 1.8 V digital domain of a low-power radio SoC, on SKY130. A system-level ESD or electrical-fast-transient disturbance on VDD or VSS raises its flag within nanoseconds. The flag clears itself after a latch time of about 2 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot of the pins and dn for a dip, so that firmware can scale its recovery. A capture block in the digital domain turns each disturbance, seen as a rise of the flag or of a code bit, into a sticky bit and a count, and each code into a level register.
 
 The detector is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II), with two changes. Its microsecond CR timer also drives a rail clamp of 1000 um, and the latch-time device Mp1 runs from a diode-connected pfet bias leg instead of off-state leakage. The converter's channels are built on the same principle, each with its own attenuated CR node and a self-clearing latch timed from the same bias leg.
 
@@ -73,6 +73,8 @@ The table lists each locked row of the specification with its worst value and wh
 | latch_ratio (stretch, below 20) | | 1.37 | | | met (signoff prints the goal without a bound) |
 
 powerup_clear is read from the time at which the source, not the loaded pins, reaches 1.62 V (design review, case 22). The measurement from the pins gave 12.07 us at ss_cold before that change and before the converter was fitted. The model rows compare the Verilog-A model, which has no converter yet, with the circuit above, and section 7 gives their figures. doc/datasheet.md gives every row with its minimum, typical and maximum over the corners, with the netlist each comes from.
+
+The capture event of section 6, a rise of the flag or of any code bit, came after this run. The logic, flow and capture rows above are of the block before it, and section 6 gives their figures since, with those of the capture dip bench, from single bench runs.
 
 The project's own rows for the converter are given in the next table, from the same run at the five corners.
 
@@ -231,9 +233,13 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 
 ## 6 Capture logic
 
-havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag passes a two-stage synchroniser and a rise detector, and each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high. A rise in the same cycle as clear is kept, so count reads 1 afterwards. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves the flag synchroniser at 0, so a flag that is already high at the release counts as one rise.
+havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag and the converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous, and each of the seven inputs passes its own two-stage synchroniser and rise detector. An event sets sticky and adds one to count, which saturates at 255. It appears on the outputs 40 to 60 ns after its input goes high.
 
-The converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous like the flag, and each bit passes its own synchroniser and rise detector. A rise sets its bit of the level register, which clear empties together with sticky and count. As for the flag, a rise in the clear cycle is kept and a bit that is high at reset release counts as one rise. A bit is set by a rise and never by a high level, so a clear written while a code bit is still high leaves that bit cleared until its next rise (design review, case 21). Because the codes are thermometer codes, level_up and level_dn hold the highest level seen since the last clear.
+An event is a rise of the flag or of any code bit. The first rise opens a merge window of three cycles, and a rise of another input in those cycles belongs to the same disturbance, so a spike with its up bits, or a -6 V pulse with its dn bits, counts once. An input that rises a second time starts a new event, even inside the window. A dip that raises dn bits and no flag is counted (design review, cases 34 and 35). The rises of one disturbance lie within 1.40 ns of each other in every stress measured, and the window holds spreads up to 40 ns with a metastable sample. The note "Capture event and its merge window" gives the spreads and the reasons for the window.
+
+An event in the same cycle as clear is kept, so count reads 1 afterwards. A merged rise is never counted, even after a clear, because its disturbance has been counted once. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves every input synchroniser and the window at 0, so an input that is already high at the release counts as one rise, and inputs high together make one event.
+
+A code bit's rise also sets its bit of the level register, which clear empties together with sticky and count. As for the event, a rise in the clear cycle is kept. A bit is set by a rise and never by a high level, so a clear written while a code bit is still high leaves that bit cleared until its next rise (design review, case 21). Because the codes are thermometer codes, level_up and level_dn hold the highest level seen since the last clear.
 
 The bits of one code rise within a few nanoseconds of each other and can be sampled on two successive clock edges, so their rises reach the register one cycle apart. A clear written in the cycle of the upper rise keeps that rise alone, and level_up then reads 010, for example. The highest set bit still gives the level of that disturbance.
 
@@ -247,8 +253,8 @@ The table gives the ports.
 | clear | in | one-cycle firmware write, synchronous to clk |
 | up[2:0] | in | overshoot code, thermometer, asynchronous |
 | dn[2:0] | in | dip code, thermometer, asynchronous |
-| sticky | out | set by a flag rise, cleared by clear |
-| count[7:0] | out | flag rises since the last clear or reset, saturating at 255 |
+| sticky | out | set by an event, cleared by clear |
+| count[7:0] | out | events since the last clear or reset, saturating at 255 |
 | level_up[2:0] | out | up bits that rose since the last clear or reset |
 | level_dn[2:0] | out | dn bits that rose since the last clear or reset |
 
@@ -256,49 +262,69 @@ The table gives the ports.
 
 The command bench logic (`make logic`) compiles two testbenches with Icarus Verilog and runs them. It fails when either does not compile, does not finish or does not print its figure.
 
-rtl/tb/havel_capture_tb.sv drives the flag and the codes as the detector does and prints `failures`. A cycle model of the block checks sticky, count, level_up and level_dn at every falling clock edge and 1 ps into every reset. A second expectation, counted from the stimulus alone (every pulse that a rising edge samples high is one rise, and sets its code bit), is compared at quiet points. With a fixed seed the flag stimulus holds 200 pulses of 40 ns to 9 us (half of them under 200 ns) with low times of 40 ns to 3 us at random phases, pulses of 40 ns to 9 us starting 1 ps, 10 ns and 19.999 ns after a clock edge, three 100 kHz bursts of 75 flags (40 ns, 2.2 us and 9 us long), 203 pulses shorter than a clock period and three of exactly one period, 300 pulses for saturation, clear one cycle before, in and after the cycle of a rise, clear with the flag held high and with the flag low, 20 resets in the middle of a count at random phases, and a reset across a flag pulse. The code stimulus is listed below.
+rtl/tb/havel_capture_tb.sv drives the flag and the codes as the detector does and prints `failures`. A cycle model of the block, which merges rises by the same rule, checks sticky, count, level_up and level_dn at every falling clock edge and 1 ps into every reset. A second expectation, counted from the stimulus alone (every flag pulse or lone code pulse that a rising edge samples high is one event, and every sampled code pulse sets its code bit), is compared at quiet points. With a fixed seed the flag stimulus holds 200 pulses of 40 ns to 9 us (half of them under 200 ns) with low times of 40 ns to 3 us at random phases, pulses of 40 ns to 9 us starting 1 ps, 10 ns and 19.999 ns after a clock edge, three 100 kHz bursts of 75 flags (40 ns, 2.2 us and 9 us long), 203 pulses shorter than a clock period and three of exactly one period, 300 pulses for saturation, clear one cycle before, in and after the cycle of a rise, clear with the flag held high and with the flag low, 20 resets in the middle of a count at random phases, and a reset across a flag pulse. The code stimulus is listed below.
 
 - Pulses of 40 ns to 5 us on each code bit alone, starting at the same three phases, and 20 pulses on each bit shorter than a clock period.
 - 60 groups of one to four disturbances, each a flag pulse with an up code, a dn code or both. The bits of a code rise lowest first, spread over 0 to 5 ns (all at once in every fifth group), and each bit and the flag last their own 40 ns to 5 us. After each group the thermometer value of each register must equal the highest level of the group.
 - Clear one cycle before, in and after the cycle of a rise, on every code bit.
 - Clear 1 us into a 2 us pulse, on each code bit and on all six at once.
 - Clear in the cycle of either of two code rises that arrive one cycle apart, for each adjacent pair of bits.
-- A reset across code pulses. One bit falls and another rises while rst_n is low, and five bits are high at the release.
+- A reset across code pulses. One bit falls and another rises while rst_n is low, and five bits are high at the release, which is one event.
 
-The bench fails when the model has seen no clear in a rise cycle, no clear without one, no rise at 255, no reset with a count held, a code bit that never rose, no clear in a code rise cycle, no clear while a code bit was high, no clear between the rises of one code, no two bits of a code rising in one cycle or in successive cycles, or no code bit high at reset release.
+The event merge has cases of its own.
 
-rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock running, flag, clear, up and dn are X only while rst_n is low, and take a level 3 ns before the release. One copy of the block is released with all inputs at 0, reset again and released with all at 1, and a second copy gets the two releases in the other order. Every output bit (sticky, count, level_up and level_dn) that is X or Z at a release and at each falling edge of the ten cycles after it is counted. doc/notes/reset_test_coverage.rst lists the missing resets that the test catches. A missing reset on flag_last cannot reach an output and is not caught.
+- Each code bit alone, one event each.
+- The flag with the codes of the spike (011), the -6 V pulse (dn 111) and the +5 V pulse (both 111), the codes 0, 0.3, 1.4 and 2 ns after the flag with a clock edge between them, one event each.
+- A second input 0 to 4 cycles after the first, for four pairs of inputs: one event up to three cycles, two at four.
+- Each input rising twice, two cycles apart, with another input merged between its rises: two events.
+- Clear in the event's cycle, in the merged rise's cycle and one cycle later, with counts of 1, 0 and 0.
+- Reset one cycle into a window, with a code bit high at the release: one event.
 
-The planted fault tests/faults/level_from_sync.patch ORs each code bit's synchronised level into the level register instead of its rise, so a clear written while a bit is high is undone one cycle later. On a scratch copy of the project with the patch applied, `sh rtl/tb/run_logic.sh` printed failures = 979 and unknown_outputs = 0, and the clean copy printed 0 and 0 (2026-12-24).
+The bench fails when the model has seen no clear in an event's cycle, no clear without one, no event at 255, no reset with a count held, a code bit that never rose, no clear in a code rise cycle, no clear while a code bit was high, no clear between the rises of one code, no two bits of a code rising in one cycle or in successive cycles, no code bit high at reset release, no event of code bits alone, no event of the flag with code bits, no merged rise, no merged rise in the window's last cycle, no rise in the cycle after a window, no input rising twice in a window, or no clear in an event's cycle or a merged rise's cycle.
 
-The capture bench (benches/capture.sp) runs the three-spike train on the whole circuit with the block in d_cosim. Besides count and sticky it prints level_up and level_dn, the number of set bits of each register at the end of the run, and level_bubble, which is 1 when either register holds a value that is not a thermometer code at any time point of the run. In the run of section 2 it printed count = 3, sticky = 1, level_up = 2, level_dn = 0 and level_bubble = 0 at every corner. The bench steps by at most 2 ns, because longer steps let the co-simulation see time run backwards (doc/notes/capture_time_reversal.rst).
+rtl/tb/havel_capture_reset_tb.sv prints `unknown_outputs`. With the clock running, flag, clear, up and dn are X only while rst_n is low, and take a level 3 ns before the release. One copy of the block is released with all inputs at 0, reset again and released with all at 1, and a second copy gets the two releases in the other order. Every output bit (sticky, count, level_up and level_dn) that is X or Z at a release and at each falling edge of the ten cycles after it is counted. doc/notes/reset_test_coverage.rst lists the missing resets that the test catches. A missing reset on flag_last or on risen (the record of the inputs that have risen in a merge window) cannot reach an output and is not caught.
+
+The planted fault tests/faults/level_from_sync.patch ORs each code bit's synchronised level into the level register instead of its rise, so a clear written while a bit is high is undone one cycle later, and tests/faults/count_wraps.patch leaves out the counter's saturation. On scratch copies of the project at the event merge with each patch applied, `sh rtl/tb/run_logic.sh` printed failures = 1005 (level_from_sync) and 517 (count_wraps), each with unknown_outputs = 0, and the clean copy printed 0 and 0 (2026-12-24).
+
+The capture bench (benches/capture.sp) runs the three-spike train on the whole circuit with the block in d_cosim. Besides count and sticky it prints level_up and level_dn, the number of set bits of each register at the end of the run, and level_bubble, which is 1 when either register holds a value that is not a thermometer code at any time point of the run. In the run of section 2 it printed count = 3, sticky = 1, level_up = 2, level_dn = 0 and level_bubble = 0 at every corner, and it printed the same with the event merge (`signoff sim signoff/havel.toml capture --corner C --samples 0` at the five corners, schematic converter, extracted core, 2026-12-24). The bench steps by at most 2 ns, because longer steps let the co-simulation see time run backwards (doc/notes/capture_time_reversal.rst).
+
+The capture dip bench (benches/capture_dip.sp) runs the same circuit through a dip of the spike's shape from a source of -1.44 V (a 1.40 V dip at the pins, which raises no flag), and the 1 V spike 10 us later. It prints dip_count, the count just before the spike, and the figures of the capture bench at the end of the run. The table gives its rows and the figures of `signoff sim signoff/havel.toml capture_dip --corner C --samples 0` at each corner (schematic converter, extracted core, 2026-12-24). Every row was met, and no run logged a time reversal.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|
+| capture_dip_first, dip_count | 1 | 1 | 1 | 1 | 1 | 1 |
+| capture_dip_count, count | 2 | 2 | 2 | 2 | 2 | 2 |
+| capture_dip_sticky, sticky | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| capture_dip_level_up, level_up | 2 | 2 | 2 | 2 | 2 | 2 |
+| capture_dip_level_dn, level_dn | 2 | 2 | 2 | 2 | 2 | 2 |
+| capture_dip_level_bubble, level_bubble | at most 0 | 0 | 0 | 0 | 0 | 0 |
 
 ### 6.2 Layout flow
 
 flow/run_flow.py (`make flow`, or the command bench flow) runs the stock OpenROAD flow of OpenROAD-flow-scripts on the sky130hd cells, on two threads, with its work in build/flow/. Synthesis reads the SystemVerilog with read_slang. Timing uses the kit's ss Liberty at 1.60 V and -40 C and ff Liberty at 1.95 V and -40 C (flow/config.mk), a derate of 0.95 early and 1.05 late on every delay, 0.25 ns of clock uncertainty and a hold margin of 0.1 ns for repair (flow/havel_capture.sdc). At 1.60 V the ss cells are slower at -40 C than at 100 C (13.49 against 13.73 ns of setup slack in OpenSTA on the block as first routed with the 100 C view, 2026-12-24), so the cold view is the slow corner. clear and the outputs leave 4 ns of the period to the firmware side. flag, up, dn and rst_n are false paths because each enters through a synchroniser, and the release of the internal reset is timed by recovery and removal checks. The script reads setup and hold slack from the flow's final metrics and the routing DRC errors and antenna nets from the detailed router's, and counts unrouted nets in the final DEF.
 
-The table gives the figures of the capture logic with the level register, from the logic and flow benches of the run of section 2. `signoff sim signoff/havel.toml logic --corner tt --samples 0`, the same for flow, and `make logic` and `make flow`, run earlier on 2026-12-24, gave the same five figures.
+The table gives the figures of the capture logic with the event merge, from `signoff sim signoff/havel.toml logic --corner tt --samples 0` and the same for flow (2026-12-24). In the run of section 2, before the merge, they were 0, 0, 13.406 ns, 0.083 ns and 0.
 
 | Row | Limit | Value |
 |---|---|---|
 | logic_bench, testbench failures | at most 0 | 0 |
 | logic_reset, unknown output bits after reset release | at most 0 | 0 |
-| flow_setup, worst setup slack at 50 MHz, slow and fast Liberty | at least 0 ns | 13.406 ns |
-| flow_hold, worst hold slack, slow and fast Liberty | at least 0 ns | 0.083 ns |
+| flow_setup, worst setup slack at 50 MHz, slow and fast Liberty | at least 0 ns | 13.443 ns |
+| flow_hold, worst hold slack, slow and fast Liberty | at least 0 ns | 0.095 ns |
 | flow_violations, routing DRC errors, antenna nets and unrouted nets | at most 0 | 0 |
 
 The table gives the routed block from the same flow run.
 
 | Item | Value |
 |---|---|
-| Die | 60 x 60 um (3,600 um2), core 2,432 um2 |
-| Cells, fill aside | 185, of 1,960.6 um2 (81 % of the core) |
-| Flip-flops | 37 sky130_fd_sc_hd__dfrtp_1 and 1 dfrtp_2, 952.2 um2 |
-| Port and repair buffers | 56, 560.5 um2 (24 on the ports, 30 for hold, 2 from placement) |
-| Clock buffers | 6 |
-| Tap cells | 30 |
+| Die | 70 x 70 um (4,900 um2), core 3,416 um2 |
+| Cells, fill aside | 255, of 2,641.3 um2 (77 % of the core) |
+| Flip-flops | 46 sky130_fd_sc_hd__dfrtp_1 and 1 dfrtp_4, 1,179.9 um2 |
+| Port and repair buffers | 63, 625.6 um2 (24 on the ports, 35 for hold, 4 from placement) |
+| Clock buffers and inverters | 5 and 3 |
+| Tap cells | 46 |
 
-Hold is the close figure. At the fast corner the flow puts delay gates on the short paths (the internal reset to 36 flops and the synchroniser stages among them) to reach its 0.1 ns margin, and routing leaves 0.083 ns. The die was kept at 60 x 60 um. The 38 flops and their logic fill 81 % of the core, which still routes without a violation. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
+Hold is the close figure. At the fast corner the flow puts 35 delay buffers on the short paths to reach its 0.1 ns margin, and routing leaves 0.095 ns. The event merge added nine flops (the window counter and the record of the inputs that have risen in it). At the earlier 60 x 60 um die, detailed placement then failed during clock tree synthesis, so the die grew to 70 x 70 um, where the 47 flops and their logic fill 77 % of the core. The flow's own DRC and LVS targets were not run, and signoff does not check the capture block's layout.
 
 ## 7 Behavioural model
 
