@@ -6,7 +6,7 @@
 
 ## 1 Description
 
-HAVEL watches the 1.8 V digital supply of a radio SoC on SKY130 and raises a flag within nanoseconds of a system-level ESD or electrical-fast-transient disturbance on VDD or VSS. The flag clears itself after a latch time of about 2 to 3 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. The same microsecond CR timer drives a 1000 um rail clamp, which conducts while a fast overshoot lasts. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot and dn for a dip of the pins. A capture block in the digital domain turns each flag into a sticky bit and a saturating 8-bit count, and each code into a level register that holds the highest level since the firmware last cleared it.
+HAVEL watches the 1.8 V digital supply of a radio SoC on SKY130 and raises a flag within nanoseconds of a system-level ESD or electrical-fast-transient disturbance on VDD or VSS. The flag clears itself after a latch time of about 2 to 3 us, with no reset from the power-on reset, so the detector is armed again before the next pulse of a 100 kHz burst. The same microsecond CR timer drives a 1000 um rail clamp, which conducts while a fast overshoot lasts. A level converter grades each disturbance into two 3-bit thermometer codes, up for an overshoot and dn for a dip of the pins. A capture block in the digital domain turns each disturbance, a rise of the flag or of any code bit, into a sticky bit and a saturating 8-bit count, and each code into a level register that holds the highest level since the firmware last cleared it.
 
 The circuit is the self-reset transient detection circuit of Kang and Ker ("Self-Reset Transient Detection Circuit for On-Chip Protection Against System-Level Electrical-Transient Disturbance", Section II). Its latch-time device Mp1 runs from a diode-connected pfet bias leg rather than from off-state leakage, so that the latch time stays near 2 us over process, supply and temperature. The five core blocks are drawn. The clamp array and the converter are still schematics, with estimated wire loads.
 
@@ -26,8 +26,8 @@ The table gives the pins of the analog top level `havel` and of the capture bloc
 | flag | havel_capture | in | the detector's flag, asynchronous |
 | clear | havel_capture | in | one-cycle firmware clear, synchronous to clk |
 | up[2:0], dn[2:0] | havel_capture | in | the converter's codes, asynchronous |
-| sticky | havel_capture | out | set on a flag rise, cleared by clear |
-| count[7:0] | havel_capture | out | flag rises, saturating at 255, cleared by clear |
+| sticky | havel_capture | out | set by an event, cleared by clear |
+| count[7:0] | havel_capture | out | events, saturating at 255, cleared by clear |
 | level_up[2:0], level_dn[2:0] | havel_capture | out | code bits that rose since the last clear or reset |
 
 The converter's bits set for the excursions below, at every corner and for both the spike shape (0.5 ns edges, 2 ns) and the EFT shape (5 ns rise, 50 ns decay). The windows do not overlap, so each code is monotonic in the excursion.
@@ -185,9 +185,9 @@ The model's latch time after the -6 V pulse of the expo_neg bench is 13 to 22 % 
 
 ## 6 Capture logic
 
-havel_capture (rtl/havel_capture.sv) samples the flag through a two-stage synchroniser and a rise detector at 50 MHz. Each rise sets sticky and adds one to count, which saturates at 255. A rise appears on the outputs 40 to 60 ns after the flag goes high, and a rise in the cycle of a clear is kept. Each code bit has its own synchroniser and rise detector, and its rise sets its bit of level_up or level_dn. A clear written while a code bit is high leaves that bit clear until its next rise.
+havel_capture (rtl/havel_capture.sv) samples the flag and each code bit through its own two-stage synchroniser and rise detector at 50 MHz. An event is a rise of the flag or of any code bit, and the rises of other inputs within three cycles of it are merged into it, so a spike with its up bits counts once and a dip that raises no flag still counts. An input that rises again starts a new event. Each event sets sticky and adds one to count, which saturates at 255. It appears on the outputs 40 to 60 ns after its input goes high, and an event in the cycle of a clear is kept. A code bit's rise also sets its bit of level_up or level_dn. A clear written while a code bit is high leaves that bit clear until its next rise.
 
-The table gives the capture block's figures from the sign-off run named in section 4. The bench and reset test run the RTL in Icarus, and the flow takes it through the kit's OpenROAD flow (platform sky130hd) at 50 MHz, timed at the slow and fast Liberty with a 5 % derate.
+The table gives the capture block's figures from the sign-off run named in section 4, which came before the event merge. The README's capture section gives the figures since. The bench and reset test run the RTL in Icarus, and the flow takes it through the kit's OpenROAD flow (platform sky130hd) at 50 MHz, timed at the slow and fast Liberty with a 5 % derate.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
