@@ -235,7 +235,7 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 
 havel_capture (rtl/havel_capture.sv) runs on the 50 MHz clock of the digital domain. The flag and the converter's thermometer codes up[2:0] (overshoot) and dn[2:0] (dip) are asynchronous, and each of the seven inputs passes its own two-stage synchroniser and rise detector. An event sets sticky and adds one to count, which saturates at 255. It appears on the outputs 40 to 60 ns after its input goes high.
 
-An event is a rise of the flag or of any code bit. The first rise opens a merge window of three cycles, and a rise of another input in those cycles belongs to the same disturbance, so a spike with its up bits, or a -6 V pulse with its dn bits, counts once. An input that rises a second time starts a new event, even inside the window. A dip that raises dn bits and no flag is counted (design review, cases 34 and 35). The rises of one disturbance lie within 1.40 ns of each other in every stress measured, and the window holds spreads up to 40 ns with a metastable sample. The note "Capture event and its merge window" gives the spreads and the reasons for the window.
+An event is a rise of the flag or of any code bit. The first rise opens a merge window of three cycles, and a rise of another input in those cycles belongs to the same disturbance, so a spike with its up bits, or a -6 V pulse with its dn bits, counts once. An input that rises a second time starts a new event, even inside the window. A dip that raises dn bits and no flag is counted (design review, cases 34 and 35). The rises of one disturbance lay within 1.40 ns of each other in the spike, +5 V, -6 V and dip runs at tt, ss_cold and ff_hot (spike, expo_pos, expo_neg and capture_dip benches, schematic converter, extracted core, 2026-12-24), and the window holds spreads up to 40 ns with a metastable sample. The note "Capture event and its merge window" gives the spreads and the reasons for the window.
 
 An event in the same cycle as clear is kept, so count reads 1 afterwards. A merged rise is never counted, even after a clear, because its disturbance has been counted once. Reset is asserted asynchronously and released through a two-stage synchroniser, which leaves every input synchroniser and the window at 0, so an input that is already high at the release counts as one rise, and inputs high together make one event.
 
