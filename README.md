@@ -178,7 +178,7 @@ The three up nodes u0 to u2 rest on vref through 0.65 Mohm each, and move by alp
 
 The detector sinks the contest current of a 46 kohm resistor that holds node a at vdd. When node a falls by about Mp2's threshold, Mp2 turns the switch off, and node a falls to vss. Mp1 (two 1/2 units of MPB in series, 6.2 nA at tt, mirrored from the main bias leg's vbp) then charges node a, and the bit clears after 1.0 to 1.9 us. Node a has no timing capacitor of its own. 93 % of its capacitance returns to vdd, so node a rides the supply through a collapse, and only its own detector can set the channel (design review, case 18). q carries a 40 fF filter capacitor, which keeps a node a dip just under the threshold from reaching the buffer.
 
-Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns.
+Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns. vref's feed reaches it through a diode-connected nfet, so that a supply reversal cannot drain vref through the feed's drain junction. After the -6 V pulse vref is back within 10 mV of its rest level in 0.39 to 0.55 us and sg in 2.8 to 6.7 us, and a 1 V spike 10 us after the pulse reads up = 2 at every corner (scratch recovery deck, schematic converter, extracted core, 2026-12-24, in the note on the up bias nodes after a supply reversal).
 
 ### 4.2 Dn channels
 
