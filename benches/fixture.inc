@@ -20,6 +20,20 @@ rsource_vss  stress_vss  vss   50
 * device under test
 xdut  vdd vss flag up0 up1 up2 dn0 dn1 dn2  havel
 
+* p-well junctions of the dn detectors, anode d0 to d2 and cathode the deep
+* n-well on vdd. An estimate until the drawn wells replace it: one isolated
+* p-well of 6 um square (36 um2, 24 um of edge) for each detector, about
+* 23 fF at zero bias with the kit's pw2dn figures (0.38 fF/um2, 0.37 fF/um).
+* The kit's diode_pw2dn stalls the idle run (its 0.9 nohm series
+* resistance), so each junction is the p+ drain of an off pfet_01v8 in an
+* n-well on vdd, sized to the same zero-bias area and edge capacitance
+* (0.74 fF/um2, 0.099 fF/um at tt). Magic extracts no device for an
+* isolated p-well, and these elements sit on the top level's labelled nets,
+* so LVS and a later extraction of the macro keep them.
+xpw_d0  xdut.d0  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
+xpw_d1  xdut.d1  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
+xpw_d2  xdut.d2  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
+
 * flag load: synchroniser input and wire, on the clean digital supply
 * The fixture names the kit's flop and includes no netlist for it, because
 * signoff supplies the kit's cells and drops a deck's own copies.

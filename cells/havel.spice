@@ -49,30 +49,33 @@ Cw_q_up2    q_up2    vss  1.5f
 * Level converter: dn channels
 * ---------------------------------------------------------------------------
 
-* CR nodes, below vss in a dip
+* CR nodes, below vss in a dip: d0 to d2 carry the detectors' sources, g1
+* and g2 the gates of dn1 and dn2, resting on vg_dn
 xatt_dn0  vdd vss d0                      havel_dn_att0
-xatt_dn1  vdd vss d1                      havel_dn_att1
-xatt_dn2  vdd vss d2                      havel_dn_att2
+xatt_dn1  vdd vss vg_dn d1 g1             havel_dn_att1
+xatt_dn2  vdd vss vg_dn d2 g2             havel_dn_att2
 
-* dn0 gate bias, from the main bias leg
+* gate rest level from the main bias leg
 xbias_dn  vdd vss vbp vg_dn               havel_dn_bias
 
-* channels: dn0 gated from vg_dn, dn1 from vss, dn2 from d1; each holds the
-* bit below it (dn0 has none, so its copy drives vdd)
-xlat_dn0  vdd vss vbp vg_dn d0 q_dn0 vdd    havel_dn_latch
-xlat_dn1  vdd vss vbp vss   d1 q_dn1 q_dn0  havel_dn_latch
-xlat_dn2  vdd vss vbp d1    d2 q_dn2 q_dn1  havel_dn_latch
+* channels: each holds every bit below it (unused copies on vdd)
+xlat_dn0  vdd vss vbp vg_dn d0 q_dn0 vdd   vdd    havel_dn_latch
+xlat_dn1  vdd vss vbp g1    d1 q_dn1 q_dn0 vdd    havel_dn_latch
+xlat_dn2  vdd vss vbp g2    d2 q_dn2 q_dn1 q_dn0  havel_dn_latch
 
 xbuf_dn0  vdd vss q_dn0 dn0  havel_buffer
 xbuf_dn1  vdd vss q_dn1 dn1  havel_buffer
 xbuf_dn2  vdd vss q_dn2 dn2  havel_buffer
 
 * estimated wire loads: the dn block about 100 um from the main latch (vbp),
-* d0 to d2 and vg_dn about 30 um, q_dn0 to q_dn2 about 15 um to the buffers
+* d0 to d2, g1, g2 and vg_dn about 30 um, q_dn0 to q_dn2 about 15 um to the
+* buffers
 Cw_vbp_dn  vbp    vss  10f
 Cw_d0      d0     vss  3f
 Cw_d1      d1     vss  3f
 Cw_d2      d2     vss  3f
+Cw_g1      g1     vss  3f
+Cw_g2      g2     vss  3f
 Cw_vg_dn   vg_dn  vss  3f
 Cw_q_dn0   q_dn0  vss  2f
 Cw_q_dn1   q_dn1  vss  2f

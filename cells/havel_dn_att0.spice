@@ -3,12 +3,14 @@
 * ---------------------------------------------------------------------------
 .subckt havel_dn_att0 vdd vss d0
 
-* divider: alpha about 0.70 with the gate and wire loads on d0 (spike bench),
-* so the dn0 detector, biased from vg_dn, sees 0.70 of the dip
+* divider: alpha about 0.78 in a 2 ns dip with the p-well junction, the gate
+* and the wire loads on d0 (recovery bench, tt), so the dn0 detector, gated
+* from vg_dn, trips at its replica's gap over 0.78. An alpha of 0.5 or more
+* also keeps the p-well junction reversed in the -6 V pulse.
 * top plates on d0, so that each bottom plate's substrate capacitance
 * loads a rail and not the node
-XCU  d0  vdd       sky130_fd_pr__cap_mim_m3_1  w=13.6  l=13.6
-XCL  d0  vss       sky130_fd_pr__cap_mim_m3_1  w=8.06  l=8.06
+XCU  d0  vdd       sky130_fd_pr__cap_mim_m3_1  w=14.83  l=14.83
+XCL  d0  vss       sky130_fd_pr__cap_mim_m3_1  w=5.48  l=5.48
 
 * R 0.93 Mohm (2860 squares): about 0.5 us with the 0.5 pF of the divider
 * Poly over field oxide carries no junction, so d0 can go below vss.

@@ -1,20 +1,25 @@
 * ---------------------------------------------------------------------------
-* havel_dn_bias.spice  Gate bias of the dn0 detector
+* havel_dn_bias.spice  Rest level of the dn detector gates
 * ---------------------------------------------------------------------------
 .subckt havel_dn_bias vdd vss vbp vg
 
-* feed: two 1/2 units of MPB in series, about 5 nA at tt
-XMPA  m    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
-XMPB  vg   vbp  m    vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
+* feed: four 1/2 units of MPB in series, about 2.5 nA at tt
+XMPA  m1   vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMPB  m2   vbp  m1   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMPC  m3   vbp  m2   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
+XMPD  f    vbp  m3   vdd  sky130_fd_pr__pfet_01v8  w=1    l=2     ad=0.29   as=0.29   pd=2.58    ps=2.58
 
-* replica: sixteen times the dn0 detector (8/0.15) at the same length, so the
-* detector rests near 1/16 of the feed (0.7 nA at tt with its larger Vds, a
-* fifteenth of I_P1) and its threshold moves with the nfet's vth. gm/ID table,
-* nfet L 0.15 (tt): 0.04 nA/um lies in weak inversion (2.3e-10 A/um at
-* Vgs 0.3 V), so vg sits 0.35 V under vth_sat (0.63 V).
-XMR   vg   vg   vss  vss  sky130_fd_pr__nfet_01v8  w=128  l=0.15  ad=37.12  as=37.12  pd=256.58  ps=256.58
+* The series nfet keeps the feed's drain junction off vg. When the supply
+* reverses, that p+ drain in the n-well on vdd is forward biased, and it
+* dragged vg to -0.5 V, from which the feed alone needed tens of us. Gated
+* by vdd, the nfet is off while the supply is down.
+XMS   vg   vdd  f    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12   as=0.12   pd=1.42    ps=1.42
 
-* holds vg on vss through a dip, against the feed's drain and the gates
-XCG   vg   vss       sky130_fd_pr__cap_mim_m3_1  w=7    l=7
+* replica: 96 times the detector (8/0.15) at the same length, at about
+* 3 pA/um, far below the gm/ID table's 25 1/V point (18 nA/um at L 0.15, tt),
+* so vg sits about 0.43 V under vth_sat (0.20 V at tt) and moves with the
+* nfet's vth. The wide gap keeps the spike shape's extra drive a small part
+* of each dn threshold. Its gate, about 1 pF, also holds vg.
+XMR   vg   vg   vss  vss  sky130_fd_pr__nfet_01v8  w=768  l=0.15  ad=222.72 as=222.72 pd=1536.58 ps=1536.58
 
 .ends havel_dn_bias

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * havel_dn_latch.spice  dn channel latch with its detecting nfet
 * ---------------------------------------------------------------------------
-.subckt havel_dn_latch vdd vss vbp g d q qn
+.subckt havel_dn_latch vdd vss vbp g d q qn1 qn2
 
 * ---------------------------------------------------------------------------
 * Detector
@@ -13,14 +13,18 @@
 * node a must lose, small for that current
 XMD   a    g    d    d    sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* The p-well to deep n-well junction (about 6 um square, 14 fF from d to vdd)
-* is left out. The kit's diode_pw2dn carries a 0.9 nohm series resistance that
-* stalls ngspice's transient at the benches' 20 ns steps. Its bias is read as
-* V(d) - V(vdd) in the stress runs instead.
+* The p-well to deep n-well junction is carried by the benches' fixture on
+* the labelled d nets, because Magic extracts no device for it.
 
 * ---------------------------------------------------------------------------
-* Timing current
+* Node a
 * ---------------------------------------------------------------------------
+* C_a keeps node a on vdd through a fast rise of the supply, so that only the
+* detector can set the channel. In the -6 V pulse the detector pulls node a
+* towards d while the supply is reversed, and the deficit rides back up with
+* vdd and sets the latch.
+XCA   a    vdd            sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
 * Mp1: one 1/2 unit of MPB, about 10.5 nA at tt
 XMP1  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -40,8 +44,7 @@ XMP2  q    a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=
 XMN2  q    vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=15    ad=0.12   as=0.12   pd=1.42   ps=1.42
 
 * kick: qb falls as q rises and pulls node a down through C_k, so a channel
-* that has tripped stays set for its latch time; C_k 8 fF with about 8 fF
-* of device capacitance on node a
+* that has tripped stays set for its latch time
 XMPI  qb   q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMNI  qb   q    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12   as=0.12   pd=1.42   ps=1.42
 XCK   a    qb             sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -49,10 +52,9 @@ XCK   a    qb             sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 * ---------------------------------------------------------------------------
 * Thermometer order
 * ---------------------------------------------------------------------------
-* Mpn copies Mp2 onto q of the level below (qn), so a set channel holds the
-* lower bit high and the lower latch clears no earlier than this one.
-* Without it the three latch times, close to each other, let a higher bit
-* outlive a lower one (code 101 for 27 ns in the -6 V pulse at tt).
-XMPN  qn   a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* copies of Mp2 onto q of each lower level (qn1, qn2), so a set channel holds
+* every lower bit high whichever latch is slowest; unused copies go to vdd
+XMPN1 qn1  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPN2 qn2  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 .ends havel_dn_latch

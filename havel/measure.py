@@ -490,6 +490,44 @@ def event_figures(time, vdd, vss, flag, codes, events):
     return plain(result)
 
 
+def bias_return(time, vss, nodes, events):
+    """bias_back_us: the longest time from an event's start until a node is back at rest.
+
+    Each node is read against vss. Its rest level is its last sample before
+    the first event's start, and it counts as back from the last moment in the event's
+    window at which it lies more than BIAS_BAND from that level. A node still
+    outside the band at the end of a window (the next event's start, or the
+    end of the run) gives no figure.
+    """
+    if not nodes:
+        raise MeasureError("no node to read for the bias return")
+    moments = [moment for _, moment in events]
+    before = time < moments[0]
+    if not before.any():
+        raise MeasureError(f"no sample before the first event at {moments[0]:.9g} s "
+                           "to set the bias nodes' rest levels")
+    longest = 0.0
+    for name, values in nodes.items():
+        level = values - vss
+        rest = level[before][-1]
+        outside = np.abs(level - rest) - BIAS_BAND
+        for (event, begin), end in zip(events, [*moments[1:], math.inf]):
+            inside = (time > begin) & (time < end)
+            t = np.concatenate(([begin], time[inside]))
+            y = np.concatenate(([np.interp(begin, time, outside)], outside[inside]))
+            if y[-1] > 0:
+                raise MeasureError(
+                    f"{name} lies {(y[-1] + BIAS_BAND) * 1e3:.4g} mV from its rest level "
+                    f"{rest:.6g} V at {t[-1]:.9g} s, the end of event {event}'s window")
+            out = np.flatnonzero(y > 0)
+            if not out.size:
+                continue
+            k = out[-1]
+            back = t[k] + (t[k + 1] - t[k]) * y[k] / (y[k] - y[k + 1])
+            longest = max(longest, back - begin)
+    return plain({"bias_back_us": longest * 1e6})
+
+
 def powerup_figures(time, vdd, vss, flag, vbp, iclamp, source, vdd_nominal, **codes):
     """clear_us and bias_start_us from the source reference, and clamp_peak_ua.
 
@@ -604,6 +642,9 @@ def _parser():
     parser.add_argument("--well-nodes", nargs="+", metavar="NODE",
                         help="stress bench: columns of the nodes whose junction to a well on "
                              "vdd gives well_reverse_v")
+    parser.add_argument("--bias-nodes", nargs="+", metavar="NODE",
+                        help="recovery: columns of the bias nodes whose return to rest after "
+                             "each event gives bias_back_us")
     return parser
 
 
@@ -639,6 +680,8 @@ def measure(options):
         raise MeasureError(f"bench {bench} reads no well bias")
     if options.event is not None and bench != "recovery":
         raise MeasureError(f"bench {bench} takes no --event")
+    if options.bias_nodes is not None and bench != "recovery":
+        raise MeasureError(f"bench {bench} reads no bias return")
     if bench == "powerup":
         return powerup_runs(options, _nominal_supply(options))
     if options.run or options.clamp_run is not None:
@@ -653,12 +696,14 @@ def measure(options):
 
     nodes = options.gate_nodes or []
     wells = options.well_nodes or []
-    for kind, names in (("gate", nodes), ("well", wells)):
+    biases = options.bias_nodes or []
+    for kind, names in (("gate", nodes), ("well", wells), ("bias", biases)):
         repeated = sorted({name for name in names if names.count(name) > 1})
         if repeated:
             raise MeasureError(f"{kind} node {repeated[0]} is given more than once")
     columns = [name for name in BENCH_COLUMNS[bench] if name not in CODE_BITS]
-    extra = [name for name in wells if name not in nodes]
+    extra = [name for name in (*wells, *biases) if name not in nodes]
+    extra = list(dict.fromkeys(extra))
     waves = read_waves(path, (*BENCH_COLUMNS[bench], *nodes, *extra))
     time = waves["time"]
     check_reach(time, options.until)
@@ -685,7 +730,11 @@ def measure(options):
         figures = dip_figures(time, **signals, start=options.start)
         figures.update(code_figures(*rails, codes, options.start, clear_from=options.start))
     elif bench == "recovery":
-        figures = event_figures(*rails, waves["flag"], codes, event_times(options.event))
+        events = event_times(options.event)
+        figures = event_figures(*rails, waves["flag"], codes, events)
+        if biases:
+            figures.update(bias_return(time, waves["vss"], {name: waves[name] for name in biases},
+                                       events))
     else:
         figures = idle_figures(time, **signals, vdd_nominal=vdd_nominal)
         figures.update(code_figures(*rails, codes, time[0]))

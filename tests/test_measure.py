@@ -1207,3 +1207,53 @@ def test_recovery_code_high_at_end_fails(tmp_path, capsys):
 def test_event_only_for_recovery(spike_file, capsys):
     check_failure(capsys, "spike", spike_file, *spike_options(), "--event", "pulse", START,
                   message="takes no --event")
+
+
+def bias_node(time, rest, drops, tau):
+    """A bias node at rest that each (moment, drop) pulls down, returning with tau."""
+    values = np.full_like(time, rest)
+    for moment, drop in drops:
+        after = time >= moment
+        values[after] -= drop * np.exp(-(time[after] - moment) / tau)
+    return values
+
+
+def test_recovery_bias_back_is_the_slowest_return(tmp_path, capsys):
+    run = recovery_run({})
+    pulse, second = RECOVERY_EVENTS[0][1], RECOVERY_EVENTS[2][1]
+    # 0.5 V drop with 1 us: back within 10 mV after ln(50) us
+    run["vg"] = bias_node(run["time"], 0.27, [(pulse, 0.5), (second, 0.5)], 1 * US)
+    run["vref"] = bias_node(run["time"], 0.32, [(pulse, 0.2)], 0.5 * US)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "recovery", path, *recovery_options(),
+                         "--bias-nodes", "vg", "vref")
+    assert figures["bias_back_us"] == pytest.approx(math.log(50), rel=2e-3)
+
+
+def test_recovery_bias_not_back_by_next_event_fails(tmp_path, capsys):
+    run = recovery_run({})
+    # 0.8 V drop with 4 us: still 66 mV off 10 us later, at the spike
+    run["vg"] = bias_node(run["time"], 0.27, [(RECOVERY_EVENTS[0][1], 0.8)], 4 * US)
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    check_failure(capsys, "recovery", path, *recovery_options(), "--bias-nodes", "vg",
+                  message="the end of event pulse's window")
+
+
+def test_recovery_bias_rest_is_read_against_vss(tmp_path, capsys):
+    run = recovery_run({})
+    # vss and the node both lifted by 0.3 V for the second pulse's window: no offset
+    lifted = (run["time"] > RECOVERY_EVENTS[2][1] + 1 * US) & (run["time"] < RECOVERY_EVENTS[3][1])
+    run["vss"] = np.where(lifted, 0.3, 0.0)
+    run["vdd"] = run["vdd"] + run["vss"]
+    run["vg"] = 0.27 + run["vss"]
+    for bit in waves.CODE_BITS:
+        run[bit] = run[bit] + run["vss"]
+    run["flag"] = run["flag"] + run["vss"]
+    path = waves.write_waves(tmp_path / "waves.txt", run)
+    figures = figures_of(capsys, "recovery", path, *recovery_options(), "--bias-nodes", "vg")
+    assert figures["bias_back_us"] == 0.0
+
+
+def test_bias_nodes_only_for_recovery(spike_file, capsys):
+    check_failure(capsys, "spike", spike_file, *spike_options(), "--bias-nodes", "vg",
+                  message="reads no bias return")
