@@ -27,9 +27,11 @@ xdut  vdd vss flag up0 up1 up2 dn0 dn1 dn2  havel
 * The kit's diode_pw2dn stalls the idle run (its 0.9 nohm series
 * resistance), so each junction is the p+ drain of an off pfet_01v8 in an
 * n-well on vdd, sized to the same zero-bias area and edge capacitance
-* (0.74 fF/um2, 0.099 fF/um at tt). Magic extracts no device for an
-* isolated p-well, and these elements sit on the top level's labelled nets,
-* so LVS and a later extraction of the macro keep them.
+* (0.74 fF/um2, 0.099 fF/um at tt). The design review (case 32) found that
+* Magic makes a p-well junction only under its photodiode layer, so a drawn
+* cell would extract none. These elements sit on the top level's labelled
+* nets, outside every cell, so LVS and a later extraction of the macro keep
+* them.
 xpw_d0  xdut.d0  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
 xpw_d1  xdut.d1  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
 xpw_d2  xdut.d2  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0

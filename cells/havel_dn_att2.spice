@@ -18,7 +18,7 @@ XCDL  d2  vss       sky130_fd_pr__cap_mim_m3_1  w=4.92   l=4.92
 * difference widens their split
 XRD   d2  vss  vss  sky130_fd_pr__res_high_po   w=0.35   l=320
 
-* g2: alpha about 0.64 (0.23 below d2's), trimmed on the levels bench so
+* g2: alpha about 0.65 (0.22 below d2's), trimmed on the levels bench so
 * that both shapes' thresholds sit near the middle of dn2's window
 XCGU  g2  vdd       sky130_fd_pr__cap_mim_m3_1  w=12.90  l=12.90
 XCGL  g2  vss       sky130_fd_pr__cap_mim_m3_1  w=9.15   l=9.15

@@ -16,9 +16,12 @@ finding below was shown by a concrete case worked by reading and calculation.
 A second reading of the plan added cases 9 and 10, and the review of the first
 cut, re-run at tt, ss_cold and ff_hot, added cases 11 to 17. The review of
 the drawn core, and of the plan for the level converter, added cases 18 to
-25. Each fix is now part of the plan or the design, and the last column names
-the test or run that covers it. Case 24 stands on the pending list with its
-three recorded attempts.
+25. The review of the converter, and of the plan for its repair and its
+drawing, added cases 26 to 36. Each fix is now part of the plan or the
+design, and the last column names the test or run that covers it. Case 24
+stands on the pending list with its three recorded attempts. Case 31 belongs
+to the clamp array and the macro, which are not drawn yet, and stands on the
+pending list until they are.
 
 The table lists every finding with its severity and coverage.
 
@@ -294,3 +297,99 @@ The table lists every finding with its severity and coverage.
      - The README opens with the design, its block diagram and the table of
        results.
      - README
+   * - 26
+     - Node a of a dn channel had no capacitance to vdd and lagged every fast
+       rise: the idle bench's 20 us ramp gave dn = 111 at tt, ff_hot and fs,
+       and dn0 rose on the +5 V pulse's edge at ss_cold.
+     - dn_code_idle and dn_code_expo_pos missed
+     - C_a, 8 fF of MIM from node a to vdd in every dn latch, so node a rides
+       the supply and a dn bit sets only through its detector.
+     - dn_code_idle, dn_code_expo_pos and the powerup rows at every corner;
+       scratch idle decks with 30 and 50 us ramps at tt, ff_hot and fs
+       (doc/notes/dn_false_codes.rst); the planted fault
+       tests/faults/dn_node_a_on_vss.patch, caught by dn_code_idle
+   * - 27
+     - dn1's gate was on vss and dn2's on d1, so their thresholds carried the
+       nfet's whole vth spread over alpha, and C_a pushed them out of their
+       windows.
+     - The repair of case 26 broke the windows
+     - dn1 and dn2 are gated from nodes g1 and g2, which rest on vg_dn, the
+       level of a wide replica of the detector, through their own R, and
+       which carry an attenuator of their own. Each threshold is the
+       replica's gap over the difference of two alphas.
+     - levels rows dn1_spike, dn1_eft, dn2_spike and dn2_eft at every corner
+   * - 28
+     - The p-well junction of each dn detector was in no simulation.
+     - Simulated thresholds differ from the silicon's
+     - The junction is carried as in case 32.
+     - levels rows and well_reverse rows, with the junction in the fixture
+   * - 29
+     - A set dn channel held only the next lower bit, and the -6 V pulse's
+       dn = 111 was explained by the return of the supply rather than by the
+       deficit of node a made during the reversal.
+     - code_bubble_expo_neg failed with 8 fF on node a
+     - Each set dn channel holds every lower bit through a copy of its Mp2,
+       and the latch's comments give the reversal-time mechanism.
+     - code_bubble_expo_neg at every corner. Scratch copies with only the
+       next lower bit held (five corners) or with no bit held (tt, ss_cold,
+       ff_hot) also read 0 ns, so no bench at a corner exercises the holds
+       (doc/notes/dn_false_codes.rst).
+   * - 30
+     - Tracking through a fixed gate bias needs a low alpha, which
+       forward-biases the p-well in the -6 V pulse.
+     - well_reverse_expo_neg would fail
+     - Every d node keeps alpha at 0.5 or more (0.58 to 0.87); dn2 stays on a
+       difference of two nodes; tracking comes from the rest level of g1 and
+       g2.
+     - well_reverse rows on the four large stresses; levels rows
+   * - 31
+     - The clamp's drain junction carries 12.8 to 14.7 uA of displacement
+       current in the 150 mV step with the channel off.
+     - step_clamp would fail on the drawn clamp
+     - The clamp's sources come out as vssc, read through the fixture's 0 V
+       source.
+     - not built yet: the pending row clamp_source_pin, until the clamp
+       array and the macro are drawn
+   * - 32
+     - Magic extracts no junction for an isolated p-well, and a diode or
+       capacitor in a drawn cell's netlist fails LVS or vanishes in the
+       macro's extraction.
+     - Sign-off would pass a window that the drawn part misses
+     - The junction is an element of the benches' fixture on the labelled
+       nets xdut.d0 to xdut.d2, sized as an estimate (a 6 um square p-well,
+       about 23 fF at zero bias) until the drawn well replaces it. Magic's
+       extraction of a drawn isolated p-well has not been run yet.
+     - every bench on the fixture, the levels rows among them
+   * - 33
+     - The -6 V pulse dragged vg_dn to -0.51 V through its feed's drain
+       junction, and only the 5 nA feed returned it.
+     - A dip one burst period after a collapse graded low
+     - A vdd-gated nfet between vg_dn's feed and vg_dn keeps the junction
+       off it; vg_dn sits on a 96-fold replica whose gate holds it.
+     - recovery bench: recovery_dn_code_dip and bias_back_recovery, the
+       slowest return of twelve bias and CR nodes (at most 10 us), at every
+       corner
+   * - 34
+     - Ten EFT-shaped -2 V pulses raised no flag with the converter fitted,
+       while dn graded each one, and the capture followed the flag alone.
+     - Firmware missed a near-collapse dip
+     - The capture's event is a rise of the flag or of any code bit, merged
+       for 3 cycles.
+     - logic_bench cases; capture_dip rows at every corner
+       (doc/notes/capture_event.rst)
+   * - 35
+     - The plan asked the recovery bench for a flag on the dip, which no
+       correct design raises.
+     - A row that no correct design meets
+     - The recovery bench counts flags for the two pulses and the spike
+       only; the dip reaches firmware through the capture event.
+     - recovery_flag_pulse, recovery_flag_spike and
+       recovery_flag_second_pulse; capture_dip rows
+   * - 36
+     - The -6 V pulse dragged vref_up to -0.62 V, and a 1 V spike 10 us later
+       read up = 001 or 000.
+     - Every up code in a burst after a collapse graded low
+     - vref's feed reaches it through a diode-connected nfet, which turns
+       off when the feed's junction pulls the feed down
+       (doc/notes/up_bias_recovery.rst).
+     - recovery_up_code_spike and bias_back_recovery at every corner

@@ -6,9 +6,11 @@
 dn bits on the idle ramp and after the +5 V pulse
 =================================================
 
-Two dn rows are missed by the dn channels as they stand (signoff sim of the
-idle and expo_pos benches at the five corners, schematic converter,
-extracted core, 2026-12-24).
+Two dn rows were missed by the dn channels before their repair (signoff sim
+of the idle and expo_pos benches at the five corners, schematic converter,
+extracted core, 2026-12-24). This section and the next two record them and
+the five changes tried first; the repair that meets both rows follows under
+Repair.
 
 - dn_code_idle: the idle bench powers VDD up from 0 in 20 us, and dn reads 3
   at tt, ff_hot and fs (0 at ss_cold and sf). Every dn latch comes up set
@@ -112,3 +114,83 @@ No size keeps the pull-down strong enough for the ramp and weak enough for
 the pulse, because p rises faster after the reversal than on the ramp. A
 clear of this kind needs a gate that stays low when the supply returns from
 below vss, which no node of the dn cells provides.
+
+Repair
+======
+
+The repair changes the dn cells as the plan's section on dn channels whose
+node a rides the supply asks. Each figure below is from signoff sim of one
+bench at one corner on the repaired cells (schematic converter, extracted
+core, 2026-12-24), unless it says scratch; the thresholds are from the
+levels bench after the last trim of g2 below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - What it did
+   * - C_a, 8 fF of MIM (2 um square) from node a to vdd in every dn latch,
+       so that node a rides the supply and only the detector sets the
+       channel
+     - dn_code_idle reads 0 at all five corners (3 at tt, ff_hot and fs
+       before); scratch copies of the idle deck with 30 and 50 us ramps read
+       0 at tt, ff_hot and fs. dn_code_expo_pos reads 0 at all five corners
+       (1 at ss_cold before). The powerup bench's 1, 10 and 100 us ramps set
+       no code bit at any corner (code_clear_us 0). The -6 V pulse still
+       reads dn = 3 at every corner: the detectors pull node a down while the
+       supply is reversed, and C_a carries that deficit back up with vdd.
+   * - dn1 and dn2 gated from g1 and g2, nodes of their own attenuators that
+       rest on vg_dn through their own R; the detector's source and body stay
+       on its d node
+     - Each threshold is vg_dn's gap under the nfet's vth over the
+       difference of the d and g alphas, so vth's spread no longer enters it.
+       dn1's thresholds lie in 0.955 to 1.242 V over the corners and shapes
+       (0.940 to 1.285 V before), dn2's in 1.593 to 1.964 V (1.505 to
+       2.072 V before). In a 2 ns dip the alphas read 0.58 (d1), 0.21 (g1),
+       0.87 (d2) and 0.65 (g2) at tt (recovery bench, read at its dip), so every d node keeps
+       0.5 or more and well_reverse_expo_neg reads 0.42 V at ss_cold and
+       0.56 V at tt.
+   * - vg_dn from a 96-fold replica (768/0.15 um) fed with 2.5 nA, the feed
+       reaching it through an nfet gated by vdd
+     - vg_dn rests at 0.200 V (tt) and 0.250 V (ss_cold). In the -6 V pulse
+       it falls only to -0.099 V (tt) and -0.025 V (ss_cold), and is back
+       within 10 mV in 0.45 us (tt) and 0.55 us (ss_cold), against -0.51 V
+       and -0.126 V 10.9 us later before. The nfet is off while the supply is
+       down, so the feed's drain junction no longer drains vg_dn.
+   * - att0's alpha raised to about 0.78 (MIM 14.83 and 5.48 um square)
+     - Keeps dn0 in its window with vg_dn's wider gap: 0.578 to 0.676 V over
+       the corners and shapes.
+   * - R of att1 (0.50 Mohm) and att2 (0.30 Mohm), d and g nodes alike
+     - Time constants of about 0.25 and 0.15 us. The shorter one gives back
+       part of an EFT-shaped dip within its decay, which narrows the split
+       of dn2's spike and EFT thresholds.
+   * - each set channel holds every lower bit (a copy of Mp2 onto each lower
+       q)
+     - code_bubble_expo_neg reads 0 ns at every corner. Scratch copies with
+       only the next lower bit held (five corners) or with no bit held (tt,
+       ss_cold, ff_hot) also read 0 ns, because dn0's latch outlasts the
+       others in these runs, so no bench at a corner exercises the holds.
+       They are kept for the order under mismatch and once the latches are
+       drawn.
+   * - the p-well junction of each detector as an element of the fixture on
+       xdut.d0 to xdut.d2 (an estimate of 23 fF at zero bias)
+     - Enters every bench and the levels search. Its effect was not run
+       apart from the other changes.
+   * - g2's alpha trimmed in three steps (MIM 12.68 to 12.90 um to vdd, 9.44
+       to 9.15 um to vss), and g1's once (6.92 to 7.04 um, 14.2 to 14.14 um)
+     - dn2's EFT threshold at sf went from 1.513 to 1.581, 1.611 and
+       1.628 V, and its lowest over the corners from 1.513 to 1.593 V
+       (ff_hot), with its highest 1.964 V (ss_cold, spike shape); dn1's
+       lowest went from 0.948 to 0.955 V (sf), with its highest 1.242 V
+       (ss_cold).
+
+With these changes the dip bench (a 1.40 V dip of the spike's shape) reads
+dn = 2 and up = 0 at every corner and in 40 mismatch samples at tt, and the
+recovery bench reads up = 2 for the spike and dn = 2 for the dip at every
+corner, with every bias and CR node back within 10 mV of rest at most 2.8
+(ff_hot) to 6.7 us (ss_cold) after an event; the slowest is the up
+channels' sg.
+
+The planted fault tests/faults/dn_node_a_on_vss.patch wires C_a to vss, and
+dn_code_idle reads 3 at tt in a scratch copy so patched.
