@@ -20,3 +20,7 @@ after it. The same decks then gave no bubble at any corner (expo_neg,
 sine_pos, sine_neg), and the dn bits were low again 1.8 to 3.7 us after the
 start of the -6 V pulse. The extra gate on node a raised the dn thresholds
 by up to 12 mV, and the d1 and d2 dividers were retuned for it.
+
+Since the repair of the dn channels each set channel holds every lower bit,
+not only the next one, with one copy of Mp2 for each lower q
+(doc/notes/dn_false_codes.rst, Repair).

@@ -25,3 +25,9 @@ with the expected 64 nA. The junction is therefore left out of the channel
 cell. It is reverse biased in every run when V(d) - V(vdd) stays below
 +0.6 V, which the stress runs read directly, and its 14 fF from d to vdd
 is less than 3 % of each divider.
+
+Since the repair of the dn channels the junction is carried after all, as
+the drain junction of an off pfet on each labelled d net in the benches'
+fixture, sized as an estimate for a 6 um square p-well (benches/fixture.inc).
+It stays outside the channel cell, so LVS and a later extraction of the
+macro keep it (design review, case 32).

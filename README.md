@@ -40,85 +40,95 @@ In the converter each level has a CR node of its own that moves by a fixed fract
 
 ## 2 Results
 
-Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit f825ba6 (`bash .ci/run`, with the spec check of signoff/havel.toml taking 696 s on 8 cores, and signoff/havel_core.toml run to its end in the same clone). The run was stopped during the planted-fault runs of signoff/havel.toml, after its spec check had ended. That spec check passed 92 of 94 items, and the two that failed are the dn rows of signoff/pending. signoff/havel_core.toml ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
+Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit e5104ab (`bash .ci/run` with an empty HOME, 1268 s on 8 cores, exit status 0). Its spec check of signoff/havel.toml passed 116 of 116 items in 547 s and its planted faults 6 of 6, and signoff/havel.toml and signoff/havel_core.toml both ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
 
 The table lists each locked row of the specification with its worst value and where it occurs, with the converter fitted.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | function_tt, re-arm after a 1 V spike | at most 10 us | 2.37 us | tt | | met |
-| function, re-arm after a 1 V spike | at most 10 us | 2.69 us | ss_cold | 1.97 to 2.69 us | met |
+| function, re-arm after a 1 V spike | at most 10 us | 2.67 us | ss_cold | 1.97 to 2.67 us | met |
 | detect_spike, detect_expo_pos, detect_expo_neg, detect_sine_pos, detect_sine_neg | flag asserted | 1 | every corner | | met |
-| latch_spike_max | at most 9 us | 2.69 us | ss_cold | | met |
+| latch_spike_max | at most 9 us | 2.67 us | ss_cold | | met |
 | latch_spike_min | at least 0.04 us | 1.97 us | ff_hot | | met |
-| latch_expo_pos | 0.04 to 9 us | 2.63 us | ss_cold | 2.00 to 2.63 us | met |
-| latch_expo_neg | 0.04 to 9 us | 2.97 us | ss_cold | 1.64 to 2.97 us | met |
-| latch_sine_pos | 0.04 to 9 us | 2.56 us | ss_cold | 1.99 to 2.56 us | met |
-| latch_sine_neg | 0.04 to 9 us | 2.52 us | ss_cold | 1.91 to 2.52 us | met |
+| latch_expo_pos | 0.04 to 9 us | 2.62 us | ss_cold | 2.00 to 2.62 us | met |
+| latch_expo_neg | 0.04 to 9 us | 2.96 us | ss_cold | 1.64 to 2.96 us | met |
+| latch_sine_pos | 0.04 to 9 us | 2.55 us | ss_cold | 1.98 to 2.55 us | met |
+| latch_sine_neg | 0.04 to 9 us | 2.52 us | ss_cold | 1.90 to 2.52 us | met |
 | latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.74 us | tt | 2.16 to 2.74 us | met |
 | train_flags | 3 | 3 | every corner | | met |
 | powerup_clamp | at most 10 uA | 0.69 uA | sf | | met |
 | step_flag | no flag | 0 | every corner | | met |
 | step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
-| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 15.0 us | ss_cold, 1 us ramp | 7.3 to 15.0 us (1 us ramp) | met |
-| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 11.0 us | tt sample 18, 1 us ramp | | met |
-| idle_current | at most 0.4 uA | 0.073 uA | tt | | met |
+| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 15.1 us | ss_cold, 1 us ramp | 7.4 to 15.1 us (1 us ramp) | met |
+| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 11.2 us | tt sample 18, 1 us ramp | | met |
+| idle_current | at most 0.4 uA | 0.071 uA | tt | | met |
 | leakage_ratio | at least 10 | 1455 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
-| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.32 % | ff_hot | 0.16 to 5.32 % | met (model against the circuit above) |
+| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.41 % | ss_cold | 0.08 to 5.41 % | met (model against the circuit above) |
 | model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model only) |
 | logic_bench, logic_reset | 0 | 0 | | | met (RTL in Icarus, section 6) |
-| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.406 ns setup, 0.083 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 6) |
+| flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.443 ns setup, 0.095 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 6) |
 | detect_small_spike (stretch) | flag asserted | 0 | tt | | missed, gates nothing |
 | latch_ratio (stretch, below 20) | | 1.37 | | | met (signoff prints the goal without a bound) |
 
 powerup_clear is read from the time at which the source, not the loaded pins, reaches 1.62 V (design review, case 22). The measurement from the pins gave 12.07 us at ss_cold before that change and before the converter was fitted. The model rows compare the Verilog-A model, which has no converter yet, with the circuit above, and section 7 gives their figures. doc/datasheet.md gives every row with its minimum, typical and maximum over the corners, with the netlist each comes from.
 
-The capture event of section 6, a rise of the flag or of any code bit, came after this run. The logic, flow and capture rows above are of the block before it, and section 6 gives their figures since, with those of the capture dip bench, from single bench runs.
+The logic, flow and capture rows above are of the capture block with the event of section 6, a rise of the flag or of any code bit.
 
 The project's own rows for the converter are given in the next table, from the same run at the five corners.
 
 | Rows | Limit | Figures | Status |
 |---|---|---|---|
-| up0_spike_v, up0_eft_v, threshold excursion | 0.45 to 0.65 V | 0.522 to 0.582 V | met |
-| up1_spike_v, up1_eft_v | 0.70 to 0.85 V | 0.745 to 0.813 V | met |
-| up2_spike_v, up2_eft_v | 1.00 to 1.25 V | 1.089 to 1.183 V | met |
-| dn0_spike_v, dn0_eft_v | 0.45 to 0.75 V | 0.557 to 0.709 V | met |
-| dn1_spike_v, dn1_eft_v | 0.90 to 1.30 V | 0.940 to 1.285 V | met |
-| dn2_spike_v, dn2_eft_v | 1.50 to 2.10 V | 1.505 to 2.072 V | met |
+| up0_spike_v, up0_eft_v, threshold excursion | 0.45 to 0.65 V | 0.522 to 0.581 V | met |
+| up1_spike_v, up1_eft_v | 0.70 to 0.85 V | 0.747 to 0.815 V | met |
+| up2_spike_v, up2_eft_v | 1.00 to 1.25 V | 1.090 to 1.184 V | met |
+| dn0_spike_v, dn0_eft_v | 0.45 to 0.75 V | 0.578 to 0.676 V | met |
+| dn1_spike_v, dn1_eft_v | 0.90 to 1.30 V | 0.955 to 1.242 V | met |
+| dn2_spike_v, dn2_eft_v | 1.50 to 2.10 V | 1.593 to 1.964 V | met |
 | up_code in spike, expo_pos, expo_neg | 2, 3 and 0 | 2, 3 and 0 at every corner | met |
 | dn_code in spike and expo_neg | 0 and 3 | 0 and 3 at every corner | met |
-| dn_code_expo_pos | 0 | 1 at ss_cold, 0 at the other corners | missed, on signoff/pending |
+| dn_code_expo_pos | 0 | 0 at every corner | met |
 | up_code and dn_code in the step | 0 | 0 | met |
 | up_code_idle | 0 | 0 | met |
-| dn_code_idle | 0 | 3 at tt, ff_hot and fs, 0 at ss_cold and sf | missed, on signoff/pending |
+| dn_code_idle | 0 | 0 at every corner | met |
 | up_code on the 1, 10 and 100 us ramps, dn_code on the 100 us ramp | 0 | 0 | met |
-| code_clear_powerup, every bit low after the source reaches 1.62 V | at most 20 us | 9.31 us (fs, 1 us ramp) | met |
-| code_clear in the six stress benches, from the stress start | at most 9 us | 3.57 us (ss_cold, -6 V pulse) | met |
+| code_clear_powerup, every bit low after the source reaches 1.62 V | at most 20 us | 0 us: no code bit sets on any ramp at any corner | met |
+| code_clear in the six stress benches, from the stress start | at most 9 us | 4.49 us (ss_cold, -6 V pulse) | met |
 | code_bubble in the six stress benches and the train | at most 20 ns | 0 ns | met |
 | up_code_mismatch, 40 samples of the spike at tt | 2 | 2 in every sample | met |
 | train_up1_rises | 3 | 3 | met |
 | gate_low, least V(node) - V(vss) of rc and every converter node, four large stresses | at least -3.6 V | -3.20 V (rc, ff_hot, -6 V pulse) | met |
 | gate_high, greatest V(node) - V(vss) | at most 2.0 V | 1.83 V (fs, +5 V pulse) | met |
-| well_reverse, least reverse bias of the dn p-well junctions | at least 0 V | 0.28 V (ss_cold, -6 V pulse) | met |
+| well_reverse, least reverse bias of the dn p-well junctions | at least 0 V | 0.42 V (ss_cold, -6 V pulse) | met |
 | capture_level_up, capture_level_dn, capture_level_bubble | 2, 0 and 0 | 2, 0 and 0 | met |
+| dip_v, the dip bench's excursion at the pins | 1.33 to 1.47 V | 1.398 to 1.398 V | met |
+| dn_code_dip, up_code_dip | 2 and 0 | 2 and 0 at every corner | met |
+| dn_code_dip_mismatch, 40 samples of the dip at tt | 2 | 2 in every sample | met |
+| code_clear_dip, code_bubble_dip | at most 9 us, at most 20 ns | 4.17 us (ss_cold), 0.014 ns (fs) | met |
+| recovery_flag_pulse, _spike, _second_pulse | 1 each | 1 each at every corner | met |
+| recovery_up_code_spike, recovery_dn_code_spike | 2 and 0 | 2 and 0 at every corner | met |
+| recovery_dn_code_dip, recovery_up_code_dip | 2 and 0 | 2 and 0 at every corner | met |
+| code_clear_recovery, code_bubble_recovery | at most 9 us, at most 20 ns | 4.17 us (ss_cold), 0.014 ns (fs) | met |
+| bias_back_recovery, slowest return of a bias or CR node after an event | at most 10 us | 6.66 us (ss_cold; 2.84 us at ff_hot) | met |
+| capture_dip_first, _count, _sticky, _level_up, _level_dn, _level_bubble | 1, 2, at least 1, 2, 2, 0 | 1, 2, 1, 2, 2, 0 at every corner | met |
 
 The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | bias_current, bias leg current I_B | at most 100 nA | 73.6 nA | ff_hot (36.5 nA at ss_cold) |
-| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.045 uA | ss_cold |
+| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.044 uA | ss_cold |
 | clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.6 mA | ff_hot |
 | pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.60 V | ff_hot |
-| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.051 V | ff_hot |
+| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.049 V | ff_hot |
 | clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
 
-The converter draws 16.3 nA at tt. The idle bench read 0.0732 uA with it and 0.0569 uA on a scratch copy of the top level in which each converter cell was replaced by a buffer with its input tied low (`signoff sim signoff/havel.toml idle --corner tt --samples 0` on each, schematic converter and extracted core, 2026-12-24). Its budget is 20 nA. rc's coupling, which the converter's load on the pins must not cut by more than 2 %, is 0.978 at tt and 0.975 at ff_hot in the model bench of the run above.
+The converter draws 13.8 nA at tt. The idle bench read 0.0707 uA with it in the run above, and 0.0569 uA on a scratch copy of the top level in which each converter cell was replaced by a buffer with its input tied low (`signoff sim signoff/havel.toml idle --corner tt --samples 0`, extracted core, 2026-12-24, before the repair of the dn channels, which changed no block outside the converter). Its budget is 20 nA. rc's coupling, which the converter's load on the pins must not cut by more than 2 %, is 0.978 at tt and 0.975 at ff_hot in the model bench of the run above.
 
 Before the converter, the spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures. The crossings have not been run again with the converter fitted.
 
-Six planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures. tests/faults/level_from_sync.patch sets the capture's level register from the synchronised code bits instead of their rises (section 6.1), and logic_bench fails. tests/faults/up_filter_on_node_a.patch wires an up channel's 40 fF filter capacitor from node a to vss instead of from q, so node a no longer rides the supply, and up_code_expo_neg reads 3 at every corner. In the run of section 2 the patched copies of rc_load_unit, count_wraps, level_from_sync and up_filter_on_node_a each failed their row, and signoff/havel_core.toml reported layout_drain_via as caught. The run of ca_side_as_area had not ended when the run was stopped. It was caught in the sign-off runs of 2026-12-24 before the converter was fitted.
+Seven planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures. tests/faults/level_from_sync.patch sets the capture's level register from the synchronised code bits instead of their rises (section 6.1), and logic_bench fails. tests/faults/up_filter_on_node_a.patch wires an up channel's 40 fF filter capacitor from node a to vss instead of from q, so node a no longer rides the supply, and up_code_expo_neg reads 3 at every corner. tests/faults/dn_node_a_on_vss.patch wires C_a of the dn latch from node a to vss instead of to vdd, so node a lags the supply's rise, and dn_code_idle reads 3 at tt, ff_hot and fs. In the run of section 2 the patched copy of each of the six faults of signoff/havel.toml failed its row (model_burst read 0 at every corner for ca_side_as_area, and logic_bench 517 and 1005 failures for count_wraps and level_from_sync), and signoff/havel_core.toml reported layout_drain_via as caught.
 
 Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
 
@@ -137,9 +147,10 @@ The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/
 | havel_up_bias | vdd vss vbp vref sg | detector replica in weak inversion that sets vref (0.32 V at tt), and the supply-good node sg | no, schematic |
 | havel_up_divider | vdd vss vref u0 u1 u2 | three MIM attenuators (alpha 0.88, 0.62, 0.43), each node on vref through 0.65 Mohm | no, schematic |
 | havel_up_channel | vdd vss vbp sg u q | 2/0.18 um detector with a cascode on sg, latch with a 46 kohm contest resistor, Mp1 from vbp | no, schematic |
-| havel_dn_att0, _att1, _att2 | vdd vss d | MIM attenuators (alpha 0.70, 0.58, 0.85), each node on vss through 0.93 Mohm | no, schematic |
-| havel_dn_bias | vdd vss vbp vg | gate bias of the dn0 detector from a 16-fold replica | no, schematic |
-| havel_dn_latch | vdd vss vbp g d q qn | 8/0.15 um nfet in an isolated p-well whose body is d, latch with a kick capacitor, Mpn that holds the bit below | no, schematic |
+| havel_dn_att0 | vdd vss d0 | MIM attenuator (alpha 0.78), d0 on vss through 0.93 Mohm | no, schematic |
+| havel_dn_att1, _att2 | vdd vss vg d g | two MIM attenuators each: d (alpha 0.58 and 0.87) on vss and g (alpha 0.21 and 0.65) on vg, through 0.50 and 0.30 Mohm | no, schematic |
+| havel_dn_bias | vdd vss vbp vg | rest level of the dn detectors' gates from a 96-fold replica fed with 2.5 nA through a vdd-gated nfet | no, schematic |
+| havel_dn_latch | vdd vss vbp g d q qn1 qn2 | 8/0.15 um nfet in an isolated p-well whose body is d, C_a 8 fF from node a to vdd, latch with a kick capacitor, two copies of Mp2 that hold the bits below | no, schematic |
 | havel_capture | clk rst_n flag clear up[2:0] dn[2:0] sticky count[7:0] level_up[2:0] level_dn[2:0] | SystemVerilog, rtl/havel_capture.sv | logic |
 
 Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice sweeps (build/gmid/summary.txt); the reason for each size is given beside the device.
@@ -148,16 +159,16 @@ Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice s
 
 The converter grades the peak excursion of V(vdd) - V(vss) from its nominal value at the pins, which is what the digital domain sees. Each bit's threshold must lie in its window at every corner, for the spike shape (0.5 ns edges, 2 ns at half height) and for the EFT shape (5 ns rise, 50 ns decay) alike. Because the windows do not overlap, each code is monotonic in the excursion. Overshoot is graded below about 1.3 V, where the clamp starts to hold the pins.
 
-The table gives the windows and the thresholds that the levels bench found in the run of section 2, as the excursion at the pins, for the spike shape and then the EFT shape.
+The table gives the windows and the thresholds that the levels bench found in the run of section 2 (schematic converter, extracted core), as the excursion at the pins, for the spike shape and then the EFT shape.
 
 | Bit | Window | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| up0 | 0.45 to 0.65 V overshoot | 0.563, 0.538 | 0.553, 0.525 | 0.563, 0.536 | 0.550, 0.522 | 0.582, 0.552 |
-| up1 | 0.70 to 0.85 V overshoot | 0.789, 0.769 | 0.779, 0.750 | 0.780, 0.769 | 0.764, 0.745 | 0.813, 0.791 |
-| up2 | 1.00 to 1.25 V overshoot | 1.149, 1.128 | 1.135, 1.097 | 1.164, 1.136 | 1.111, 1.089 | 1.183, 1.158 |
-| dn0 | 0.45 to 0.75 V dip | 0.667, 0.655 | 0.665, 0.557 | 0.660, 0.709 | 0.657, 0.622 | 0.666, 0.687 |
-| dn1 | 0.90 to 1.30 V dip | 1.186, 1.035 | 1.285, 1.087 | 1.070, 1.048 | 1.124, 0.940 | 1.246, 1.135 |
-| dn2 | 1.50 to 2.10 V dip | 1.924, 1.770 | 1.969, 2.072 | 1.719, 1.505 | 1.839, 1.628 | 1.978, 1.889 |
+| up0 | 0.45 to 0.65 V overshoot | 0.568, 0.537 | 0.558, 0.530 | 0.562, 0.536 | 0.548, 0.522 | 0.581, 0.552 |
+| up1 | 0.70 to 0.85 V overshoot | 0.791, 0.769 | 0.782, 0.750 | 0.782, 0.769 | 0.766, 0.747 | 0.815, 0.790 |
+| up2 | 1.00 to 1.25 V overshoot | 1.153, 1.127 | 1.139, 1.097 | 1.164, 1.136 | 1.112, 1.090 | 1.184, 1.157 |
+| dn0 | 0.45 to 0.75 V dip | 0.654, 0.646 | 0.663, 0.578 | 0.637, 0.676 | 0.645, 0.611 | 0.654, 0.655 |
+| dn1 | 0.90 to 1.30 V dip | 1.202, 1.013 | 1.242, 0.969 | 1.155, 1.123 | 1.191, 0.955 | 1.210, 1.081 |
+| dn2 | 1.50 to 2.10 V dip | 1.908, 1.633 | 1.964, 1.698 | 1.780, 1.593 | 1.856, 1.628 | 1.932, 1.638 |
 
 The next table gives the codes that the stresses of the specification produced in the same run. The excursions are read at the pins at tt with the converter fitted. Its capacitance on the pins lowers the 1 V spike's overshoot to 0.92 V, from 0.96 V with the detector alone (design review, case 20).
 
@@ -166,13 +177,15 @@ The next table gives the codes that the stresses of the specification produced i
 | 1 V spike | 0.92 V overshoot | 2 at every corner | 0 |
 | 0.3 V spike | 0.29 V overshoot | 0 | 0 |
 | 150 mV step and its return | 0.15 V | 0 | 0 |
-| +5 V exponential pulse | 1.60 V overshoot, clamped | 3 at every corner | 0, and 1 at ss_cold (missed) |
+| +5 V exponential pulse | 1.61 V overshoot, clamped | 3 at every corner | 0 |
 | -6 V exponential pulse | 3.22 V dip, reversed supply | 0 | 3 at every corner |
-| positive damped sinusoid | 1.23 V overshoot, 0.96 V dip | 3 | 2 at tt and sf, 1 at ss_cold, ff_hot and fs |
-| negative damped sinusoid | 0.93 V overshoot, 1.57 V dip | 0, and 1 at ff_hot | 2, and 3 at ff_hot |
+| positive damped sinusoid | 1.23 V overshoot, 0.96 V dip | 3 | 2, and 1 at ff_hot |
+| negative damped sinusoid | 0.93 V overshoot, 1.57 V dip | 0, and 1 at ff_hot | 2 |
 | three spikes 10 us apart | 0.92 V overshoot each | 2, with three rises of up1 | 0 |
+| dip of the spike's shape (dip bench) | 1.40 V dip | 0 | 2 at every corner and in 40 mismatch samples at tt |
+| recovery bench: spike and dip each 10 us after a -6 V pulse | 0.92 V overshoot, 1.40 V dip | 2 for the spike | 2 for the dip, 3 for each pulse |
 
-The sinusoids are graded on both of their half-waves. Each corner runs on its own nominal supply (1.62 V at ss_cold, 1.98 V at ff_hot), so the same source gives a different excursion at each corner. The sinusoid's codes are printed by the benches and judged by no row.
+The sinusoids are graded on both of their half-waves. Each corner runs on its own nominal supply (1.62 V at ss_cold, 1.98 V at ff_hot), so the same source gives a different excursion at each corner. The sinusoid's codes are printed by the benches and judged by no row. The positive sinusoid's 0.96 V dip lies inside dn1's window, where either code is correct, and so does the negative sinusoid's 1.57 V dip inside dn2's.
 
 ### 4.1 Up channels
 
@@ -180,23 +193,29 @@ The three up nodes u0 to u2 rest on vref through 0.65 Mohm each, and move by alp
 
 The detector sinks the contest current of a 46 kohm resistor that holds node a at vdd. When node a falls by about Mp2's threshold, Mp2 turns the switch off, and node a falls to vss. Mp1 (two 1/2 units of MPB in series, 6.2 nA at tt, mirrored from the main bias leg's vbp) then charges node a, and the bit clears after 1.0 to 1.9 us. Node a has no timing capacitor of its own. 93 % of its capacitance returns to vdd, so node a rides the supply through a collapse, and only its own detector can set the channel (design review, case 18). q carries a 40 fF filter capacitor, which keeps a node a dip just under the threshold from reaching the buffer.
 
-Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns. vref's feed reaches it through a diode-connected nfet, so that a supply reversal cannot drain vref through the feed's drain junction. After the -6 V pulse vref is back within 10 mV of its rest level in 0.39 to 0.55 us and sg in 2.8 to 6.7 us, and a 1 V spike 10 us after the pulse reads up = 2 at every corner (scratch recovery deck, schematic converter, extracted core, 2026-12-24, in the note on the up bias nodes after a supply reversal).
+Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns. vref's feed reaches it through a diode-connected nfet, so that a supply reversal cannot drain vref through the feed's drain junction. After the -6 V pulse vref is back within 10 mV of its rest level in 0.39 to 0.55 us and sg in 2.8 to 6.7 us, and a 1 V spike 10 us after the pulse reads up = 2 at every corner (scratch recovery deck, schematic converter, extracted core, 2026-12-24, in the note on the up bias nodes after a supply reversal). The recovery bench of the run of section 2 reads the same code at every corner (section 4.3).
 
 ### 4.2 Dn channels
 
-The three dn nodes d0 to d2 rest on vss through 0.93 Mohm each (time constant about 0.5 us), and a dip pulls each below vss by alpha times the dip. Each detector is an 8/0.15 um nfet in an isolated p-well (deep n-well on vdd) whose body and source are the dn node, so no dn node carries a junction to the substrate (design review, case 19). It conducts when its gate rises above the node by its threshold. dn0's gate is held by vg_dn, 0.35 V under the nfet's threshold from a 16-fold replica fed with 5 nA. dn1's gate is on vss, and dn2's on d1, so that dn2 sees the difference of two nodes (about 0.27 of the dip).
+Each dn detector is an 8/0.15 um nfet in an isolated p-well (deep n-well on vdd) whose body and source are its dn node d0, d1 or d2, so no dn node carries a junction to the substrate (design review, case 19). The d nodes rest on vss through their R, and a dip pulls each below vss by alpha times the dip: about 0.78, 0.58 and 0.87 in a 2 ns dip at tt (recovery bench). Every alpha is 0.5 or more, so the p-well junction stays reversed in the -6 V pulse (design review, case 30). The detector conducts when its gate rises above its d node by its threshold.
 
-When the detector pulls node a down, q rises and the inverted q pulls node a further down through a kick capacitor, so a tripped channel stays set for its latch time. Mp1 (one 1/2 unit of MPB, 10.5 nA at tt) then charges node a. Each channel also carries Mpn, a copy of its Mp2 that drives q of the channel below, so a lower bit clears with the higher one or after it, and the dn code stays a thermometer code as it clears (doc/notes/dn_clear_order.rst).
+The gates rest on vg_dn, the gate level of a 96-fold replica of the detector at its length, fed with 2.5 nA from the main bias leg: 0.200 V at tt and 0.250 V at ss_cold, about 0.43 V under the nfet's threshold. dn0's gate is on vg_dn itself. dn1's and dn2's gates are on g1 and g2, nodes of attenuators of their own (alpha about 0.21 and 0.65) that rest on vg_dn through the same R as their d node, so each of these detectors sees the difference of two nodes, and each threshold is the replica's gap over a difference of alphas (0.38 for dn1, 0.22 for dn2). The nfet's threshold spread then moves vg_dn with it and leaves the thresholds (design review, case 27). The replica's feed reaches vg_dn through an nfet gated by vdd, which is off while the supply is reversed, so the feed's drain junction cannot drain vg_dn (case 33). In the -6 V pulse vg_dn falls to -0.099 V at tt and is back within 10 mV in 0.45 us.
 
-The p-well to deep n-well junction (about 14 fF from each dn node to vdd) is left out of the netlist, because the kit's diode model stalls ngspice's transient (doc/notes/dn_pwell_diode.rst). The well_reverse rows read its bias as V(vdd) - V(node) instead, and it stays reversed by at least 0.28 V in every stress.
+Node a carries C_a, 8 fF of MIM to vdd, so it rides the supply and only the detector can set the channel (case 26). When the detector pulls node a down, q rises and the inverted q pulls node a further down through a kick capacitor, so a tripped channel stays set for its latch time. Mp1 (one 1/2 unit of MPB, 10.5 nA at tt) then charges node a. Each channel also carries a copy of its Mp2 onto q of every lower channel, so a lower bit clears with the higher ones or after them, and the dn code stays a thermometer code as it clears (case 29). In the -6 V pulse the detectors pull each node a down while the supply is reversed, and C_a carries that deficit back up with vdd, so the pulse reads dn = 3.
 
-### 4.3 Codes that are not yet met
+The p-well to deep n-well junction of each detector is an element of the benches' fixture on the top level's nets xdut.d0 to xdut.d2, outside every cell, so that LVS and a later extraction of the macro keep it (case 32). It is an estimate until the drawn wells replace it: a 6 um square p-well, about 23 fF at zero bias, entered as the drain junction of an off pfet because the kit's diode model stalls ngspice's transient (doc/notes/dn_pwell_diode.rst). The well_reverse rows read its bias as V(vdd) - V(node).
 
-The dn latches have no capacitor from node a to vdd, and while the bias leg is not yet running nothing holds node a up with vdd. On the idle bench's 20 us power-up ramp every dn latch therefore comes up set, and dn reads 3 at tt, ff_hot and fs. On the powerup bench's 1 and 10 us ramps, where the specification allows it, the same latches come up set and clear within 9.3 us of the source reaching 1.62 V. After the +5 V pulse dn0 sets at ss_cold. doc/notes/dn_false_codes.rst records five changes to the dn latch with their figures. None of them meets both rows while it keeps the dn windows and the -6 V pulse's code, so both rows stand on signoff/pending with the figures of the cells as they stand.
+doc/notes/dn_false_codes.rst records the dn rows that were missed before this repair, the changes tried first, and what each change of the repair did.
+
+### 4.3 Dip and recovery
+
+The dip bench (benches/dip.sp) pulls VDD down by a dip of the spike's shape from a source of -1.44 V, which gives 1.40 V at the pins, between dn1's and dn2's windows; a row bounds that excursion to 1.33 to 1.47 V so that the stimulus stays in the gap. It reads dn = 2 and up = 0 at every corner and in 40 mismatch samples at tt, with 1.398 V at the pins at every corner (the run of section 2, schematic converter, extracted core). The dip raises no flag, because the flag's collapse threshold is near 2 V (design review, case 35); the capture's event reaches firmware instead (section 6).
+
+The recovery bench (benches/recovery.sp) runs the -6 V pulse at 1 us, the 1 V spike at 11 us, the -6 V pulse again at 21 us and the dip at 31 us, so that the spike and the dip come one burst period after a supply reversal. It reads the flags, up code and dn code in each event's window, and bias_back_us, the longest time from an event's start until any of twelve nodes (vbp, vref_up, sg_up, vg_dn, u0 to u2, d0 to d2, g1, g2) is back within 10 mV of its level before the first event; a node still out of that band at the next event gives no figure. Its rows ask a flag for each pulse and for the spike, up = 2 for the spike, dn = 2 for the dip and bias_back_us of at most 10 us, at every corner (cases 33 and 36). In the run of section 2 each row was met at every corner, and bias_back_us read 2.84 (ff_hot) to 6.66 us (ss_cold), set by the up channels' sg, which the up bias keeps low while the up nodes settle (section 4.1).
 
 ### 4.4 Benches
 
-The command bench levels (havel/levels.py) finds each bit's threshold at each corner, once with the spike shape and once with the EFT shape, through the 50 ohm fixture. It runs one ngspice deck a corner, in which every bit is searched by eight steps of bisection over the source amplitude within a bracket shared by the bits of one code, and prints the excursion at the pins at each threshold (up0_spike_v to dn2_eft_v) and the source amplitude (up0_spike_source_v and so on). It took 164 to 203 s a corner in the run of section 2. Every other bench prints up_code and dn_code, the highest thermometer value reached after the stress starts (from t = 0 in the idle bench), code_bubble_ns, the longest time that a code is not a thermometer code, and code_clear_us, the time from the stress start until every bit is low again. The power-up bench prints its codes for each ramp, and the train bench counts the rises of up1. The four large stresses also print gate_min_v and gate_max_v over rc and every converter node, and well_reverse_v.
+The command bench levels (havel/levels.py) finds each bit's threshold at each corner, once with the spike shape and once with the EFT shape, through the 50 ohm fixture. It runs one ngspice deck a corner, in which every bit is searched by eight steps of bisection over the source amplitude within a bracket shared by the bits of one code, and prints the excursion at the pins at each threshold (up0_spike_v to dn2_eft_v) and the source amplitude (up0_spike_source_v and so on). It took 134 to 160 s a corner in the run of section 2, read from the times of its run folder's files. Every other bench prints up_code and dn_code, the highest thermometer value reached after the stress starts (from t = 0 in the idle bench), code_bubble_ns, the longest time that a code is not a thermometer code, and code_clear_us, the time from the stress start until every bit is low again. The power-up bench prints its codes for each ramp, and the train bench counts the rises of up1. The four large stresses also print gate_min_v and gate_max_v over rc and every converter node, and well_reverse_v. The dip and recovery benches are described in section 4.3.
 
 ## 5 Layout
 
@@ -368,19 +387,19 @@ The next table compares the latch time after the 1 V spike and gives the burst c
 
 | Corner | Transistors (us) | Model (us) | latch_err_pct | burst_count, model |
 |---|---|---|---|---|
-| tt | 2.366 | 2.363 | 0.16 | 75 |
-| ss_cold | 2.692 | 2.814 | 4.53 | 75 |
-| ff_hot | 1.970 | 1.865 | 5.32 | 75 |
-| sf | 2.242 | 2.260 | 0.80 | 75 |
-| fs | 2.422 | 2.460 | 1.59 | 75 |
+| tt | 2.364 | 2.363 | 0.08 | 75 |
+| ss_cold | 2.670 | 2.814 | 5.41 | 75 |
+| ff_hot | 1.969 | 1.865 | 5.28 | 75 |
+| sf | 2.241 | 2.260 | 0.86 | 75 |
+| fs | 2.383 | 2.459 | 3.21 | 75 |
 
 Over the 75-pulse burst the capture block counts every flag of the model at every corner. The sticky bit rises 1.05 us into the run, on the first flag after the synchroniser, and still reads 1 at the end of the burst, since no clear is written. These burst figures come from the model only. A 750 us burst on the transistors was not run.
 
-The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 13 to 22 % short (1.87 us against 2.31 us at tt, the run of section 2). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written before the converter was fitted, 2026-12-24). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
+The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 13 to 22 % short (1.87 us against 2.30 us at tt, the run of section 2). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written before the converter was fitted, 2026-12-24). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
 
 ## 8 Operating notes
 
-- The thin gates on rc and on the converter's nodes see V(node) - V(vss). In the -6 V pulse that reaches -3.13 V on rc at tt (-3.04 to -3.20 V over the corners), and stays below the 1.98 V rating for 53 to 54 ns. At tt u0 reaches -2.51 V (22 ns below -1.98 V), d2 -2.69 V (35 ns) and d0 -2.21 V (14 ns), and the other converter nodes stay within -1.98 V. These figures were read from the expo_neg bench's waveforms of the run of section 2, and the gate_low rows bound the stress at -3.6 V. Against ground rc swings to -4.43 V. A diode on rc would avoid the stress but discharge C_T and fire the clamp after the pulse (design review, case 5). The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24, the expo_neg deck run alone with rc and the gate written, before the converter was fitted).
+- The thin gates on rc and on the converter's nodes see V(node) - V(vss). In the -6 V pulse that reaches -3.13 V on rc at tt (-3.04 to -3.20 V over the corners), and stays below the 1.98 V rating for 53 to 54 ns. At tt u0 reaches -2.51 V (about 17 ns below -1.98 V), d0 -2.60 V (32 ns), d2 -2.74 V (26 ns) and d1 -1.98 V, and the other converter nodes, g1 and g2 among them, stay within -1.98 V. These figures were read from the expo_neg bench's waveforms of the run of section 2 (time below -1.98 V summed over the solver's steps), and the gate_low rows bound the stress at -3.6 V. Against ground rc swings to -4.43 V. A diode on rc would avoid the stress but discharge C_T and fire the clamp after the pulse (design review, case 5). The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24, the expo_neg deck run alone with rc and the gate written, before the converter was fitted).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration. The pin peaks at 3.2 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt, schematic). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
 - A fast power-up leaves the main latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. On a 1 us ramp the flag clears 7.3 to 15.0 us after the source reaches 1.62 V, and V(vdd) - V(vbp) settles within 10 mV of its final value 6.9 to 15.1 us after that point (ff_hot to ss_cold, run of section 2). Until then sg stays low and the up channels are blind, as they are for a few us after the -6 V pulse. The dn latches come up set on the 1 and 10 us ramps, and every code bit is low within 9.3 us of the source reaching 1.62 V. On the 100 us ramp the latch and the converter power up clear.
