@@ -193,4 +193,5 @@ corner, with every bias and CR node back within 10 mV of rest at most 2.8
 channels' sg.
 
 The planted fault tests/faults/dn_node_a_on_vss.patch wires C_a to vss, and
-dn_code_idle reads 3 at tt in a scratch copy so patched.
+dn_code_idle reads 3 at tt, ff_hot and fs (0 at ss_cold and sf) in the
+planted-fault run of the sign-off run of commit e5104ab (README, section 2).
