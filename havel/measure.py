@@ -512,19 +512,15 @@ def bias_return(time, vss, nodes, events):
         rest = level[before][-1]
         outside = np.abs(level - rest) - BIAS_BAND
         for (event, begin), end in zip(events, [*moments[1:], math.inf]):
-            inside = (time > begin) & (time < end)
-            t = np.concatenate(([begin], time[inside]))
-            y = np.concatenate(([np.interp(begin, time, outside)], outside[inside]))
-            if y[-1] > 0:
+            window = time < end
+            if outside[window][-1] > 0:
                 raise MeasureError(
-                    f"{name} lies {(y[-1] + BIAS_BAND) * 1e3:.4g} mV from its rest level "
-                    f"{rest:.6g} V at {t[-1]:.9g} s, the end of event {event}'s window")
-            out = np.flatnonzero(y > 0)
-            if not out.size:
-                continue
-            k = out[-1]
-            back = t[k] + (t[k + 1] - t[k]) * y[k] / (y[k] - y[k + 1])
-            longest = max(longest, back - begin)
+                    f"{name} lies {(outside[window][-1] + BIAS_BAND) * 1e3:.4g} mV from its rest "
+                    f"level {rest:.6g} V at {time[window][-1]:.9g} s, the end of event "
+                    f"{event}'s window")
+            back = last_above(time[window], outside[window], 0.0, begin)
+            if back is not None:
+                longest = max(longest, back - begin)
     return plain({"bias_back_us": longest * 1e6})
 
 
