@@ -23,7 +23,7 @@ XMR4   feed  vbp   m3   vdd  sky130_fd_pr__pfet_01v8  w=1   l=2     ad=0.29  as=
 * The feed reaches vref through a diode-connected nfet. When the -6 V pulse
 * reverses the supply, the feed's drain junction to its n-well on vdd pulls
 * feed down and the diode turns off, so vref keeps its charge and returns
-* with the up nodes (note "Up bias recovery after a supply reversal").
+* with the up nodes (note "Up bias nodes after a supply reversal").
 * w 1 l 0.5: 3.5 nA/um is deep weak inversion (table L 0.5 at tt, 1.8 nA/um
 * at gm/ID 25), so feed sits only 0.41 to 0.54 V above vref.
 XMBLK  feed  feed  vref  vss  sky130_fd_pr__nfet_01v8  w=1   l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58

@@ -274,23 +274,38 @@ def code_figures(time, vdd, vss, codes, start, clear_from=None):
     the time from clear_from to the last fall of any code bit, 0 when none
     falls after it, and every bit must end low.
     """
+    check_inside(time, start, "stress start")
+    readings, up, dn = read_codes(time, vdd, vss, codes)
+    figures = {"up_code": highest_code(up, start), "dn_code": highest_code(dn, start),
+               "code_bubble_ns": code_bubble_ns(up, dn)}
+    if clear_from is not None:
+        figures["code_clear_us"] = code_clear_us(readings, clear_from)
+    return plain(figures)
+
+
+def read_codes(time, vdd, vss, codes):
+    """Reading of every code bit, and the up and dn codes as stretches."""
     missing = [name for name in CODE_BITS if name not in codes]
     if missing:
         raise MeasureError(f"no code bit {' '.join(missing)}")
-    check_inside(time, start, "stress start")
     readings = {name: read_flag(time, vdd, vss, codes[name]) for name in CODE_BITS}
     up = code_stretches(time, [readings[name] for name in UP_BITS])
     dn = code_stretches(time, [readings[name] for name in DN_BITS])
+    return readings, up, dn
 
-    figures = {"up_code": highest_code(up, start), "dn_code": highest_code(dn, start),
-               "code_bubble_ns": max(longest_bubble(up), longest_bubble(dn)) * 1e9}
-    if clear_from is not None:
-        for name in CODE_BITS:
-            check_ends_low(readings[name], name)
-        falls = [fall for reading in readings.values() for fall in reading.falls
-                 if fall > clear_from]
-        figures["code_clear_us"] = (max(falls) - clear_from) * 1e6 if falls else 0.0
-    return plain(figures)
+
+def code_bubble_ns(up, dn):
+    """Longest stretch of either code that is not a thermometer code, ns."""
+    return max(longest_bubble(up), longest_bubble(dn)) * 1e9
+
+
+def code_clear_us(readings, clear_from):
+    """Time from clear_from to the last fall of any code bit, us; every bit must end low."""
+    for name in CODE_BITS:
+        check_ends_low(readings[name], name)
+    falls = [fall for reading in readings.values() for fall in reading.falls
+             if fall > clear_from]
+    return (max(falls) - clear_from) * 1e6 if falls else 0.0
 
 
 def rises_of(time, vdd, vss, bit, start):
@@ -444,13 +459,10 @@ def step_figures(time, vdd, vss, flag, iclamp, start):
 
 def dip_figures(time, vdd, vss, flag, start):
     """dip_v, the dip of V(vdd) - V(vss) below its level at the start, and flags."""
-    check_inside(time, start, "stress start")
     supply = vdd - vss
     before = np.interp(start, time, supply)
-    reading = read_flag(time, vdd, vss, flag)
-    check_ends_low(reading)
     return plain({"dip_v": before - supply[time >= start].min(),
-                  "flags": int(np.count_nonzero(reading.rises_from(start)))})
+                  **train_figures(time, vdd, vss, flag, start)})
 
 
 def event_figures(time, vdd, vss, flag, codes, events):
@@ -474,10 +486,7 @@ def event_figures(time, vdd, vss, flag, codes, events):
 
     reading = read_flag(time, vdd, vss, flag)
     check_ends_low(reading)
-    figures = code_figures(time, vdd, vss, codes, moments[0], clear_from=moments[-1])
-    bits = {name: read_flag(time, vdd, vss, codes[name]) for name in CODE_BITS}
-    up = code_stretches(time, [bits[name] for name in UP_BITS])
-    dn = code_stretches(time, [bits[name] for name in DN_BITS])
+    readings, up, dn = read_codes(time, vdd, vss, codes)
 
     result = {}
     for (name, begin), end in zip(events, [*moments[1:], math.inf]):
@@ -485,8 +494,8 @@ def event_figures(time, vdd, vss, flag, codes, events):
         result[f"{name}_flags"] = int(np.count_nonzero(rises))
         result[f"{name}_up_code"] = highest_code_between(up, begin, end)
         result[f"{name}_dn_code"] = highest_code_between(dn, begin, end)
-    result["code_bubble_ns"] = figures["code_bubble_ns"]
-    result["code_clear_us"] = figures["code_clear_us"]
+    result["code_bubble_ns"] = code_bubble_ns(up, dn)
+    result["code_clear_us"] = code_clear_us(readings, moments[-1])
     return plain(result)
 
 

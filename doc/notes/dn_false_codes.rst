@@ -192,6 +192,13 @@ corner, with every bias and CR node back within 10 mV of rest at most 2.8
 (ff_hot) to 6.7 us (ss_cold) after an event; the slowest is the up
 channels' sg.
 
+The feeds of vg_dn and of vref_up are kept from their bias nodes in a
+reversal by two different single devices: an nfet gated by vdd here, and a
+diode-connected nfet in the up bias (note "Up bias nodes after a supply
+reversal"). They were designed apart. Both turn off while the supply is
+reversed, and both nodes return within the recovery bench's 10 us; neither
+form was tried in the other cell.
+
 The planted fault tests/faults/dn_node_a_on_vss.patch wires C_a to vss, and
 dn_code_idle reads 3 at tt, ff_hot and fs (0 at ss_cold and sf) in the
 planted-fault run of the sign-off run of commit e5104ab (README, section 2).
