@@ -21,20 +21,22 @@ rsource_vss  stress_vss  vss   50
 xdut  vdd vss flag up0 up1 up2 dn0 dn1 dn2  havel
 
 * p-well junctions of the dn detectors, anode d0 to d2 and cathode the deep
-* n-well on vdd. An estimate until the drawn wells replace it: one isolated
-* p-well of 6 um square (36 um2, 24 um of edge) for each detector, about
-* 23 fF at zero bias with the kit's pw2dn figures (0.38 fF/um2, 0.37 fF/um).
+* n-well on vdd. The drawn p-well of havel_dn_latch is 12.90 um2 with
+* 21.12 um of edge, which gives 12.55 fF at zero bias with the kit's pw2dn
+* figures at tt (0.382 fF/um2, 0.361 fF/um). Magic extracts no junction for
+* an isolated p-well, only a linear 0.12 fF/um2 from the well to the deep
+* n-well (1.55 fF in the cell's extraction), so each element here carries
+* the other 11.0 fF (layout/pwell_figures.py prints these figures). It
+* remains an estimate of that junction.
 * The kit's diode_pw2dn stalls the idle run (its 0.9 nohm series
-* resistance), so each junction is the p+ drain of an off pfet_01v8 in an
-* n-well on vdd, sized to the same zero-bias area and edge capacitance
-* (0.74 fF/um2, 0.099 fF/um at tt). The design review (case 32) found that
-* Magic makes a p-well junction only under its photodiode layer, so a drawn
-* cell would extract none. These elements sit on the top level's labelled
-* nets, outside every cell, so LVS and a later extraction of the macro keep
-* them.
-xpw_d0  xdut.d0  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
-xpw_d1  xdut.d1  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
-xpw_d2  xdut.d2  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=18.6  as=0  pd=91  ps=0
+* resistance), so each element is the p+ drain of an off pfet_01v8 in an
+* n-well on vdd (0.738 fF/um2, 0.099 fF/um at tt). At 1.8 V of reverse bias
+* it and the extracted part give 8.98 fF against the kit diode's 8.46 fF.
+* The elements sit on the top level's labelled nets, outside every cell, so
+* LVS and a later extraction of the macro keep them.
+xpw_d0  xdut.d0  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=4.59  as=0  pd=76.4  ps=0
+xpw_d1  xdut.d1  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=4.59  as=0  pd=76.4  ps=0
+xpw_d2  xdut.d2  vdd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=4.59  as=0  pd=76.4  ps=0
 
 * flag load: synchroniser input and wire, on the clean digital supply
 * The fixture names the kit's flop and includes no netlist for it, because

@@ -14,8 +14,9 @@
 XMD   a    g    d    d    sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * The p-well to deep n-well junction is carried by the benches' fixture on
-* the labelled d nets; the design review (case 32) found that Magic makes
-* none for an isolated p-well, not yet read from a drawn well.
+* the labelled d nets. Magic extracts no junction from the drawn well, only
+* a linear 1.55 fF from the well to the deep n-well (note "What Magic
+* extracts from an isolated p-well").
 
 * ---------------------------------------------------------------------------
 * Node a

@@ -590,12 +590,189 @@ def latch():
     return cell
 
 
+# ---------------------------------------------------------------------------
+# dn channel latch
+# ---------------------------------------------------------------------------
+
+DNWELL = (64, 18)
+
+# Rule values of the isolated p-well (um)
+NDIFF_TO_NWELL = 0.34     # n+ diffusion to n-well
+PTAP_TO_NWELL  = 0.13     # p+ tap to n-well
+DIFF_TO_TAP    = 0.27
+HOLE_IN_DNWELL = 1.03     # n-well past the p-well, inside the deep n-well
+NWELL_PAST_DN  = 0.40     # n-well past the deep n-well, outside
+
+
+def dn_latch():
+    """dn channel latch, its detector XMD in an isolated p-well above the rows.
+
+    The rows hold vss, the nfets, the pfets and vdd. The rails, their
+    implants and vbp (met3) run across the whole width, so copies abut side
+    by side. g and d leave at the top edge, q, qn1 and qn2 at the bottom,
+    each on a met2 stub.
+    """
+    cell = gdstk.Cell("havel_dn_latch")
+    width = 17.8
+
+    def to_level(x, y, level):
+        wire(cell, MET1, x, y, x, level, 0.23)
+
+    # vss rail, Mn2 and the kick inverter's nfet
+    n_y = 1.2
+    mn2 = mos(cell, "n", 0.42, 15.0, 0.6, n_y, gate="top", implant=False)
+    mni_x = mn2["box"][2] + 0.4
+    mni = mos(cell, "n", 0.42, 0.15, mni_x, n_y, gate="top", implant=False)
+    rect(cell, NSDM, 0.6 - IMPLANT, n_y - IMPLANT, mni["box"][2] + IMPLANT, n_y + 0.42 + IMPLANT)
+    rect(cell, MET1, 0, 0, width, RAIL)
+    tap(cell, "p", 0.3, width - 0.3, 0.035)
+    rect(cell, PSDM, 0, 0.035 - IMPLANT, width, 0.035 + TAP_HEIGHT + IMPLANT)
+    for device in (mn2, mni):
+        to_level(device["s"][0], device["s"][1], RAIL / 2)
+
+    # pfet row: Mp1, Mfb, Mpn1, Mpn2, Mp2 and the kick inverter's pfet.
+    # Mp2's drain sits over Mn2's and the inverter's pfet over its nfet, so
+    # q and qb drop straight down.
+    p_y = 3.6
+    q_x = mn2["d"][0]
+    mp2 = mos(cell, "p", 1.0, 0.15, q_x - (SD_WIDTH + 0.15 + SD_WIDTH / 2), p_y, gate="bottom", implant=False)
+    mpn2 = mos(cell, "p", 1.0, 0.15, mp2["box"][0] - 0.5 - (2 * SD_WIDTH + 0.15), p_y, gate="bottom", implant=False)
+    mpn1 = mos(cell, "p", 1.0, 0.15, mpn2["box"][0] - 0.5 - (2 * SD_WIDTH + 0.15), p_y, gate="bottom", implant=False)
+    mfb = mos(cell, "p", 0.42, 0.5, mpn1["box"][0] - 0.5 - (2 * SD_WIDTH + 0.5), p_y, gate="top", implant=False)
+    mp1_x = mn2["g"][0] - SD_WIDTH / 2
+    mp1 = mos(cell, "p", 1.0, 2.0, mp1_x, p_y, gate="bottom", implant=False)
+    mpi = mos(cell, "p", 0.84, 0.15, mni_x, p_y, gate="bottom", implant=False)
+    pfets = (mp1, mfb, mpn1, mpn2, mp2, mpi)
+    rect(cell, PSDM, mp1_x - IMPLANT, p_y - IMPLANT, mpi["box"][2] + IMPLANT, p_y + 1.0 + IMPLANT)
+
+    # vdd rail with its tap, one n-well from the pfets up to the deep n-well
+    tap_y = p_y + 1.0 + 0.6
+    rail = tap_y - 0.035
+    rail_y = rail + RAIL / 2
+    rect(cell, MET1, 0, rail, width, rail + RAIL)
+    tap(cell, "n", 0.3, width - 0.3, tap_y)
+    rect(cell, NSDM, 0, tap_y - IMPLANT, width, tap_y + TAP_HEIGHT + IMPLANT)
+    for device in pfets:
+        to_level(device["s"][0], device["s"][1], rail_y)
+    to_level(mn2["g"][0], mn2["g"][1], mp1["s"][1])
+
+    # Detector in its p-well: the well is the hole of the n-well ring, as
+    # small as the n+ diffusion and the p+ tap allow, and the deep n-well
+    # reaches past it by the ring's inner overlap. Its drain lines up with
+    # Mp1's, so node a drops straight down.
+    dn_bottom = p_y + 1.0 + 0.3
+    hole_y = dn_bottom + HOLE_IN_DNWELL
+    ptap_y = hole_y + PTAP_TO_NWELL
+    det_y = ptap_y + TAP_HEIGHT + DIFF_TO_TAP
+    det_x = mp1["d"][0] - (SD_WIDTH + 0.15 + SD_WIDTH / 2)
+    det_width = 2 * SD_WIDTH + 0.15
+    det = mos(cell, "n", 8.0, 0.15, det_x, det_y, gate="top", implant=False)
+    tap(cell, "p", det_x, det_x + det_width, ptap_y)
+    rect(cell, NSDM, det_x - IMPLANT, ptap_y + TAP_HEIGHT + IMPLANT, det_x + det_width + IMPLANT, det_y + 8.0 + IMPLANT)
+    rect(cell, LI, det_x + 0.1, ptap_y + 0.05, det_x + det_width - 0.1, ptap_y + TAP_HEIGHT - 0.05)
+
+    hole = (det_x - NDIFF_TO_NWELL, hole_y, det_x + det_width + NDIFF_TO_NWELL, det_y + 8.0 + NDIFF_TO_NWELL)
+    deep = (hole[0] - HOLE_IN_DNWELL, dn_bottom, hole[2] + HOLE_IN_DNWELL, hole[3] + HOLE_IN_DNWELL)
+    outer = (deep[0] - NWELL_PAST_DN, deep[1] - NWELL_PAST_DN, deep[2] + NWELL_PAST_DN, deep[3] + NWELL_PAST_DN)
+    rect(cell, DNWELL, *deep)
+    for box in ((outer[0], outer[1], hole[0], outer[3]), (hole[2], outer[1], outer[2], outer[3]),
+                (hole[0], outer[1], hole[2], hole[1]), (hole[0], hole[3], hole[2], outer[3])):
+        rect(cell, NWELL, *box)
+    rect(cell, NWELL, 0, p_y - 0.7, width, tap_y + TAP_HEIGHT + WELL)
+
+    # ring tap beside the p-well, down to the vdd rail
+    ring_x = hole[2] + 0.3
+    strip = tap_column(cell, "n", ring_x, hole[1], hole[3])
+    rect(cell, NSDM, ring_x - IMPLANT, tap_y, ring_x + TAP_HEIGHT + IMPLANT, hole[1])
+    rect(cell, TAP, ring_x, tap_y + TAP_HEIGHT, ring_x + TAP_HEIGHT, hole[1])
+    wire(cell, MET1, strip, hole[1] + 0.4, strip, rail_y, 0.23)
+
+    # d: the p-well tap joins the source
+    sx, sy = det["s"]
+    rect(cell, MET1, sx - 0.115, ptap_y + 0.1, det_x + det_width / 2 + 0.145, ptap_y + TAP_HEIGHT - 0.1)
+    wire(cell, MET1, sx, ptap_y + TAP_HEIGHT / 2, sx, sy, 0.23)
+
+    # node a: detector drain, Mp1 and Mfb drains, the gates of Mp2 and
+    # Mpn1, Mpn2 on a met1 bar under the row, and the MIM top plates
+    gate_y = mp2["g"][1]
+    a_x = mp1["d"][0]
+    wire(cell, MET1, a_x, mp1["d"][1], a_x, gate_y, 0.23)
+    wire(cell, MET1, mfb["d"][0], mfb["d"][1], mfb["d"][0], gate_y, 0.23)
+    wire(cell, MET1, a_x, gate_y, mp2["g"][0], gate_y, 0.23)
+    a_low = mp1["d"][1] + 0.25
+    a_high = det_y + 0.8
+    via_stack(cell, a_x, a_low, 1, 2)
+    via_stack(cell, a_x, a_high, 1, 4)
+    wire(cell, MET2, a_x, a_low, a_x, a_high, 0.26)
+    label(cell, MET2, "a", a_x, (a_low + a_high) / 2)
+
+    # C_a (node a to vdd) left of the well, C_k (node a to qb) right of it
+    cap_y = a_high - 1.0
+    plate_a, landing_a = mim(cell, 4.0, cap_y, 2.0, 2.0)
+    plate_k, landing_k = mim(cell, outer[2] + 0.6, cap_y, 2.0, 2.0)
+    wire(cell, MET4, plate_a[0], a_high, plate_k[0], a_high, 0.6)
+    via_stack(cell, landing_a[0], landing_a[1], 1, 3)
+    wire(cell, MET1, landing_a[0], landing_a[1], landing_a[0], rail_y, 0.23)
+
+    # qb: kick inverter drains to C_k's bottom plate
+    qb_x, qb_y = mpi["d"][0], mpi["d"][1] + 0.1
+    via_stack(cell, qb_x, qb_y, 1, 3)
+    via_stack(cell, mni["d"][0], mni["d"][1], 1, 2)
+    wire(cell, MET2, qb_x, mni["d"][1], qb_x, qb_y, 0.26)
+    wire(cell, MET3, landing_k[0], landing_k[1], qb_x, landing_k[1], 0.4)
+    wire(cell, MET3, qb_x, landing_k[1], qb_x, qb_y, 0.4)
+
+    # q: Mp2 and Mn2 drains, the gates of Mfb and the kick inverter
+    mid_y = (mn2["g"][1] + gate_y) / 2
+    fb_x, fb_y = mfb["g"]
+    via_stack(cell, fb_x, fb_y, 1, 2)
+    via_stack(cell, q_x, fb_y, 1, 2)
+    wire(cell, MET2, fb_x, fb_y, q_x, fb_y, 0.14)
+    via_stack(cell, q_x, mid_y, 1, 2)
+    via_stack(cell, q_x, mn2["d"][1], 1, 2)
+    wire(cell, MET2, q_x, fb_y, q_x, 0, 0.26)
+    wire(cell, MET1, q_x, mid_y, mni["g"][0], mid_y, 0.23)
+    wire(cell, MET1, mni["g"][0], mni["g"][1], mni["g"][0], mpi["g"][1], 0.23)
+
+    # qn1, qn2: the copies of Mp2 drop to the bottom edge
+    for name, device in (("qn1", mpn1), ("qn2", mpn2)):
+        x, y = device["d"][0], device["d"][1] - 0.25
+        via_stack(cell, x, y, 1, 2)
+        wire(cell, MET2, x, y, x, 0, 0.26)
+        pin(cell, MET2, name, x - 0.13, 0, x + 0.13, 0.5)
+    pin(cell, MET2, "q", q_x - 0.13, 0, q_x + 0.13, 0.5)
+
+    # vbp in met3 across the cell
+    vbp_x, vbp_y = mp1["g"]
+    via_stack(cell, vbp_x, vbp_y, 1, 3)
+
+    # g and d up to the top edge
+    top = outer[3] + 0.3
+    gx, gy = det["g"]
+    via_stack(cell, gx, gy, 1, 2)
+    wire(cell, MET2, gx, gy, gx, top, 0.26)
+    d_x, d_y = sx - 1.0, det_y + 7.5
+    wire(cell, MET1, sx, d_y, d_x, d_y, 0.23)
+    via_stack(cell, d_x, d_y, 1, 2)
+    wire(cell, MET2, d_x, d_y, d_x, top, 0.26)
+
+    # ports
+    pin(cell, MET1, "vss", 0, 0, width, RAIL)
+    pin(cell, MET1, "vdd", 0, rail, width, rail + RAIL)
+    pin(cell, MET3, "vbp", 0, vbp_y - 0.15, width, vbp_y + 0.15)
+    pin(cell, MET2, "g", gx - 0.13, top - 0.5, gx + 0.13, top)
+    pin(cell, MET2, "d", d_x - 0.13, top - 0.5, d_x + 0.13, top)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
+
 BLOCKS = {
     "havel_timer": timer,
     "havel_clamp_driver": clamp_driver,
     "havel_input_inv": input_inv,
     "havel_latch": latch,
     "havel_buffer": buffer,
+    "havel_dn_latch": dn_latch,
 }
 
 

@@ -28,6 +28,7 @@ is less than 3 % of each divider.
 
 Since the repair of the dn channels the junction is carried after all, as
 the drain junction of an off pfet on each labelled d net in the benches'
-fixture, sized as an estimate for a 6 um square p-well (benches/fixture.inc).
-It stays outside the channel cell, so LVS and a later extraction of the
-macro keep it (design review, case 32).
+fixture (benches/fixture.inc). It was first sized for a 6 um square p-well,
+and is now sized from the drawn well of havel_dn_latch (note "What Magic
+extracts from an isolated p-well"). It stays outside the channel cell, so
+LVS and a later extraction of the macro keep it (design review, case 32).
