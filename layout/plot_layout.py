@@ -24,6 +24,7 @@ import klayout.lay as lay
 # Implants are left out, because they cover every device and hide the rest.
 
 LAYERS = [
+    ((64, 18), "dnwell",     "#756bb1", 1),
     ((64, 20), "nwell",      "#9ecae1", 1),
     ((65, 20), "diff",       "#31a354", 5),
     ((65, 44), "tap",        "#006d2c", 5),
