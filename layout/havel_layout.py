@@ -590,12 +590,377 @@ def latch():
     return cell
 
 
+# ---------------------------------------------------------------------------
+# Converter: shared drawing functions
+# ---------------------------------------------------------------------------
+
+def fingers(cell, kind, count, w, l, x, y):
+    """count gates of w by l on one diffusion, its lower left corner at x, y.
+
+    Source and drain columns alternate from the left, so both outer columns
+    are sources when count is even. The gates run vertically into a poly bar
+    above the diffusion, contacted above each inner source column. Returns the
+    source and drain columns (centre x, met1 bottom and top), the gate
+    contacts' centres and the outline.
+    """
+    pitch = SD_WIDTH + l
+    width = (count + 1) * SD_WIDTH + count * l
+    half = CONTACT / 2
+    rect(cell, DIFF, x, y, x + width, y + w)
+
+    # gates and the bar that joins them
+    contact_y = y + w + GATE_CONTACT + half
+    bar_low, bar_high = contact_y - half - 0.08, contact_y + half + 0.08
+    for index in range(count):
+        left = x + SD_WIDTH + index * pitch
+        rect(cell, POLY, left, y - GATE_EXT, left + l, bar_high)
+    rect(cell, POLY, x + SD_WIDTH, bar_low, x + width - SD_WIDTH, bar_high)
+
+    # source and drain columns
+    columns = []
+    for index in range(count + 1):
+        center = x + index * pitch + SD_WIDTH / 2
+        _, low, _, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, center - half, center + half,
+                                  y, y + w, 0, 0.04)
+        rect(cell, LI, center - half, low - 0.08, center + half, high + 0.08)
+        _, low, _, high = cut_row(cell, MCON, CONTACT, MCON_PITCH, center - half, center + half,
+                                  low - 0.08, high + 0.08, 0, 0)
+        rect(cell, MET1, center - half - 0.03, low - 0.06, center + half + 0.03, high + 0.06)
+        columns.append((center, low - 0.06, high + 0.06))
+
+    # gate contacts above the inner sources
+    gates = []
+    for index in range(2, count, 2):
+        gate_x = columns[index][0]
+        rect(cell, LICON, gate_x - half, contact_y - half, gate_x + half, contact_y + half)
+        rect(cell, LI, gate_x - half - 0.08, contact_y - half - 0.08, gate_x + half + 0.08, contact_y + half + 0.08)
+        rect(cell, MCON, gate_x - half, contact_y - half, gate_x + half, contact_y + half)
+        rect(cell, MET1, gate_x - half - 0.03, contact_y - half - 0.06, gate_x + half + 0.03, contact_y + half + 0.06)
+        gates.append((gate_x, contact_y))
+    rect(cell, NPC, gates[0][0] - half - 0.1, contact_y - half - 0.1, gates[-1][0] + half + 0.1, contact_y + half + 0.1)
+
+    # implant and well
+    rect(cell, NSDM if kind == "n" else PSDM, x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+    if kind == "p":
+        rect(cell, NWELL, x - WELL, y - WELL, x + width + WELL, y + w + WELL)
+
+    return {"s": columns[0::2], "d": columns[1::2], "g": gates, "box": (x, y - GATE_EXT, x + width, bar_high)}
+
+
+def series(cell, kind, w, l, count, x, y, gate="top"):
+    """count equal MOS in series on one diffusion, each drain the next one's source."""
+    return [mos(cell, kind, w, l, x + index * (SD_WIDTH + l), y, gate=gate) for index in range(count)]
+
+
+def res_row(cell, x, y, length):
+    """res_high_po segment lying along x, body from x to x + length, centred on y.
+
+    The horizontal counterpart of res_segment. Returns the met1 centres of
+    the left and right contact heads.
+    """
+    half = RES_WIDTH / 2
+    left, right = x - RES_HEAD, x + length + RES_HEAD
+    rect(cell, POLY, left, y - half, right, y + half)
+    rect(cell, POLY_RES, x, y - half, x + length, y + half)
+    rect(cell, NPC, left - 0.095, y - half - 0.095, right + 0.095, y + half + 0.095)
+    rect(cell, RPM, left - 0.2, y - half - 0.46, right + 0.2, y + half + 0.46)
+    rect(cell, PSDM, left - 0.775, y - half - 0.775, right + 0.775, y + half + 0.775)
+    heads = []
+    for start, sign in ((x, -1), (x + length, 1)):
+        end = start + sign * 2.0
+        rect(cell, LICON, start, y - 0.095, end, y + 0.095)
+        rect(cell, LI, start - sign * 0.08, y - half, end + sign * 0.08, y + half)
+        low, high = sorted((start, end))
+        cut_row(cell, MCON, CONTACT, MCON_PITCH, low, high, y - half, y + half, 0.02, 0)
+        rect(cell, MET1, low - 0.055, y - 0.125, high + 0.05, y + 0.125)
+        heads.append(((low + high) / 2, y))
+    return heads
+
+
+def rails(cell, width, vss_top, vdd_bottom, vdd_top):
+    """vss rail and substrate tap along the bottom, vdd rail and well tap at vdd_bottom."""
+    rect(cell, MET1, 0, 0, width, vss_top)
+    tap(cell, "p", 0.45, width - 0.45, 0.035)
+    rect(cell, MET1, 0, vdd_bottom, width, vdd_top)
+    tap(cell, "n", 0.45, width - 0.45, vdd_bottom + 0.035)
+    pin(cell, MET1, "vss", 0, 0, width, vss_top)
+    pin(cell, MET1, "vdd", 0, vdd_bottom, width, vdd_top)
+
+
+# ---------------------------------------------------------------------------
+# Up bias: vref replica with its feed, and the supply-good node
+# ---------------------------------------------------------------------------
+
+def up_bias():
+    """Up bias: replica of eight 2/0.25 fingers, its feed, CREF and the sg leg."""
+    cell = gdstk.Cell("havel_up_bias")
+    width = 19.0
+    n_y = 1.2
+
+    # feed blocking diode, feed on the left column
+    block = mos(cell, "n", 1.0, 0.5, 1.0, n_y, gate="top")
+    feed_x = block["s"][0]
+    wire(cell, MET1, block["g"][0], block["g"][1], feed_x, block["g"][1], 0.23)
+
+    # replica, gate on its drains
+    replica = fingers(cell, "n", 8, 2.0, 0.25, 2.8, n_y)
+    for x, low, _ in replica["s"]:
+        wire(cell, MET1, x, low, x, RAIL / 2, 0.23)
+    vref_y = replica["g"][0][1] + 0.5
+    for x, _, high in replica["d"]:
+        wire(cell, MET1, x, high, x, vref_y, 0.23)
+    for x, y in replica["g"]:
+        wire(cell, MET1, x, y, x, vref_y, 0.23)
+    vref_x = block["d"][0]
+    wire(cell, MET1, vref_x, block["d"][1], vref_x, vref_y, 0.23)
+    wire(cell, MET1, vref_x, vref_y, replica["d"][-1][0], vref_y, 0.3)
+
+    # replica current and Mp_sg: five 1/2 units in series, feed on the left,
+    # sg on the right and vdd between the last two
+    p_y = 5.2
+    chain = series(cell, "p", 1.0, 2.0, 5, 1.0, p_y, gate="bottom")
+    rect(cell, NWELL, 0, p_y - 0.6, width, p_y + 2.2)
+    gate_y = chain[0]["g"][1]
+    wire(cell, MET1, chain[0]["g"][0], gate_y, chain[-1]["g"][0], gate_y, 0.29)
+    wire(cell, MET1, feed_x, block["s"][1], feed_x, chain[0]["s"][1], 0.23)
+    vdd_bottom = p_y + 1.0 + 0.565
+    vdd_x, vdd_mid = chain[-1]["s"]
+    wire(cell, MET1, vdd_x, vdd_mid, vdd_x, vdd_bottom + RAIL / 2, 0.23)
+    rails(cell, width, RAIL, vdd_bottom, vdd_bottom + RAIL)
+
+    # CSG beside the chain, top plate on sg
+    sg_x, sg_y = chain[-1]["d"]
+    csg, _ = mim(cell, 14.4, p_y - 0.2, 2.0, 2.0)
+    via_stack(cell, sg_x, sg_y, 1, 4)
+    wire(cell, MET4, sg_x, sg_y, csg[0], sg_y, 0.6)
+
+    # CREF above the rails, top plate on vref
+    cref_y = vdd_bottom + RAIL + 1.3
+    cref, cref_landing = mim(cell, 1.0, cref_y, 16.0, 16.0)
+    stack_x = 4.6
+    via_stack(cell, stack_x, vref_y, 1, 4)
+    wire(cell, MET4, stack_x, vref_y, stack_x, cref[1], 0.6)
+
+    # both bottom plates down to the vss rail in met3, CSG's overlapping the drop
+    drop_x = cref_landing[0]
+    rect(cell, MET3, drop_x - 0.3, 0.1, drop_x + 0.3, cref_y)
+    via_stack(cell, drop_x, 0.35, 1, 3)
+
+    # ports
+    pin(cell, MET1, "vbp", chain[1]["g"][0] - 0.4, gate_y - 0.145, chain[1]["g"][0] + 0.4, gate_y + 0.145)
+    pin(cell, MET1, "vref", 6.0, vref_y - 0.15, 6.6, vref_y + 0.15)
+    pin(cell, MET1, "sg", sg_x - 0.115, sg_y - 0.3, sg_x + 0.115, sg_y + 0.3)
+    rect(cell, BOUNDARY, 0, 0, width, cref_y + 16.0 + 0.5)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Up channel: detector, latch and output, one cell placed three times
+# ---------------------------------------------------------------------------
+
+def up_channel():
+    """Up channel: long nfets at the bottom, pfets and R_fb in the well above.
+
+    Node a has no capacitor of its own, so its wiring is kept to one short
+    cluster: the cascode sits under Mp1B's drain, Mp2 and Mp3 beside it, and
+    R_fb's free ends just above them.
+    """
+    cell = gdstk.Cell("havel_up_channel")
+    width = 18.9
+    spine_x = 18.3
+    q_x = 17.8
+
+    # long nfets in three rows, their gates on vdd through a spine on the right
+    row_y = (1.2, 2.6, 4.0)
+    mn3 = mos(cell, "n", 0.42, 15.0, 1.2, row_y[0], gate="top")
+    mn3c = mos(cell, "n", 0.42, 0.15, 1.2 + SD_WIDTH + 15.0, row_y[0], gate="top")
+    mn2b = mos(cell, "n", 0.42, 15.0, 1.2 + SD_WIDTH + 0.15, row_y[1], gate="top")
+    mn2c = mos(cell, "n", 0.42, 0.15, 1.2, row_y[2], gate="top")
+    mn2a = mos(cell, "n", 0.42, 15.0, 1.2 + SD_WIDTH + 0.15, row_y[2], gate="top")
+    for long, short in ((mn3, mn3c), (mn2a, mn2c)):
+        gy = long["g"][1]
+        rect(cell, POLY, min(long["g"][0], short["g"][0]) + 0.1, gy - 0.165,
+             max(long["g"][0], short["g"][0]) - 0.1, gy - 0.165 + 0.33)
+    for first in (mn3, mn2b, mn2c):
+        wire(cell, MET1, first["g"][0], first["g"][1], spine_x, first["g"][1], 0.29)
+    for x, y in (mn3c["s"], mn2a["s"]):
+        rect(cell, MET1, x - 0.115, y - 0.21, x + 0.115, y + 0.21)
+
+    # vss: a strap up the left edge
+    strap_x = 0.75
+    wire(cell, MET1, mn3["s"][0], mn3["s"][1], mn3["s"][0], RAIL / 2, 0.23)
+    wire(cell, MET1, strap_x, mn2b["s"][1], mn2b["s"][0], mn2b["s"][1], 0.23)
+
+    # n2 between the rows, q out to the right
+    for device in (mn2b, mn2a):
+        via_stack(cell, *device["d"], 1, 2)
+    wire(cell, MET2, mn2b["d"][0], mn2b["d"][1], mn2a["d"][0], mn2a["d"][1], 0.2)
+    qx, qy = mn3c["d"]
+    wire(cell, MET1, qx, qy, q_x, qy, 0.23)
+    via_stack(cell, q_x, qy, 1, 2)
+
+    # pfets in the well, gates on top: switch, Mp2, Mp3, then Mp1B and Mp1A
+    p_y = 9.0
+    msw = mos(cell, "p", 0.42, 0.5, 1.0, p_y, gate="top", implant=False)
+    mp2 = mos(cell, "p", 0.5, 0.5, 2.6, p_y, gate="top", implant=False)
+    mp3 = mos(cell, "p", 0.42, 0.5, 4.2, p_y, gate="top", implant=False)
+    mp1 = [mos(cell, "p", 1.0, 2.0, 5.9 + index * (SD_WIDTH + 2.0), p_y, gate="top", implant=False)
+           for index in range(2)]
+    rect(cell, PSDM, 1.0 - IMPLANT, p_y - IMPLANT, mp1[1]["box"][2] + IMPLANT, p_y + 1.0 + IMPLANT)
+    a_x = mp1[0]["s"][0]
+    wire(cell, MET1, mp1[0]["g"][0], mp1[0]["g"][1], mp1[1]["g"][0], mp1[1]["g"][1], 0.29)
+
+    # detector and cascode below, the cascode's drain under Mp1B's
+    d_y = 5.9
+    mc = mos(cell, "n", 1.0, 0.15, a_x - SD_WIDTH - 0.15 - SD_WIDTH / 2, d_y, gate="bottom", implant=False)
+    md = mos(cell, "n", 2.0, 0.18, mc["box"][0] - 0.5 - 2 * SD_WIDTH - 0.18, d_y, gate="bottom", implant=False)
+    rect(cell, NSDM, md["box"][0] - IMPLANT, d_y - IMPLANT, mc["box"][2] + IMPLANT, d_y + 2.0 + IMPLANT)
+    wire(cell, MET1, md["d"][0], d_y + 0.5, mc["s"][0], d_y + 0.5, 0.23)
+    wire(cell, MET1, strap_x, d_y + 1.0, md["s"][0], d_y + 1.0, 0.23)
+    wire(cell, MET1, strap_x, RAIL / 2, strap_x, d_y + 1.0, 0.3)
+
+    # R_fb: six 8 um segments across the well, both free ends on the left
+    r_x, r_y = 6.0, 11.6
+    heads = [res_row(cell, r_x, r_y + index * RES_PITCH, 8.0) for index in range(6)]
+    for index in range(5):
+        end = 1 if index % 2 == 0 else 0
+        (xa, ya), (_, yb) = heads[index][end], heads[index + 1][end]
+        rect(cell, MET1, xa - 1.0, ya - 0.125, xa + 1.0, yb + 0.125)
+
+    # node a: cascode drain straight up into Mp1B's, then a short met2 bar
+    # over the gates of Mp2 and Mp3 to R_fb's lowest segment
+    a_y = 10.9
+    wire(cell, MET1, a_x, d_y + 0.5, a_x, mp1[0]["s"][1], 0.23)
+    a_head = (heads[0][0][0] + 0.6, heads[0][0][1])
+    for x, y in (mp2["g"], mp3["g"], a_head, (a_x, p_y + 0.8)):
+        via_stack(cell, x, y, 1, 2)
+        wire(cell, MET2, x, y, x, a_y, 0.2)
+    wire(cell, MET2, mp2["g"][0], a_y, a_x, a_y, 0.26)
+
+    # x: cascode drain up the left edge, into Mp2's drain and the switch gate
+    xx, xy = mn2c["s"]
+    x2x, x2y = mp2["s"]
+    turn_y = p_y - 0.45
+    via_stack(cell, xx, xy, 1, 2)
+    wire(cell, MET2, xx, xy, xx, turn_y, 0.2)
+    wire(cell, MET2, xx, turn_y, x2x, turn_y, 0.2)
+    wire(cell, MET2, x2x, turn_y, x2x, x2y, 0.2)
+    via_stack(cell, x2x, x2y, 1, 2)
+    gx, gy = msw["g"]
+    wire(cell, MET1, x2x, x2y, x2x, gy, 0.23)
+    wire(cell, MET1, gx, gy, x2x, gy, 0.23)
+
+    # f: switch drain up to R_fb's top segment
+    fx, fy = msw["d"]
+    f_head = (heads[-1][0][0] - 0.6, heads[-1][0][1])
+    via_stack(cell, fx, fy, 1, 2)
+    wire(cell, MET2, fx, fy, fx, f_head[1], 0.2)
+    wire(cell, MET2, fx, f_head[1], f_head[0], f_head[1], 0.2)
+    via_stack(cell, *f_head, 1, 2)
+
+    # vdd: Mp3's source joins Mp2's beside the resistor heads
+    vdd_bottom = r_y + 5 * RES_PITCH + 1.1
+    wire(cell, MET1, mp2["d"][0], mp3["s"][1], mp3["s"][0], mp3["s"][1], 0.23)
+    for x, y in (msw["s"], mp2["d"], mp1[1]["d"]):
+        wire(cell, MET1, x, y, x, vdd_bottom + RAIL / 2, 0.23)
+    rails(cell, width, RAIL, vdd_bottom, vdd_bottom + RAIL)
+    top = vdd_bottom + RAIL + 0.2
+    rect(cell, NWELL, 0, p_y - 0.6, width, top)
+    wire(cell, MET1, spine_x, mn3["g"][1], spine_x, vdd_bottom + RAIL / 2, 0.3)
+
+    # q: Mp3's drain across below the pfets, and down the right edge
+    q3x, q3y = mp3["d"]
+    q_y = p_y - 0.45
+    via_stack(cell, q3x, q3y, 1, 2)
+    wire(cell, MET2, q3x, q3y, q3x, q_y, 0.2)
+    wire(cell, MET2, q3x, q_y, q_x, q_y, 0.2)
+    wire(cell, MET2, q_x, 0.0, q_x, q_y, 0.2)
+
+    # CQ over the long nfets, top plate on q, bottom plate down to vss in met3
+    plate, landing = mim(cell, 11.0, 1.0, 4.5, 4.5)
+    rect(cell, MET3, landing[0] - 0.3, 0.1, landing[0] + 0.3, landing[1])
+    via_stack(cell, landing[0], 0.35, 1, 3)
+    stack_y = 6.6
+    via_stack(cell, q_x, stack_y, 2, 4)
+    wire(cell, MET4, q_x, stack_y, plate[0], stack_y, 0.6)
+    wire(cell, MET4, plate[0], stack_y, plate[0], plate[1], 0.6)
+
+    # u: detector gate, down to the bottom edge on met2
+    ux, uy = md["g"]
+    via_stack(cell, ux, uy, 1, 2)
+    wire(cell, MET2, ux, 0.0, ux, uy, 0.2)
+
+    # ports
+    pin(cell, MET2, "u", ux - 0.1, 0.0, ux + 0.1, 0.6)
+    pin(cell, MET2, "q", q_x - 0.1, 0.0, q_x + 0.1, 0.6)
+    sx, sy = mc["g"]
+    pin(cell, MET1, "sg", sx - 0.115, sy - 0.145, sx + 0.7, sy + 0.145)
+    vx, vy = mp1[1]["g"]
+    pin(cell, MET1, "vbp", vx - 0.4, vy - 0.145, vx + 0.4, vy + 0.145)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
+
+# ---------------------------------------------------------------------------
+# Dn bias: vg replica of 96 detector fingers and its feed
+# ---------------------------------------------------------------------------
+
+def dn_bias():
+    """Dn bias: replica of 96 fingers of 8/0.15, the series nfet and the feed."""
+    cell = gdstk.Cell("havel_dn_bias")
+    width = 44.5
+
+    # replica, gate on its drains
+    replica = fingers(cell, "n", 96, 8.0, 0.15, 1.0, 1.2)
+    for x, low, _ in replica["s"]:
+        wire(cell, MET1, x, low, x, RAIL / 2, 0.23)
+    vg_y = replica["g"][0][1] + 0.5
+    for x, _, high in replica["d"]:
+        wire(cell, MET1, x, high, x, vg_y, 0.23)
+    for x, y in replica["g"]:
+        wire(cell, MET1, x, y, x, vg_y, 0.23)
+
+    # series nfet, gate on vdd
+    n_y = 11.2
+    series_n = mos(cell, "n", 0.42, 0.15, 1.2, n_y, gate="top")
+    vx, vy = series_n["s"]
+    wire(cell, MET1, vx, vy, vx, vg_y, 0.23)
+    wire(cell, MET1, vx, vg_y, replica["d"][-1][0], vg_y, 0.3)
+
+    # feed: four 1/2 units in series, f on the left and vdd on the right
+    chain = series(cell, "p", 1.0, 2.0, 4, 3.0, n_y, gate="bottom")
+    fx, fy = series_n["d"]
+    wire(cell, MET1, fx, fy, chain[0]["s"][0], fy, 0.23)
+    gate_y = chain[0]["g"][1]
+    wire(cell, MET1, chain[0]["g"][0], gate_y, chain[-1]["g"][0], gate_y, 0.29)
+
+    # rails, well over the chain and the vdd tap
+    vdd_bottom = n_y + 1.0 + 0.565
+    rails(cell, width, RAIL, vdd_bottom, vdd_bottom + RAIL)
+    top = vdd_bottom + RAIL + 0.2
+    rect(cell, NWELL, 2.5, n_y - 0.7, width, top)
+    rect(cell, NWELL, 0, vdd_bottom - 0.25, 2.5, top)
+    dx, dy = chain[-1]["d"]
+    wire(cell, MET1, dx, dy, dx, vdd_bottom + RAIL / 2, 0.23)
+    gx, gy = series_n["g"]
+    wire(cell, MET1, gx, gy, gx, vdd_bottom + RAIL / 2, 0.23)
+
+    # ports
+    pin(cell, MET1, "vbp", chain[1]["g"][0] - 0.4, gate_y - 0.145, chain[1]["g"][0] + 0.4, gate_y + 0.145)
+    pin(cell, MET1, "vg", 20.0, vg_y - 0.15, 21.0, vg_y + 0.15)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
+
 BLOCKS = {
     "havel_timer": timer,
     "havel_clamp_driver": clamp_driver,
     "havel_input_inv": input_inv,
     "havel_latch": latch,
     "havel_buffer": buffer,
+    "havel_up_bias": up_bias,
+    "havel_up_channel": up_channel,
+    "havel_dn_bias": dn_bias,
 }
 
 
