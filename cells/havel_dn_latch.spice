@@ -27,8 +27,12 @@ XMD   a    g    d    d    sky130_fd_pr__nfet_01v8  w=8     l=0.15  ad=2.32   as=
 * vdd and sets the latch.
 XCA   a    vdd            sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 
-* Mp1: one 1/2 unit of MPB, about 10.5 nA at tt
+* Mp1: three 1/2 units of MPB, about 31 nA at tt. Node a carries C_a, C_k
+* and about 6.5 fF of wiring (extracted cell), so one unit left a latch time
+* of 4.5 to 6 us, past the 3 us that a code bit may last (dn_latch bench)
 XMP1  a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMP1B a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMP1C a    vbp  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1     l=2     ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ---------------------------------------------------------------------------
 * Latch

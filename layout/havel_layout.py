@@ -630,7 +630,8 @@ def dn_latch():
     for device in (mn2, mni):
         to_level(device["s"][0], device["s"][1], RAIL / 2)
 
-    # pfet row: Mp1, Mfb, Mpn1, Mpn2, Mp2 and the kick inverter's pfet.
+    # pfet row: the three Mp1 units, Mfb, Mpn1, Mpn2, Mp2 and the kick
+    # inverter's pfet.
     # Mp2's drain sits over Mn2's and the inverter's pfet over its nfet, so
     # q and qb drop straight down.
     p_y = 3.6
@@ -641,9 +642,11 @@ def dn_latch():
     mfb = mos(cell, "p", 0.42, 0.5, mpn1["box"][0] - 0.5 - (2 * SD_WIDTH + 0.5), p_y, gate="top", implant=False)
     mp1_x = mn2["g"][0] - SD_WIDTH / 2
     mp1 = mos(cell, "p", 1.0, 2.0, mp1_x, p_y, gate="bottom", implant=False)
+    mp1_units = [mos(cell, "p", 1.0, 2.0, mp1_x - index * 3.08, p_y, gate="bottom", implant=False)
+                 for index in (1, 2)]
     mpi = mos(cell, "p", 0.84, 0.15, mni_x, p_y, gate="bottom", implant=False)
-    pfets = (mp1, mfb, mpn1, mpn2, mp2, mpi)
-    rect(cell, PSDM, mp1_x - IMPLANT, p_y - IMPLANT, mpi["box"][2] + IMPLANT, p_y + 1.0 + IMPLANT)
+    pfets = (mp1, *mp1_units, mfb, mpn1, mpn2, mp2, mpi)
+    rect(cell, PSDM, mp1_units[-1]["box"][0] - IMPLANT, p_y - IMPLANT, mpi["box"][2] + IMPLANT, p_y + 1.0 + IMPLANT)
 
     # vdd rail with its tap, one n-well from the pfets up to the deep n-well
     tap_y = p_y + 1.0 + 0.6
@@ -703,6 +706,12 @@ def dn_latch():
     a_high = det_y + 0.8
     via_stack(cell, a_x, a_low, 1, 2)
     via_stack(cell, a_x, a_high, 1, 4)
+
+    # the other two Mp1 units: drains to node a on met2, gates up to vbp
+    for unit in mp1_units:
+        via_stack(cell, unit["d"][0], a_low, 1, 2)
+        via_stack(cell, *unit["g"], 1, 3)
+    wire(cell, MET2, mp1_units[-1]["d"][0], a_low, a_x, a_low, 0.26)
     wire(cell, MET2, a_x, a_low, a_x, a_high, 0.26)
     label(cell, MET2, "a", a_x, (a_low + a_high) / 2)
 

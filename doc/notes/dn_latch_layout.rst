@@ -48,9 +48,15 @@ ff_hot     2.70              3.43
 =========  ================  =================
 
 The schematic already ran past the 0.3 to 3 us that the architecture
-(section 9, Capture) gives a code bit. The block row bounds the latch time
-by what the code_clear rows need instead, at most 7 us, so that each bit is
-low within 9 us of a stress start.
+(section 9, Capture) gives a code bit, and the extraction took it further.
+Mp1 became three 1/2 units of MPB in parallel (about 31 nA at tt), drawn
+side by side left of the first, and the block row now bounds the latch
+time by the code bit's span, as the up channel's row does. The extracted
+cell gives 1.63 us (tt), 2.15 us (ss_cold) and 1.24 us (ff_hot) (dn_latch
+bench, one run at each corner). Mp1 conducts only while node a is below
+vdd, so the idle current is unchanged. On the schematic converter the three
+units gave dn = 3 with no bubble in the -6 V pulse and dn = 2 in the dip at
+ss_cold, and dn = 0 on the idle ramp at tt.
 
 Top level on the extraction
 ---------------------------
