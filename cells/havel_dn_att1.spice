@@ -9,22 +9,137 @@
 * the alpha difference and carries no vth spread. Both nodes have the same
 * R and about the same 0.5 pF, so their time constants match.
 
-* d1: alpha about 0.58 in a 2 ns dip with the p-well junction and the
-* detector's loads (recovery bench, tt), at least 0.5 for the p-well
-* top plates on the node, so that each bottom plate's substrate capacitance
-* loads a rail and not the node
-XCDU  d1  vdd       sky130_fd_pr__cap_mim_m3_1  w=12.7   l=12.7
-XCDL  d1  vss       sky130_fd_pr__cap_mim_m3_1  w=9.43   l=9.43
+* Every capacitor is a count of 2 um unit squares with its top plate on the
+* node, so that each bottom plate's substrate capacitance loads a rail and
+* not the node. The ratio then follows the counts at every cap corner, where
+* the MIM's edge moves by more than its area.
 
-* R 0.50 Mohm (1540 squares), about 0.25 us with the 0.5 pF of the divider,
-* so the node is back at rest well within a 10 us burst period.
+* The units are repeated instances and carry no m: the kit's MIM takes one
+* mismatch draw for each instance, scaled by that instance's own area, so
+* m=N would give the whole capacitor one unit's mismatch (200 seeded AC
+* runs at tt: 0.24 % sigma for m=10 against 0.07 % for ten instances).
+
+* ---------------------------------------------------------------------------
+* d1, alpha at least 0.5 for the p-well
+* ---------------------------------------------------------------------------
+* d1: 34 units of 2 um to vdd and 18 to vss, alpha 0.642 at tt
+* and 0.639 to 0.645 over ss_cold and ff_hot (dn_att1 bench, extracted)
+XCDU_1   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_2   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_3   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_4   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_5   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_6   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_7   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_8   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_9   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_10  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_11  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_12  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_13  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_14  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_15  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_16  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_17  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_18  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_19  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_20  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_21  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_22  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_23  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_24  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_25  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_26  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_27  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_28  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_29  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_30  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_31  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_32  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_33  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_34  d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_1   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_2   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_3   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_4   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_5   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_6   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_7   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_8   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_9   d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_10  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_11  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_12  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_13  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_14  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_15  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_16  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_17  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_18  d1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+* R 540 um, about 0.25 us with the 0.5 pF of the divider, so the node is
+* back at rest well within a 10 us burst period.
 * Poly over field oxide carries no junction, so d1 can go below vss.
 XRD   d1  vss  vss  sky130_fd_pr__res_high_po   w=0.35   l=540
 
-* g1: alpha about 0.21 (0.38 below d1's), carrying only MIM plates, poly and
-* the detector's gate; the difference sets dn1's window with the gap
-XCGU  g1  vdd       sky130_fd_pr__cap_mim_m3_1  w=7.04   l=7.04
-XCGL  g1  vss       sky130_fd_pr__cap_mim_m3_1  w=14.14  l=14.14
+* ---------------------------------------------------------------------------
+* g1, carrying only MIM plates, poly and the detector's gate
+* ---------------------------------------------------------------------------
+* g1: 11 units of 2 um to vdd and 40 to vss, alpha 0.216 at tt
+* and the same at ss_cold and ff_hot (dn_att1 bench, extracted)
+* alpha of d1 less alpha of g1: 0.426 at tt and 0.423 to 0.429 over ss_cold
+* and ff_hot (dn_att1 bench, extracted)
+XCGU_1   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_2   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_3   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_4   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_5   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_6   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_7   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_8   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_9   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_10  g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_11  g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_1   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_2   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_3   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_4   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_5   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_6   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_7   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_8   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_9   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_10  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_11  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_12  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_13  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_14  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_15  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_16  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_17  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_18  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_19  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_20  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_21  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_22  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_23  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_24  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_25  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_26  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_27  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_28  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_29  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_30  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_31  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_32  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_33  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_34  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_35  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_36  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_37  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_38  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_39  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_40  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XRG   g1  vg   vss  sky130_fd_pr__res_high_po   w=0.35   l=540
 
 .ends havel_dn_att1

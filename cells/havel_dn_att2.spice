@@ -8,20 +8,133 @@
 * window. The high alpha of d2 keeps the p-well junction reversed in the
 * -6 V pulse.
 
-* d2: alpha about 0.87 in a 2 ns dip with the p-well junction and the
-* detector's loads (recovery bench, tt)
-XCDU  d2  vdd       sky130_fd_pr__cap_mim_m3_1  w=14.60  l=14.60
-XCDL  d2  vss       sky130_fd_pr__cap_mim_m3_1  w=4.92   l=4.92
-* R 0.30 Mohm (910 squares), about 0.15 us with the 0.5 pF: the two nodes
-* give back about a third of an EFT-shaped dip within its 50 ns decay, which
-* brings dn2's EFT threshold nearer its spike threshold, as the smaller alpha
-* difference widens their split
-XRD   d2  vss  vss  sky130_fd_pr__res_high_po   w=0.35   l=320
+* Every capacitor is a count of 2 um unit squares with its top plate on the
+* node, so that each bottom plate's substrate capacitance loads a rail and
+* not the node. The ratio then follows the counts at every cap corner, where
+* the MIM's edge moves by more than its area.
 
-* g2: alpha about 0.65 (0.22 below d2's), trimmed on the levels bench so
-* that both shapes' thresholds sit near the middle of dn2's window
-XCGU  g2  vdd       sky130_fd_pr__cap_mim_m3_1  w=12.90  l=12.90
-XCGL  g2  vss       sky130_fd_pr__cap_mim_m3_1  w=9.15   l=9.15
-XRG   g2  vg   vss  sky130_fd_pr__res_high_po   w=0.35   l=320
+* The units are repeated instances and carry no m: the kit's MIM takes one
+* mismatch draw for each instance, scaled by that instance's own area, so
+* m=N would give the whole capacitor one unit's mismatch (200 seeded AC
+* runs at tt: 0.24 % sigma for m=10 against 0.07 % for ten instances).
+
+* ---------------------------------------------------------------------------
+* d2
+* ---------------------------------------------------------------------------
+* d2: 42 units of 2 um to vdd and 5 to vss, alpha 0.865 at tt
+* and 0.859 to 0.870 over ss_cold and ff_hot (dn_att2 bench, extracted)
+XCDU_1   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_2   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_3   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_4   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_5   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_6   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_7   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_8   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_9   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_10  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_11  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_12  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_13  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_14  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_15  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_16  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_17  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_18  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_19  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_20  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_21  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_22  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_23  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_24  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_25  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_26  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_27  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_28  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_29  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_30  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_31  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_32  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_33  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_34  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_35  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_36  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_37  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_38  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_39  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_40  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_41  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDU_42  d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_1  d2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_2  d2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_3  d2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_4  d2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCDL_5  d2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+
+* R 320 um, about 0.15 us with the 0.5 pF: the two nodes give back about a
+* third of an EFT-shaped dip within its 50 ns decay, which brings dn2's EFT
+* threshold nearer its spike threshold, as the smaller alpha difference
+* widens their split
+XRD   d2  vss  vss  sky130_fd_pr__res_high_po   w=0.35  l=320
+
+* ---------------------------------------------------------------------------
+* g2, trimmed on the levels bench so that both shapes' thresholds sit near
+* the middle of dn2's window
+* ---------------------------------------------------------------------------
+* g2: 33 units of 2 um to vdd and 17 to vss, alpha 0.642 at tt
+* and 0.638 to 0.644 over ss_cold and ff_hot (dn_att2 bench, extracted)
+* alpha of d2 less alpha of g2: 0.223 at tt and 0.221 to 0.225 over ss_cold
+* and ff_hot (dn_att2 bench, extracted)
+XCGU_1   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_2   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_3   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_4   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_5   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_6   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_7   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_8   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_9   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_10  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_11  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_12  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_13  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_14  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_15  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_16  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_17  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_18  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_19  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_20  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_21  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_22  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_23  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_24  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_25  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_26  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_27  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_28  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_29  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_30  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_31  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_32  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGU_33  g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_1   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_2   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_3   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_4   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_5   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_6   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_7   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_8   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_9   g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_10  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_11  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_12  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_13  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_14  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_15  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_16  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_17  g2  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XRG   g2  vg   vss  sky130_fd_pr__res_high_po   w=0.35  l=320
 
 .ends havel_dn_att2

@@ -590,12 +590,192 @@ def latch():
     return cell
 
 
+# ---------------------------------------------------------------------------
+# Capacitive attenuators
+# ---------------------------------------------------------------------------
+
+UNIT       = 2.0              # side of the unit MIM square
+UNIT_PITCH = UNIT + 0.84      # capm spacing on one bottom plate
+PLATE_GAP  = 1.6              # capm to capm across two bottom plates (unrelated met3 at 1.34)
+CAPM_LOW   = 1.2              # lowest capm edge, clear of the vss rail's vias
+RES_LOW    = 4.0              # lowest resistor body edge
+BUS_Y      = 1.0              # met2 bus of the resistors' rest level
+
+
+def mim_units(cell, x, y, count, columns, fill="up"):
+    """count unit MIMs in rows of columns on one met3 bottom plate.
+
+    Rows start with the row whose capm edge lies at y and grow upward
+    (fill "up") or downward (fill "down"), so a partial row is the one
+    farthest from y. Each unit is one mim() with its via3 cuts and met4 plate;
+    the caller joins the met4 plates. Returns the plate's bounds and, for
+    each column, the centres of its lowest and highest unit.
+    """
+    rows = -(-count // columns)
+    low = y if fill == "up" else y - (rows - 1) * UNIT_PITCH
+    ends = {}
+    for index in range(count):
+        row, column = divmod(index, columns)
+        unit_y = low + row * UNIT_PITCH if fill == "up" else y - row * UNIT_PITCH
+        unit_x = x + column * UNIT_PITCH
+        mim(cell, unit_x, unit_y, UNIT, UNIT)
+        centre = unit_y + UNIT / 2
+        lowest, highest = ends.get(column, (centre, centre))
+        ends[column] = (min(lowest, centre), max(highest, centre))
+    right = x + (min(count, columns) - 1) * UNIT_PITCH + UNIT
+    plate = (x - 0.14, low - 0.14, right + 1.4, low + (rows - 1) * UNIT_PITCH + UNIT + 0.14)
+    rect(cell, MET3, *plate)
+    return plate, {x + column * UNIT_PITCH + UNIT / 2: span for column, span in ends.items()}
+
+
+def attenuator_height(upper, lower, columns, res_length):
+    """Top of a node's capacitor column and of its resistor bank."""
+    rows = -(-upper // columns) + -(-lower // columns)
+    caps = CAPM_LOW + (rows - 2) * UNIT_PITCH + 2 * UNIT + PLATE_GAP + 0.14
+    bank = RES_LOW + res_length + RES_HEAD + 2.2 + 0.25
+    return max(caps, bank)
+
+
+def attenuator(cell, x, top, node, upper, lower, columns, segments, res_length, rest):
+    """One CR node: a resistor bank, a met4 lane, and its two unit arrays.
+
+    The resistor runs from the node (first segment, at the bank's right, top
+    head) through segments joined bottom and top in turn to its rest end,
+    the last segment's bottom head; segments must be odd. rest "vss" drops in
+    met1 to the rail, any other rest in met2 to the bus. The array to vdd
+    sits above the one to vss, and both bottom plates run out to their rail.
+    Returns the tile's right edge and the rest end's x.
+    """
+    if segments % 2 == 0:
+        raise ValueError("the rest end needs an odd number of segments")
+
+    # resistor bank, first segment on the right
+    bank_left = x + 1.0
+    bank_right = bank_left + (segments - 1) * RES_PITCH
+    heads = [res_segment(cell, bank_right - index * RES_PITCH, RES_LOW, res_length)
+             for index in range(segments)]
+    for index in range(segments - 1):
+        end = 0 if index % 2 == 0 else 1
+        (xa, ya), (xb, _) = heads[index][end], heads[index + 1][end]
+        rect(cell, MET1, xb - 0.125, ya - 1.0, xa + 0.125, ya + 1.0)
+
+    # rest end
+    rest_x, rest_y = heads[-1][0]
+    if rest == "vss":
+        wire(cell, MET1, rest_x, rest_y, rest_x, RAIL / 2, 0.25)
+    else:
+        via_stack(cell, rest_x, rest_y, 1, 2)
+        wire(cell, MET2, rest_x, rest_y, rest_x, BUS_Y, 0.26)
+
+    # unit arrays, vss below vdd
+    lane = bank_right + 2.0
+    cap_x = lane + 2.0
+    rows_lower = -(-lower // columns)
+    lower_top = CAPM_LOW + (rows_lower - 1) * UNIT_PITCH
+    upper_low = lower_top + UNIT + PLATE_GAP
+    plate_lower, ends_lower = mim_units(cell, cap_x, lower_top, lower, columns, fill="down")
+    plate_upper, ends_upper = mim_units(cell, cap_x, upper_low, upper, columns, fill="up")
+    rect(cell, MET3, plate_lower[0], 0, plate_lower[2], plate_lower[3])
+    rect(cell, MET3, plate_upper[0], plate_upper[1], plate_upper[2], top)
+    right = max(plate_lower[2], plate_upper[2])
+    stack_x = plate_lower[0] + 0.5
+    while stack_x < plate_lower[2] - 0.4:
+        via_stack(cell, stack_x, 0.26, 1, 3)
+        stack_x += 2.0
+
+    # top plates on met4: a strip down each column, a bar in the plate gap
+    bar_y = upper_low - PLATE_GAP / 2
+    for column_x in set(ends_lower) | set(ends_upper):
+        spans = [ends[column_x] for ends in (ends_lower, ends_upper) if column_x in ends]
+        low = min(span[0] for span in spans)
+        high = max(span[1] for span in spans)
+        wire(cell, MET4, column_x, min(low, bar_y), column_x, max(high, bar_y), 0.4)
+    wire(cell, MET4, lane, bar_y, max(ends_lower | ends_upper), bar_y, 0.4)
+
+    # node: first head up to met4, over to the lane
+    head_x, head_y = heads[0][1]
+    stack_y = head_y + 2.2
+    wire(cell, MET1, head_x, head_y, head_x, stack_y, 0.25)
+    via_stack(cell, head_x, stack_y, 1, 4)
+    wire(cell, MET4, head_x, stack_y, lane, stack_y, 0.4)
+    wire(cell, MET4, lane, stack_y, lane, bar_y, 0.4)
+    pin(cell, MET4, node, lane - 0.2, bar_y - 0.2, lane + 0.2, bar_y + 0.2)
+    return right, rest_x
+
+
+def attenuator_block(name, nodes, rest_name=None):
+    """A block of attenuator tiles side by side on a vss rail and a vdd bar.
+
+    nodes holds (node, upper, lower, columns, segments, res_length, rest).
+    """
+    cell = gdstk.Cell(name)
+    top = max(attenuator_height(upper, lower, columns, res_length)
+              for _, upper, lower, columns, _, res_length, _ in nodes) + 1.5
+    x = 0.0
+    bus = []
+    for node, upper, lower, columns, segments, res_length, rest in nodes:
+        x, rest_x = attenuator(cell, x, top, node, upper, lower, columns, segments, res_length, rest)
+        if rest != "vss":
+            bus.append(rest_x)
+        x += 1.5
+    width = x
+
+    # rails: substrate tap under met1 vss, met3 vdd along the top
+    rect(cell, MET1, 0, 0, width, RAIL)
+    tap(cell, "p", 0.3, width - 0.3, 0.035)
+    rect(cell, MET3, 0, top - 1.0, width, top)
+    pin(cell, MET1, "vss", 0, 0, width, RAIL)
+    pin(cell, MET3, "vdd", 0, top - 1.0, width, top)
+    if bus:
+        left, right = min(bus) - 0.13, max(bus) + 0.13
+        rect(cell, MET2, left, BUS_Y - 0.15, right, BUS_Y + 0.15)
+        pin(cell, MET2, rest_name, left, BUS_Y - 0.15, left + 0.6, BUS_Y + 0.15)
+    rect(cell, BOUNDARY, 0, 0, width, top)
+    return cell
+
+
+def up_divider():
+    """Up divider: u0 to u2, each on vref through 700 um of res_high_po."""
+    return attenuator_block("havel_up_divider", [
+        ("u0", 20, 1, 4, 35, 20.0, "vref"),
+        ("u1", 13, 6, 4, 35, 20.0, "vref"),
+        ("u2", 9, 10, 4, 35, 20.0, "vref"),
+    ], "vref")
+
+
+def dn_att0():
+    """dn0 attenuator: d0 on vss through 1000 um of res_high_po."""
+    return attenuator_block("havel_dn_att0", [
+        ("d0", 47, 5, 4, 25, 40.0, "vss"),
+    ])
+
+
+def dn_att1():
+    """dn1 attenuators: d1 on vss and g1 on vg, 540 um each."""
+    return attenuator_block("havel_dn_att1", [
+        ("d1", 34, 18, 6, 27, 20.0, "vss"),
+        ("g1", 11, 40, 6, 27, 20.0, "vg"),
+    ], "vg")
+
+
+def dn_att2():
+    """dn2 attenuators: d2 on vss and g2 on vg, 320 um each."""
+    return attenuator_block("havel_dn_att2", [
+        ("d2", 42, 5, 7, 25, 12.8, "vss"),
+        ("g2", 33, 17, 7, 25, 12.8, "vg"),
+    ], "vg")
+
+
 BLOCKS = {
     "havel_timer": timer,
     "havel_clamp_driver": clamp_driver,
     "havel_input_inv": input_inv,
     "havel_latch": latch,
     "havel_buffer": buffer,
+    "havel_up_divider": up_divider,
+    "havel_dn_att0": dn_att0,
+    "havel_dn_att1": dn_att1,
+    "havel_dn_att2": dn_att2,
 }
 
 

@@ -1,0 +1,38 @@
+* HAVEL dn attenuator 0 block bench: alpha of d0 in a 2 ns dip
+* ---------------------------------------------------------------------------
+* dn_att0.sp  Attenuation of d0 in the top level
+* ---------------------------------------------------------------------------
+
+* The attenuator is measured inside the top level and the fixture, so that
+* its nodes carry their real loads, the p-well junction estimates included.
+
+* cells that stay schematic
+.include $ROOT/cells/havel_clamp.spice
+.include $ROOT/cells/havel_up_bias.spice
+.include $ROOT/cells/havel_up_channel.spice
+.include $ROOT/cells/havel_dn_bias.spice
+.include $ROOT/cells/havel_dn_latch.spice
+.include $ROOT/benches/fixture.inc
+
+* stress: a 0.2 V dip with a 0.5 ns edge, held, below every dn threshold
+vstress_vdd  stress_vdd  supply_dc  pwl(0 0  20n 0  20.5n -0.2)
+vstress_vss  stress_vss  0          0
+
+.tran 0.02n 22.5n 0 0.02n
+.control
+set num_threads=1
+save vdd vss xdut.d0
+run
+
+* each node's move over the pins' move, 2 ns after the step starts
+meas tran vdd_rest find v(vdd) at=19.9n
+meas tran vss_rest find v(vss) at=19.9n
+meas tran vdd_step find v(vdd) at=22n
+meas tran vss_step find v(vss) at=22n
+meas tran d0_rest find v(xdut.d0) at=19.9n
+meas tran d0_step find v(xdut.d0) at=22n
+let swing = vdd_step - vss_step - vdd_rest + vss_rest
+let alpha_d0 = (d0_step - vss_step - d0_rest + vss_rest)/swing
+echo "alpha_d0 = $&alpha_d0"
+.endc
+.end
