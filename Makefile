@@ -56,6 +56,10 @@ layout: requirements
 # PNGs for doc/img, with a Python that carries KLayout's module
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img
+	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img --rows havel_blocks \
+	    havel_latch,havel_timer,havel_clamp_driver,havel_input_inv,havel_buffer \
+	    havel_dn_bias,havel_up_bias,havel_up_divider,havel_dn_att0,havel_dn_att1,havel_dn_att2 \
+	    havel_up_channel,havel_dn_latch
 
 # datasheet plots and characteristics table from a signoff run (make signoff first)
 RUN ?= build/signoff
