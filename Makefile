@@ -57,9 +57,8 @@ layout: requirements
 pictures: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img
 	$(PYTHON_EXE) layout/plot_layout.py build/gds doc/img --rows havel_blocks \
-	    havel_latch,havel_timer,havel_clamp_driver,havel_input_inv,havel_buffer \
-	    havel_dn_bias,havel_up_bias,havel_up_divider,havel_dn_att0,havel_dn_att1,havel_dn_att2 \
-	    havel_up_channel,havel_dn_latch
+	    havel_latch,havel_timer,havel_clamp_driver,havel_input_inv,havel_buffer,havel_up_channel,havel_up_channel,havel_up_channel,havel_dn_latch,havel_dn_latch,havel_dn_latch \
+	    havel_dn_bias,havel_up_bias,havel_up_divider,havel_dn_att0,havel_dn_att1,havel_dn_att2
 
 # datasheet plots and characteristics table from a signoff run (make signoff first)
 RUN ?= build/signoff

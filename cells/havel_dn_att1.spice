@@ -22,8 +22,8 @@
 * ---------------------------------------------------------------------------
 * d1, alpha at least 0.5 for the p-well
 * ---------------------------------------------------------------------------
-* d1: 34 units of 2 um to vdd and 18 to vss, alpha 0.642 at tt
-* and 0.639 to 0.645 over ss_cold and ff_hot (dn_att1 bench, extracted)
+* d1: 34 units of 2 um to vdd and 18 to vss, alpha 0.639 at tt
+* and 0.635 to 0.642 over ss_cold and ff_hot (dn_att1 bench, extracted)
 XCDU_1   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCDU_2   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCDU_3   d1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -85,10 +85,12 @@ XRD   d1  vss  vss  sky130_fd_pr__res_high_po   w=0.35   l=540
 * ---------------------------------------------------------------------------
 * g1, carrying only MIM plates, poly and the detector's gate
 * ---------------------------------------------------------------------------
-* g1: 11 units of 2 um to vdd and 40 to vss, alpha 0.216 at tt
-* and the same at ss_cold and ff_hot (dn_att1 bench, extracted)
-* alpha of d1 less alpha of g1: 0.426 at tt and 0.423 to 0.429 over ss_cold
-* and ff_hot (dn_att1 bench, extracted)
+* g1: 10 units of 2 um to vdd and 41 to vss, alpha 0.198 at tt and
+* 0.197 to 0.198 over ss_cold and ff_hot (dn_att1 bench, extracted)
+* alpha of d1 less alpha of g1: 0.441 at tt and 0.437 to 0.444 over ss_cold
+* and ff_hot (dn_att1 bench, extracted). One unit moved from vdd to vss
+* after the drawn dn latch and the drawn well's junction raised dn1's spike
+* threshold at ss_cold to 1.285 V, 15 mV under its window's top.
 XCGU_1   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_2   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_3   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -99,7 +101,6 @@ XCGU_7   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_8   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_9   g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_10  g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
-XCGU_11  g1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_1   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_2   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_3   g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -140,6 +141,7 @@ XCGL_37  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_38  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_39  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGL_40  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
+XCGL_41  g1  vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XRG   g1  vg   vss  sky130_fd_pr__res_high_po   w=0.35   l=540
 
 .ends havel_dn_att1

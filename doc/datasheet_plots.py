@@ -42,7 +42,7 @@ DPI = 80
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = (ROOT / "signoff" / "havel.limits.toml", ROOT / "signoff" / "havel.toml",
            ROOT / "signoff" / "havel_core.toml")
-WHOLE = "extracted core, schematic clamp and converter"
+WHOLE = "extracted core and converter, schematic clamp"
 NETLISTS = {
     "schematic": WHOLE,
     "configured": "extracted",

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
-# havel_layout.py  gdstk drawing of the HAVEL core blocks
+# havel_layout.py  gdstk drawing of the HAVEL blocks
 # ---------------------------------------------------------------------------
-"""Draw the five core blocks of the HAVEL detector on sky130.
+"""Draw the detector's five core blocks and the converter's eight on sky130.
 
 Usage: python3 layout/havel_layout.py OUTDIR [CELL ...]
 Each block is written as its own top cell to OUTDIR/CELL.gds.
@@ -1301,7 +1301,7 @@ def dn_att1():
     """dn1 attenuators: d1 on vss and g1 on vg, 540 um each."""
     return attenuator_block("havel_dn_att1", [
         ("d1", 34, 18, 6, 27, 20.0, "vss"),
-        ("g1", 11, 40, 6, 27, 20.0, "vg"),
+        ("g1", 10, 41, 6, 27, 20.0, "vg"),
     ], "vg")
 
 
