@@ -19,7 +19,8 @@ XMS   vg   vdd  f    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12   as=0
 * 3 pA/um, far below the gm/ID table's 25 1/V point (18 nA/um at L 0.15, tt),
 * so vg sits about 0.43 V under vth_sat (0.20 V at tt) and moves with the
 * nfet's vth. The wide gap keeps the spike shape's extra drive a small part
-* of each dn threshold. Its gate, about 1 pF, also holds vg.
+* of each dn threshold. Its gate, about 1 pF, also holds vg. Drawn as 24
+* fingers of 32 um at the detector's length and orientation.
 XMR   vg   vg   vss  vss  sky130_fd_pr__nfet_01v8  w=768  l=0.15  ad=222.72 as=222.72 pd=1536.58 ps=1536.58
 
 .ends havel_dn_bias

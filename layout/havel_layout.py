@@ -1091,12 +1091,18 @@ def up_channel():
 # ---------------------------------------------------------------------------
 
 def dn_bias():
-    """Dn bias: replica of 96 fingers of 8/0.15, the series nfet and the feed."""
-    cell = gdstk.Cell("havel_dn_bias")
-    width = 44.5
+    """Dn bias: replica of 24 fingers of 32/0.15, the series nfet and the feed.
 
-    # replica, gate on its drains
-    replica = fingers(cell, "n", 96, 8.0, 0.15, 1.0, 1.2)
+    Each finger is four detector widths at the detector's length and in its
+    orientation. Fingers of the detector's own 8 um made 96 devices, which
+    took a third of each bench's simulation time.
+    """
+    cell = gdstk.Cell("havel_dn_bias")
+    width = 14.0
+
+    # replica, gate on its drains, a substrate tap column on each side
+    rep_x, rep_y, rep_w = 1.5, 1.2, 32.0
+    replica = fingers(cell, "n", 24, rep_w, 0.15, rep_x, rep_y)
     for x, low, _ in replica["s"]:
         wire(cell, MET1, x, low, x, RAIL / 2, 0.23)
     vg_y = replica["g"][0][1] + 0.5
@@ -1104,9 +1110,14 @@ def dn_bias():
         wire(cell, MET1, x, high, x, vg_y, 0.23)
     for x, y in replica["g"]:
         wire(cell, MET1, x, y, x, vg_y, 0.23)
+    for left in (0.25, replica["box"][2] + 0.45):
+        strip = tap_column(cell, "p", left, rep_y, rep_y + rep_w)
+        rect(cell, PSDM, left - IMPLANT, RAIL, left + TAP_HEIGHT + IMPLANT, rep_y)
+        rect(cell, TAP, left, 0.035 + TAP_HEIGHT, left + TAP_HEIGHT, rep_y)
+        wire(cell, MET1, strip, rep_y + 1.0, strip, RAIL / 2, 0.23)
 
     # series nfet, gate on vdd
-    n_y = 11.2
+    n_y = vg_y + 1.1
     series_n = mos(cell, "n", 0.42, 0.15, 1.2, n_y, gate="top")
     vx, vy = series_n["s"]
     wire(cell, MET1, vx, vy, vx, vg_y, 0.23)
@@ -1132,7 +1143,7 @@ def dn_bias():
 
     # ports
     pin(cell, MET1, "vbp", chain[1]["g"][0] - 0.4, gate_y - 0.145, chain[1]["g"][0] + 0.4, gate_y + 0.145)
-    pin(cell, MET1, "vg", 20.0, vg_y - 0.15, 21.0, vg_y + 0.15)
+    pin(cell, MET1, "vg", 6.0, vg_y - 0.15, 7.0, vg_y + 0.15)
     rect(cell, BOUNDARY, 0, 0, width, top)
     return cell
 
