@@ -45,13 +45,15 @@ vdigital  digital_vdd  0  {vdd}
 xload_ff  0 flag digital_vdd 0 0 digital_vdd digital_vdd load_q  sky130_fd_sc_hd__dfrtp_1
 cwire     flag  0  10f
 
-* code bit loads, each as the flag's
-xload_up0  0 up0 digital_vdd 0 0 digital_vdd digital_vdd load_up0  sky130_fd_sc_hd__dfrtp_1
-xload_up1  0 up1 digital_vdd 0 0 digital_vdd digital_vdd load_up1  sky130_fd_sc_hd__dfrtp_1
-xload_up2  0 up2 digital_vdd 0 0 digital_vdd digital_vdd load_up2  sky130_fd_sc_hd__dfrtp_1
-xload_dn0  0 dn0 digital_vdd 0 0 digital_vdd digital_vdd load_dn0  sky130_fd_sc_hd__dfrtp_1
-xload_dn1  0 dn1 digital_vdd 0 0 digital_vdd digital_vdd load_dn1  sky130_fd_sc_hd__dfrtp_1
-xload_dn2  0 dn2 digital_vdd 0 0 digital_vdd digital_vdd load_dn2  sky130_fd_sc_hd__dfrtp_1
+* code bit loads: the D pin of the capture's dfrtp_1 as its capacitance in
+* the kit's Liberty (tt, 1.8 V: 1.98 fF) and 10 fF of wire. Six more flops
+* took about a third of each bench's simulation time (spike deck at tt).
+cpin_up0   up0  0  1.98f
+cpin_up1   up1  0  1.98f
+cpin_up2   up2  0  1.98f
+cpin_dn0   dn0  0  1.98f
+cpin_dn1   dn1  0  1.98f
+cpin_dn2   dn2  0  1.98f
 cwire_up0  up0  0  10f
 cwire_up1  up1  0  10f
 cwire_up2  up2  0  10f
