@@ -252,7 +252,7 @@ def printed(path):
 def model_figures(spec, date):
     """Latch time of transistors and model, and the burst, at each corner."""
     lines = [f"{MODEL_BEGIN} from the signoff run of {date} -->", "",
-             "| Corner | Transistors, extracted core (us) | Model (us) | latch_err_pct | "
+             "| Corner | Transistors, extracted core and converter (us) | Model (us) | latch_err_pct | "
              "burst_count, model | sticky at the end, model |",
              "|---|---|---|---|---|---|"]
     for corner in CORNERS:

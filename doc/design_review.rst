@@ -338,7 +338,7 @@ The table lists every finding with its severity and coverage.
      - Tracking through a fixed gate bias needs a low alpha, which
        forward-biases the p-well in the -6 V pulse.
      - well_reverse_expo_neg would fail
-     - Every d node keeps alpha at 0.5 or more (0.58 to 0.87); dn2 stays on a
+     - Every d node keeps alpha at 0.5 or more; dn2 stays on a
        difference of two nodes; tracking comes from the rest level of g1 and
        g2.
      - well_reverse rows on the four large stresses; levels rows
@@ -355,10 +355,13 @@ The table lists every finding with its severity and coverage.
        capacitor in a drawn cell's netlist fails LVS or vanishes in the
        macro's extraction.
      - Sign-off would pass a window that the drawn part misses
-     - The junction is an element of the benches' fixture on the labelled
-       nets xdut.d0 to xdut.d2, sized as an estimate (a 6 um square p-well,
-       about 23 fF at zero bias) until the drawn well replaces it. Magic's
-       extraction of a drawn isolated p-well has not been run yet.
+     - Magic's extraction of the drawn dn latch gives the p-well as the
+       detector's body node and only a linear 1.55 fF to the deep n-well,
+       with no junction device (doc/notes/dn_pwell_extraction.rst). The
+       rest of the kit's zero-bias junction for the drawn well (12.90 um2,
+       21.12 um of edge, 12.55 fF at tt), 11.0 fF, is an element of the
+       benches' fixture on the labelled nets xdut.d0 to xdut.d2, sized by
+       layout/pwell_figures.py and stated as an estimate.
      - every bench on the fixture, the levels rows among them
    * - 33
      - The -6 V pulse dragged vg_dn to -0.51 V through its feed's drain

@@ -53,3 +53,12 @@ wiring and junction loads on a node do not move with it. dn0's EFT
 threshold at ff_hot rose to 0.687 V, 0.011 V closer to its 0.75 V limit
 than on the schematic converter. d0 now has 47 units to vdd and 5 to vss
 (alpha 0.872 at tt against 0.837 before), which puts it at 0.666 V.
+
+The drawn dn latch and the fixture's junction sized from the drawn well
+then lowered every d node's alpha a little, and dn1's spike threshold at
+ss_cold rose to 1.285 V, 15 mV under its 1.30 V limit (levels bench, five
+corners, extracted core and converter, 2026-12-25). One unit of g1 moved
+from vdd to vss (10 and 41 units). dn1's alpha difference is then 0.441 at
+tt (dn_att1 bench, 0.426 before the latch, the junction and the unit
+changed), and the levels bench's next run put dn1's thresholds at 0.971 to
+1.238 V over the five corners.

@@ -80,5 +80,6 @@ dn2    1.908, 1.633 to          1.964, 1.698 to
        1.975, 1.704             2.028, 1.780
 =====  =======================  =======================
 
-Every threshold stays in its window, but dn1's spike threshold at ss_cold
-is now 14 mV under the window's 1.30 V.
+Every threshold stayed in its window, but dn1's spike threshold at ss_cold
+was 14 mV under the window's 1.30 V. One unit of g1's attenuator was moved
+from vdd to vss afterwards (note "Unit counts of the drawn attenuators").

@@ -40,32 +40,32 @@ In the converter each level has a CR node of its own that moves by a fixed fract
 
 ## 2 Results
 
-Every figure in this section is from the sign-off run of 2026-12-24 on a clean clone of commit e5104ab (`bash .ci/run` with an empty HOME, 1268 s on 8 cores, exit status 0). Its spec check of signoff/havel.toml passed 116 of 116 items in 547 s and its planted faults 6 of 6, and signoff/havel.toml and signoff/havel_core.toml both ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the five drawn blocks, the schematics of the clamp array and of the level converter, and the kit's netlist of the load flops. signoff's own table marks such a row "met on the schematic". The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
+Every figure in this section is from the sign-off run of 2026-12-25 on a clean clone of commit de03f12 (`bash .ci/run` with an empty HOME, 872 s on 8 cores, exit status 0). Its spec check of signoff/havel.toml passed 116 of 116 items in 486 s and its planted faults 7 of 7 in 348 s, and signoff/havel.toml and signoff/havel_core.toml both ended SIGNOFF PASS. The run simulates the extraction (capacitance only) of the thirteen drawn blocks, the detector's five and the converter's eight, with the schematic of the clamp array, the estimated wire loads between blocks in cells/havel.spice and the kit's netlist of the flag's load flop. signoff's own table marks such a row "met on the schematic", because the clamp array is not drawn. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C), sf and fs (1.8 V, 27 C).
 
 The table lists each locked row of the specification with its worst value and where it occurs, with the converter fitted.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| function_tt, re-arm after a 1 V spike | at most 10 us | 2.37 us | tt | | met |
-| function, re-arm after a 1 V spike | at most 10 us | 2.67 us | ss_cold | 1.97 to 2.67 us | met |
+| function_tt, re-arm after a 1 V spike | at most 10 us | 2.35 us | tt | | met |
+| function, re-arm after a 1 V spike | at most 10 us | 2.56 us | ss_cold | 1.95 to 2.56 us | met |
 | detect_spike, detect_expo_pos, detect_expo_neg, detect_sine_pos, detect_sine_neg | flag asserted | 1 | every corner | | met |
-| latch_spike_max | at most 9 us | 2.67 us | ss_cold | | met |
-| latch_spike_min | at least 0.04 us | 1.97 us | ff_hot | | met |
-| latch_expo_pos | 0.04 to 9 us | 2.62 us | ss_cold | 2.00 to 2.62 us | met |
-| latch_expo_neg | 0.04 to 9 us | 2.96 us | ss_cold | 1.64 to 2.96 us | met |
-| latch_sine_pos | 0.04 to 9 us | 2.55 us | ss_cold | 1.98 to 2.55 us | met |
-| latch_sine_neg | 0.04 to 9 us | 2.52 us | ss_cold | 1.90 to 2.52 us | met |
-| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.74 us | tt | 2.16 to 2.74 us | met |
+| latch_spike_max | at most 9 us | 2.56 us | ss_cold | | met |
+| latch_spike_min | at least 0.04 us | 1.95 us | ff_hot | | met |
+| latch_expo_pos | 0.04 to 9 us | 2.63 us | ss_cold | 2.01 to 2.63 us | met |
+| latch_expo_neg | 0.04 to 9 us | 2.96 us | ss_cold | 1.63 to 2.96 us | met |
+| latch_sine_pos | 0.04 to 9 us | 2.53 us | ss_cold | 1.98 to 2.53 us | met |
+| latch_sine_neg | 0.04 to 9 us | 2.53 us | ss_cold | 1.90 to 2.53 us | met |
+| latch_mismatch, 40 samples at tt | 0.04 to 9 us | 2.72 us | tt | 2.14 to 2.72 us | met |
 | train_flags | 3 | 3 | every corner | | met |
 | powerup_clamp | at most 10 uA | 0.69 uA | sf | | met |
 | step_flag | no flag | 0 | every corner | | met |
 | step_clamp | at most 10 uA | 0.013 uA | ff_hot | | met |
-| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 15.1 us | ss_cold, 1 us ramp | 7.4 to 15.1 us (1 us ramp) | met |
-| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 11.2 us | tt sample 18, 1 us ramp | | met |
+| powerup_clear, ramps of 1, 10 and 100 us | at most 20 us | 15.8 us | ss_cold, 1 us ramp | 7.7 to 15.8 us (1 us ramp) | met |
+| powerup_clear_mismatch, 40 samples at tt | at most 20 us | 11.6 us | tt sample 18, 1 us ramp | | met |
 | idle_current | at most 0.4 uA | 0.071 uA | tt | | met |
 | leakage_ratio | at least 10 | 1455 | ff_hot | | met |
 | capture_count | 3 | 3 | every corner | | met |
-| model_agreement, model against transistors on the 1 V spike | at most 25 % | 5.41 % | ss_cold | 0.08 to 5.41 % | met (model against the circuit above) |
+| model_agreement, model against transistors on the 1 V spike | at most 25 % | 9.98 % | fs | 0.80 to 9.98 % | met (model against the circuit above) |
 | model_burst, capture count of the 75-pulse burst, model | 75 | 75 | every corner | | met (model only) |
 | logic_bench, logic_reset | 0 | 0 | | | met (RTL in Icarus, section 6) |
 | flow_setup, flow_hold, flow_violations | slack at least 0, no violation | 13.443 ns setup, 0.095 ns hold, 0 violations | slow and fast Liberty | | met (routed layout, section 6) |
@@ -80,12 +80,12 @@ The project's own rows for the converter are given in the next table, from the s
 
 | Rows | Limit | Figures | Status |
 |---|---|---|---|
-| up0_spike_v, up0_eft_v, threshold excursion | 0.45 to 0.65 V | 0.522 to 0.581 V | met |
-| up1_spike_v, up1_eft_v | 0.70 to 0.85 V | 0.747 to 0.815 V | met |
-| up2_spike_v, up2_eft_v | 1.00 to 1.25 V | 1.090 to 1.184 V | met |
-| dn0_spike_v, dn0_eft_v | 0.45 to 0.75 V | 0.578 to 0.676 V | met |
-| dn1_spike_v, dn1_eft_v | 0.90 to 1.30 V | 0.955 to 1.242 V | met |
-| dn2_spike_v, dn2_eft_v | 1.50 to 2.10 V | 1.593 to 1.964 V | met |
+| up0_spike_v, up0_eft_v, threshold excursion | 0.45 to 0.65 V | 0.517 to 0.586 V | met |
+| up1_spike_v, up1_eft_v | 0.70 to 0.85 V | 0.729 to 0.813 V | met |
+| up2_spike_v, up2_eft_v | 1.00 to 1.25 V | 1.066 to 1.170 V | met |
+| dn0_spike_v, dn0_eft_v | 0.45 to 0.75 V | 0.567 to 0.686 V | met |
+| dn1_spike_v, dn1_eft_v | 0.90 to 1.30 V | 0.974 to 1.241 V | met |
+| dn2_spike_v, dn2_eft_v | 1.50 to 2.10 V | 1.670 to 2.034 V | met |
 | up_code in spike, expo_pos, expo_neg | 2, 3 and 0 | 2, 3 and 0 at every corner | met |
 | dn_code in spike and expo_neg | 0 and 3 | 0 and 3 at every corner | met |
 | dn_code_expo_pos | 0 | 0 at every corner | met |
@@ -94,23 +94,23 @@ The project's own rows for the converter are given in the next table, from the s
 | dn_code_idle | 0 | 0 at every corner | met |
 | up_code on the 1, 10 and 100 us ramps, dn_code on the 100 us ramp | 0 | 0 | met |
 | code_clear_powerup, every bit low after the source reaches 1.62 V | at most 20 us | 0 us: no code bit sets on any ramp at any corner | met |
-| code_clear in the six stress benches, from the stress start | at most 9 us | 4.49 us (ss_cold, -6 V pulse) | met |
+| code_clear in the six stress benches, from the stress start | at most 9 us | 2.77 us (fs, +5 V pulse) | met |
 | code_bubble in the six stress benches and the train | at most 20 ns | 0 ns | met |
 | up_code_mismatch, 40 samples of the spike at tt | 2 | 2 in every sample | met |
 | train_up1_rises | 3 | 3 | met |
-| gate_low, least V(node) - V(vss) of rc and every converter node, four large stresses | at least -3.6 V | -3.20 V (rc, ff_hot, -6 V pulse) | met |
-| gate_high, greatest V(node) - V(vss) | at most 2.0 V | 1.83 V (fs, +5 V pulse) | met |
-| well_reverse, least reverse bias of the dn p-well junctions | at least 0 V | 0.42 V (ss_cold, -6 V pulse) | met |
+| gate_low, least V(node) - V(vss) of rc and every converter node, four large stresses | at least -3.6 V | -3.20 V (ff_hot, -6 V pulse) | met |
+| gate_high, greatest V(node) - V(vss) | at most 2.0 V | 1.88 V (fs, +5 V pulse) | met |
+| well_reverse, least reverse bias of the dn p-well junctions | at least 0 V | 0.44 V (ss_cold, -6 V pulse) | met |
 | capture_level_up, capture_level_dn, capture_level_bubble | 2, 0 and 0 | 2, 0 and 0 | met |
-| dip_v, the dip bench's excursion at the pins | 1.33 to 1.47 V | 1.398 to 1.398 V | met |
+| dip_v, the dip bench's excursion at the pins | 1.33 to 1.47 V | 1.391 to 1.392 V | met |
 | dn_code_dip, up_code_dip | 2 and 0 | 2 and 0 at every corner | met |
 | dn_code_dip_mismatch, 40 samples of the dip at tt | 2 | 2 in every sample | met |
-| code_clear_dip, code_bubble_dip | at most 9 us, at most 20 ns | 4.17 us (ss_cold), 0.014 ns (fs) | met |
+| code_clear_dip, code_bubble_dip | at most 9 us, at most 20 ns | 1.75 us (ss_cold), 0.008 ns (fs) | met |
 | recovery_flag_pulse, _spike, _second_pulse | 1 each | 1 each at every corner | met |
 | recovery_up_code_spike, recovery_dn_code_spike | 2 and 0 | 2 and 0 at every corner | met |
 | recovery_dn_code_dip, recovery_up_code_dip | 2 and 0 | 2 and 0 at every corner | met |
-| code_clear_recovery, code_bubble_recovery | at most 9 us, at most 20 ns | 4.17 us (ss_cold), 0.014 ns (fs) | met |
-| bias_back_recovery, slowest return of a bias or CR node after an event | at most 10 us | 6.66 us (ss_cold; 2.84 us at ff_hot) | met |
+| code_clear_recovery, code_bubble_recovery | at most 9 us, at most 20 ns | 1.76 us (ss_cold), 0.009 ns (fs) | met |
+| bias_back_recovery, slowest return of a bias or CR node after an event | at most 10 us | 7.17 us (ss_cold; 3.13 us at ff_hot) | met |
 | capture_dip_first, _count, _sticky, _level_up, _level_dn, _level_bubble | 1, 2, at least 1, 2, 2, 0 | 1, 2, 1, 2, 2, 0 at every corner | met |
 
 The project adds rows of its own for the bias leg and the clamp, at every corner, from the same run.
@@ -118,19 +118,19 @@ The project adds rows of its own for the bias leg and the clamp, at every corner
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | bias_current, bias leg current I_B | at most 100 nA | 73.6 nA | ff_hot (36.5 nA at ss_cold) |
-| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.044 uA | ss_cold |
+| idle_current_ss_cold, static current at the lowest supply | at most 0.4 uA | 0.045 uA | ss_cold |
 | clamp_conducts_expo_pos, peak clamp current in the +5 V pulse | at least 20 mA | 37.6 mA | ff_hot |
-| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.60 V | ff_hot |
-| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.049 V | ff_hot |
+| pin_peak_expo_pos, peak V(vdd) - V(vss) in the +5 V pulse | at most 4 V | 3.61 V | ff_hot |
+| clamp_settles_expo_pos, pin peak-to-peak 20 to 50 ns into the +5 V pulse | at most 0.1 V | 0.050 V | ff_hot |
 | clamp_release_expo_pos, _expo_neg, _sine_pos, _sine_neg, clamp on after the stress | at most 0.3 us | 0 us | every corner |
 
-The converter draws 13.8 nA at tt. The idle bench read 0.0707 uA with it in the run above, and 0.0569 uA on a scratch copy of the top level in which each converter cell was replaced by a buffer with its input tied low (`signoff sim signoff/havel.toml idle --corner tt --samples 0`, extracted core, 2026-12-24, before the repair of the dn channels, which changed no block outside the converter). Its budget is 20 nA. rc's coupling, which the converter's load on the pins must not cut by more than 2 %, is 0.978 at tt and 0.975 at ff_hot in the model bench of the run above.
+The converter draws about 14.3 nA at tt. The idle bench read 0.0712 uA with it in the run above, and 0.0569 uA on a scratch copy of the top level in which each converter cell was replaced by a buffer with its input tied low (`signoff sim signoff/havel.toml idle --corner tt --samples 0`, extracted core, 2026-12-24, before the repair of the dn channels, which changed no block outside the converter). Its budget is 20 nA. rc's coupling, which the converter's load on the pins must not cut by more than 2 %, is 0.978 at tt and 0.977 at ff_hot in the model bench of the run above.
 
 Before the converter, the spike, step, powerup, leakage and idle benches were also run at eleven crossings of process, supply, temperature and passives (`make crossings`, 2026-12-24, extracted core), and signoff reported every row that they judge as met at each one. The longest latch time there was 3.10 us (ff transistors with high R and C at 70 C). doc/crossings.rst gives the figures. The crossings have not been run again with the converter fitted.
 
-Seven planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails with 517 failures. tests/faults/level_from_sync.patch sets the capture's level register from the synchronised code bits instead of their rises (section 6.1), and logic_bench fails. tests/faults/up_filter_on_node_a.patch wires an up channel's 40 fF filter capacitor from node a to vss instead of from q, so node a no longer rides the supply, and up_code_expo_neg reads 3 at every corner. tests/faults/dn_node_a_on_vss.patch wires C_a of the dn latch from node a to vss instead of to vdd, so node a lags the supply's rise, and dn_code_idle reads 3 at tt, ff_hot and fs. In the run of section 2 the patched copy of each of the six faults of signoff/havel.toml failed its row (model_burst read 0 at every corner for ca_side_as_area, and logic_bench 517 and 1005 failures for count_wraps and level_from_sync), and signoff/havel_core.toml reported layout_drain_via as caught.
+Eight planted faults show that the sign-off catches slips in the circuit, the layout and the logic. tests/faults/rc_load_unit.patch enters the top level's rc wire load in pF instead of fF, and detect_spike fails. tests/faults/layout_drain_via.patch leaves out the via on each pfet drain of the inverter stages and rebuilds the GDS, and LVS fails. tests/faults/ca_side_as_area.patch draws C_a 16 um square instead of 4 um, in the latch's schematic and layout script alike (LVS still matches), and rebuilds the GDS. Node a then carries about 0.6 pF, a 1 V spike no longer sets the latch, and model_burst fails because the model fitted to that latch counts none of the 75 pulses. tests/faults/count_wraps.patch leaves the saturation check out of the capture counter, and logic_bench fails. tests/faults/level_from_sync.patch sets the capture's level register from the synchronised code bits instead of their rises (section 6.1), and logic_bench fails. The three converter faults edit a cell's schematic and the layout script alike and rebuild the GDS, since the benches simulate the drawn converter. tests/faults/up_filter_on_node_a.patch wires an up channel's 40 fF filter capacitor from node a to vss instead of from q, so node a no longer rides the supply, and up_code_expo_neg fails. tests/faults/dn_node_a_on_vss.patch wires C_a of the dn latch from node a to vss instead of to vdd, so node a lags the supply's rise, and dn_code_idle fails. tests/faults/dn1_rest_on_vg.patch lands d1's resistor on the vg bus instead of the vss rail in havel_dn_att1, so the dn1 detector loses its rest bias, and the dip bench reads dn = 1 (dn_code_dip). A single 2 um unit left out of d1's array moves dn1's threshold by about 17 mV and was caught by no row at any corner (doc/notes/converter_layout_fault.rst). In the run of section 2 the patched copy of each of the seven faults of signoff/havel.toml failed its row at every corner it ran: model_burst read 0 (ca_side_as_area), detect_spike 0 (rc_load_unit), up_code_expo_neg 3 (up_filter_on_node_a), dn_code_idle 3 (dn_node_a_on_vss) and dn_code_dip 1 (dn1_rest_on_vg) at all five corners, and logic_bench 517 and 1005 failures (count_wraps and level_from_sync), and signoff/havel_core.toml reported layout_drain_via as caught.
 
-Every item that is not met or not built yet is listed in signoff/pending, which CI prints.
+Every item that is not met or not built yet is listed in signoff/pending, which CI prints. One of them is judged by no row: in the 40 mismatch samples of the spike at tt the up code is not a thermometer code for up to 306 ns, and for more than 20 ns in 18 of them (the run of section 2), because a set up channel holds no lower bit as a dn channel does, and code_bubble_spike judges the nominal run only.
 
 ## 3 Cells
 
@@ -144,13 +144,13 @@ The table gives the leaf cells, one hand-written SPICE subcircuit each in cells/
 | havel_input_inv | vdd vss rc rcb | one inverter, 0.81 V threshold (tt) | yes |
 | havel_latch | vdd vss rc rcb q vbp | Mn1 (two units), Mn2, Mp1, Mp2, feedback pfet, MPB with R_B 17 Mohm, C_a 32 fF; vbp is exported to the converter | yes |
 | havel_buffer | vdd vss q flag | two inverters, also the output buffer of each code bit | yes |
-| havel_up_bias | vdd vss vbp vref sg | detector replica in weak inversion that sets vref (0.32 V at tt), and the supply-good node sg | no, schematic |
-| havel_up_divider | vdd vss vref u0 u1 u2 | three MIM attenuators (alpha 0.88, 0.62, 0.43), each node on vref through 0.65 Mohm | no, schematic |
-| havel_up_channel | vdd vss vbp sg u q | 2/0.18 um detector with a cascode on sg, latch with a 46 kohm contest resistor, Mp1 from vbp | no, schematic |
-| havel_dn_att0 | vdd vss d0 | MIM attenuator (alpha 0.78), d0 on vss through 0.93 Mohm | no, schematic |
-| havel_dn_att1, _att2 | vdd vss vg d g | two MIM attenuators each: d (alpha 0.58 and 0.87) on vss and g (alpha 0.21 and 0.65) on vg, through 0.50 and 0.30 Mohm | no, schematic |
-| havel_dn_bias | vdd vss vbp vg | rest level of the dn detectors' gates from a 96-fold replica fed with 2.5 nA through a vdd-gated nfet | no, schematic |
-| havel_dn_latch | vdd vss vbp g d q qn1 qn2 | 8/0.15 um nfet in an isolated p-well whose body is d, C_a 8 fF from node a to vdd, latch with a kick capacitor, two copies of Mp2 that hold the bits below | no, schematic |
+| havel_up_bias | vdd vss vbp vref sg | detector replica in weak inversion that sets vref (0.33 V at tt), and the supply-good node sg | yes |
+| havel_up_divider | vdd vss vref u0 u1 u2 | three attenuators of 2 um MIM units (alpha 0.88, 0.63, 0.44), each node on vref through 0.65 Mohm | yes |
+| havel_up_channel | vdd vss vbp sg u q | 2/0.18 um detector with a cascode on sg, latch with a 46 kohm contest resistor, Mp1 from vbp | yes |
+| havel_dn_att0 | vdd vss d0 | attenuator of 2 um MIM units (alpha 0.87), d0 on vss through 0.93 Mohm | yes |
+| havel_dn_att1, _att2 | vdd vss vg d g | two attenuators of 2 um MIM units each: d (alpha 0.64 and 0.86) on vss and g (alpha 0.20 and 0.64) on vg, through 0.50 and 0.30 Mohm | yes |
+| havel_dn_bias | vdd vss vbp vg | rest level of the dn detectors' gates from a 96-fold replica fed with 2.5 nA through a vdd-gated nfet | yes |
+| havel_dn_latch | vdd vss vbp g d q qn1 qn2 | 8/0.15 um nfet in an isolated p-well whose body is d, C_a 8 fF from node a to vdd, Mp1 of three units, latch with a kick capacitor, two copies of Mp2 that hold the bits below | yes |
 | havel_capture | clk rst_n flag clear up[2:0] dn[2:0] sticky count[7:0] level_up[2:0] level_dn[2:0] | SystemVerilog, rtl/havel_capture.sv | logic |
 
 Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice sweeps (build/gmid/summary.txt); the reason for each size is given beside the device.
@@ -159,16 +159,18 @@ Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice s
 
 The converter grades the peak excursion of V(vdd) - V(vss) from its nominal value at the pins, which is what the digital domain sees. Each bit's threshold must lie in its window at every corner, for the spike shape (0.5 ns edges, 2 ns at half height) and for the EFT shape (5 ns rise, 50 ns decay) alike. Because the windows do not overlap, each code is monotonic in the excursion. Overshoot is graded below about 1.3 V, where the clamp starts to hold the pins.
 
-The table gives the windows and the thresholds that the levels bench found in the run of section 2 (schematic converter, extracted core), as the excursion at the pins, for the spike shape and then the EFT shape.
+The table gives the windows and the thresholds that the levels bench found in the run of section 2 (extracted core and converter, schematic clamp), as the excursion at the pins, for the spike shape and then the EFT shape.
 
 | Bit | Window | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|
-| up0 | 0.45 to 0.65 V overshoot | 0.568, 0.537 | 0.558, 0.530 | 0.562, 0.536 | 0.548, 0.522 | 0.581, 0.552 |
-| up1 | 0.70 to 0.85 V overshoot | 0.791, 0.769 | 0.782, 0.750 | 0.782, 0.769 | 0.766, 0.747 | 0.815, 0.790 |
-| up2 | 1.00 to 1.25 V overshoot | 1.153, 1.127 | 1.139, 1.097 | 1.164, 1.136 | 1.112, 1.090 | 1.184, 1.157 |
-| dn0 | 0.45 to 0.75 V dip | 0.654, 0.646 | 0.663, 0.578 | 0.637, 0.676 | 0.645, 0.611 | 0.654, 0.655 |
-| dn1 | 0.90 to 1.30 V dip | 1.202, 1.013 | 1.242, 0.969 | 1.155, 1.123 | 1.191, 0.955 | 1.210, 1.081 |
-| dn2 | 1.50 to 2.10 V dip | 1.908, 1.633 | 1.964, 1.698 | 1.780, 1.593 | 1.856, 1.628 | 1.932, 1.638 |
+| up0 | 0.45 to 0.65 V overshoot | 0.578, 0.538 | 0.561, 0.517 | 0.586, 0.544 | 0.572, 0.531 | 0.584, 0.545 |
+| up1 | 0.70 to 0.85 V overshoot | 0.804, 0.763 | 0.785, 0.729 | 0.801, 0.777 | 0.794, 0.754 | 0.813, 0.773 |
+| up2 | 1.00 to 1.25 V overshoot | 1.160, 1.112 | 1.140, 1.066 | 1.167, 1.130 | 1.141, 1.094 | 1.170, 1.122 |
+| dn0 | 0.45 to 0.75 V dip | 0.651, 0.643 | 0.659, 0.567 | 0.655, 0.686 | 0.652, 0.622 | 0.661, 0.654 |
+| dn1 | 0.90 to 1.30 V dip | 1.221, 1.039 | 1.241, 0.974 | 1.194, 1.163 | 1.218, 0.987 | 1.223, 1.095 |
+| dn2 | 1.50 to 2.10 V dip | 1.993, 1.731 | 2.034, 1.785 | 1.875, 1.670 | 1.923, 1.731 | 2.019, 1.714 |
+
+The drawn converter moved the thresholds by up to 0.10 V from those of the converter as schematic (the run of e5104ab), dn2's spike thresholds most. The unit counts were re-trimmed on the extraction, and every threshold keeps at least 0.029 V to its window's edge (up1's EFT threshold at ss_cold); doc/notes/attenuator_counts.rst gives the steps.
 
 The next table gives the codes that the stresses of the specification produced in the same run. The excursions are read at the pins at tt with the converter fitted. Its capacitance on the pins lowers the 1 V spike's overshoot to 0.92 V, from 0.96 V with the detector alone (design review, case 20).
 
@@ -179,8 +181,8 @@ The next table gives the codes that the stresses of the specification produced i
 | 150 mV step and its return | 0.15 V | 0 | 0 |
 | +5 V exponential pulse | 1.61 V overshoot, clamped | 3 at every corner | 0 |
 | -6 V exponential pulse | 3.22 V dip, reversed supply | 0 | 3 at every corner |
-| positive damped sinusoid | 1.23 V overshoot, 0.96 V dip | 3 | 2, and 1 at ff_hot |
-| negative damped sinusoid | 0.93 V overshoot, 1.57 V dip | 0, and 1 at ff_hot | 2 |
+| positive damped sinusoid | 1.23 V overshoot, 0.96 V dip | 3 | 2, and 1 at ff_hot and fs |
+| negative damped sinusoid | 0.93 V overshoot, 1.57 V dip | 0, and 2 at ff_hot | 2 |
 | three spikes 10 us apart | 0.92 V overshoot each | 2, with three rises of up1 | 0 |
 | dip of the spike's shape (dip bench) | 1.40 V dip | 0 | 2 at every corner and in 40 mismatch samples at tt |
 | recovery bench: spike and dip each 10 us after a -6 V pulse | 0.92 V overshoot, 1.40 V dip | 2 for the spike | 2 for the dip, 3 for each pulse |
@@ -191,35 +193,35 @@ The sinusoids are graded on both of their half-waves. Each corner runs on its ow
 
 The three up nodes u0 to u2 rest on vref through 0.65 Mohm each, and move by alpha times the overshoot. vref is the gate level of a wide replica of the detector in deep weak inversion (0.22 nA/um), so each detector trips a fixed gap of 0.42 to 0.44 V above vref over the corners, free of the nfet's threshold spread (doc/notes/up_threshold_tracking.rst). The alphas (0.88, 0.62 and 0.43) are that gap over each window's centre, trimmed on the levels bench. The time constant of about 130 ns takes about 3 % more off the EFT's peak than off the spike's, which offsets the latch's need for more drive in the 2 ns spike. No up node carries a junction.
 
-The detector sinks the contest current of a 46 kohm resistor that holds node a at vdd. When node a falls by about Mp2's threshold, Mp2 turns the switch off, and node a falls to vss. Mp1 (two 1/2 units of MPB in series, 6.2 nA at tt, mirrored from the main bias leg's vbp) then charges node a, and the bit clears after 1.0 to 1.9 us. Node a has no timing capacitor of its own. 93 % of its capacitance returns to vdd, so node a rides the supply through a collapse, and only its own detector can set the channel (design review, case 18). q carries a 40 fF filter capacitor, which keeps a node a dip just under the threshold from reaching the buffer.
+The detector sinks the contest current of a 46 kohm resistor that holds node a at vdd. When node a falls by about Mp2's threshold, Mp2 turns the switch off, and node a falls to vss. Mp1 (two 1/2 units of MPB in series, 6.2 nA at tt, mirrored from the main bias leg's vbp) then charges node a, and the bit clears after 1.73 to 1.76 us (up_channel block bench at tt, ss_cold and ff_hot, extracted). The drawn channel's node a carries 2.6 fF of wiring, which the schematic's 1.0 to 1.1 us did not (doc/notes/up_channel_node_a_wiring.rst). Node a has no timing capacitor of its own. 93 % of its capacitance returns to vdd, so node a rides the supply through a collapse, and only its own detector can set the channel (design review, case 18). q carries a 40 fF filter capacitor, which keeps a node a dip just under the threshold from reaching the buffer.
 
-Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns. vref's feed reaches it through a diode-connected nfet, so that a supply reversal cannot drain vref through the feed's drain junction. After the -6 V pulse vref is back within 10 mV of its rest level in 0.39 to 0.55 us and sg in 2.8 to 6.7 us, and a 1 V spike 10 us after the pulse reads up = 2 at every corner (scratch recovery deck, schematic converter, extracted core, 2026-12-24, in the note on the up bias nodes after a supply reversal). The recovery bench of the run of section 2 reads the same code at every corner (section 4.3).
+Each detector's cascode is gated by the supply-good node sg, which the up bias pulls to vdd through a 1/2 unit of MPB. A collapse drags sg down with vdd, and after a fast power-up vbp stays at vdd for several us, so sg stays low and the up channels are blind. This covers the overshoot of the up nodes when the supply returns. vref's feed reaches it through a diode-connected nfet, so that a supply reversal cannot drain vref through the feed's drain junction. After a copy of the -6 V pulse's supply, vref is back within 10 mV of its rest level in 0.41 to 0.53 us and sg in 3.3 to 7.1 us (up_bias block bench at tt, ss_cold and ff_hot, extracted, the run of section 2). The recovery bench of the same run reads up = 2 for a 1 V spike 10 us after the pulse at every corner (section 4.3).
 
 ### 4.2 Dn channels
 
-Each dn detector is an 8/0.15 um nfet in an isolated p-well (deep n-well on vdd) whose body and source are its dn node d0, d1 or d2, so no dn node carries a junction to the substrate (design review, case 19). The d nodes rest on vss through their R, and a dip pulls each below vss by alpha times the dip: about 0.78, 0.58 and 0.87 in a 2 ns dip at tt (recovery bench). Every alpha is 0.5 or more, so the p-well junction stays reversed in the -6 V pulse (design review, case 30). The detector conducts when its gate rises above its d node by its threshold.
+Each dn detector is an 8/0.15 um nfet in an isolated p-well (deep n-well on vdd) whose body and source are its dn node d0, d1 or d2, so no dn node carries a junction to the substrate (design review, case 19). The d nodes rest on vss through their R, and a dip pulls each below vss by alpha times the dip: 0.87, 0.64 and 0.86 for a 0.2 V step of the supply with a 0.5 ns edge at tt (attenuator block benches, extracted, with the fixture's junctions, the run of section 2). Every alpha is 0.5 or more, so the p-well junction stays reversed in the -6 V pulse (design review, case 30). The detector conducts when its gate rises above its d node by its threshold.
 
-The gates rest on vg_dn, the gate level of a 96-fold replica of the detector at its length, fed with 2.5 nA from the main bias leg: 0.200 V at tt and 0.250 V at ss_cold, about 0.43 V under the nfet's threshold. dn0's gate is on vg_dn itself. dn1's and dn2's gates are on g1 and g2, nodes of attenuators of their own (alpha about 0.21 and 0.65) that rest on vg_dn through the same R as their d node, so each of these detectors sees the difference of two nodes, and each threshold is the replica's gap over a difference of alphas (0.38 for dn1, 0.22 for dn2). The nfet's threshold spread then moves vg_dn with it and leaves the thresholds (design review, case 27). The replica's feed reaches vg_dn through an nfet gated by vdd, which is off while the supply is reversed, so the feed's drain junction cannot drain vg_dn (case 33). In the -6 V pulse vg_dn falls to -0.099 V at tt and is back within 10 mV in 0.45 us.
+The gates rest on vg_dn, the gate level of a 96-fold replica of the detector at its length, fed with 2.5 nA from the main bias leg: 0.200 V at tt, 0.250 V at ss_cold and 0.138 V at ff_hot, about 0.43 V under the nfet's threshold (dn_bias block bench, extracted). dn0's gate is on vg_dn itself. dn1's and dn2's gates are on g1 and g2, nodes of attenuators of their own (alpha 0.20 and 0.64) that rest on vg_dn through the same R as their d node, so each of these detectors sees the difference of two nodes, and each threshold is the replica's gap over a difference of alphas (0.44 for dn1, 0.22 for dn2, held by the rows dn_att1_split and dn_att2_split). The nfet's threshold spread then moves vg_dn with it and leaves the thresholds (design review, case 27). The replica's feed reaches vg_dn through an nfet gated by vdd, which is off while the supply is reversed, so the feed's drain junction cannot drain vg_dn (case 33). After a copy of the -6 V pulse's supply vg_dn is back within 10 mV in 0.40 to 0.51 us (dn_bias block bench at tt, ss_cold and ff_hot).
 
-Node a carries C_a, 8 fF of MIM to vdd, so it rides the supply and only the detector can set the channel (case 26). When the detector pulls node a down, q rises and the inverted q pulls node a further down through a kick capacitor, so a tripped channel stays set for its latch time. Mp1 (one 1/2 unit of MPB, 10.5 nA at tt) then charges node a. Each channel also carries a copy of its Mp2 onto q of every lower channel, so a lower bit clears with the higher ones or after them, and the dn code stays a thermometer code as it clears (case 29). In the -6 V pulse the detectors pull each node a down while the supply is reversed, and C_a carries that deficit back up with vdd, so the pulse reads dn = 3.
+Node a carries C_a, 8 fF of MIM to vdd, so it rides the supply and only the detector can set the channel (case 26). When the detector pulls node a down, q rises and the inverted q pulls node a further down through a kick capacitor, so a tripped channel stays set for its latch time. Mp1 (three 1/2 units of MPB in parallel, about 31 nA at tt) then charges node a, and the bit clears after its latch time (section 5's block rows). Node a carries about 6.5 fF of wiring beside C_a and the kick capacitor in the extracted cell, and one unit left 4.5 to 6 us (doc/notes/dn_latch_layout.rst). Each channel also carries a copy of its Mp2 onto q of every lower channel, so a lower bit clears with the higher ones or after them, and the dn code stays a thermometer code as it clears (case 29). In the -6 V pulse the detectors pull each node a down while the supply is reversed, and C_a carries that deficit back up with vdd, so the pulse reads dn = 3.
 
-The p-well to deep n-well junction of each detector is an element of the benches' fixture on the top level's nets xdut.d0 to xdut.d2, outside every cell, so that LVS and a later extraction of the macro keep it (case 32). It is an estimate until the drawn wells replace it: a 6 um square p-well, about 23 fF at zero bias, entered as the drain junction of an off pfet because the kit's diode model stalls ngspice's transient (doc/notes/dn_pwell_diode.rst). The well_reverse rows read its bias as V(vdd) - V(node).
+The p-well to deep n-well junction of each detector is an element of the benches' fixture on the top level's nets xdut.d0 to xdut.d2, outside every cell, so that LVS and a later extraction of the macro keep it (case 32). Magic extracts only 1.55 fF of it, as a linear capacitor in the dn latch's netlist, and the fixture carries the other 11.0 fF at zero bias, sized from the drawn well as section 5 describes. It is entered as the drain junction of an off pfet because the kit's diode model stalls ngspice's transient (doc/notes/dn_pwell_diode.rst). The well_reverse rows read its bias as V(vdd) - V(node).
 
 doc/notes/dn_false_codes.rst records the dn rows that were missed before this repair, the changes tried first, and what each change of the repair did.
 
 ### 4.3 Dip and recovery
 
-The dip bench (benches/dip.sp) pulls VDD down by a dip of the spike's shape from a source of -1.44 V, which gives 1.40 V at the pins, between dn1's and dn2's windows; a row bounds that excursion to 1.33 to 1.47 V so that the stimulus stays in the gap. It reads dn = 2 and up = 0 at every corner and in 40 mismatch samples at tt, with 1.398 V at the pins at every corner (the run of section 2, schematic converter, extracted core). The dip raises no flag, because the flag's collapse threshold is near 2 V (design review, case 35); the capture's event reaches firmware instead (section 6).
+The dip bench (benches/dip.sp) pulls VDD down by a dip of the spike's shape from a source of -1.44 V, which gives 1.40 V at the pins, between dn1's and dn2's windows; a row bounds that excursion to 1.33 to 1.47 V so that the stimulus stays in the gap. It reads dn = 2 and up = 0 at every corner and in 40 mismatch samples at tt, with 1.391 to 1.392 V at the pins (the run of section 2, extracted core and converter). The dip raises no flag, because the flag's collapse threshold is near 2 V (design review, case 35); the capture's event reaches firmware instead (section 6).
 
-The recovery bench (benches/recovery.sp) runs the -6 V pulse at 1 us, the 1 V spike at 11 us, the -6 V pulse again at 21 us and the dip at 31 us, so that the spike and the dip come one burst period after a supply reversal. It reads the flags, up code and dn code in each event's window, and bias_back_us, the longest time from an event's start until any of twelve nodes (vbp, vref_up, sg_up, vg_dn, u0 to u2, d0 to d2, g1, g2) is back within 10 mV of its level before the first event; a node still out of that band at the next event gives no figure. Its rows ask a flag for each pulse and for the spike, up = 2 for the spike, dn = 2 for the dip and bias_back_us of at most 10 us, at every corner (cases 33 and 36). In the run of section 2 each row was met at every corner, and bias_back_us read 2.84 (ff_hot) to 6.66 us (ss_cold), set by the up channels' sg, which the up bias keeps low while the up nodes settle (section 4.1).
+The recovery bench (benches/recovery.sp) runs the -6 V pulse at 1 us, the 1 V spike at 11 us, the -6 V pulse again at 21 us and the dip at 31 us, so that the spike and the dip come one burst period after a supply reversal. It reads the flags, up code and dn code in each event's window, and bias_back_us, the longest time from an event's start until any of twelve nodes (vbp, vref_up, sg_up, vg_dn, u0 to u2, d0 to d2, g1, g2) is back within 10 mV of its level before the first event; a node still out of that band at the next event gives no figure. Its rows ask a flag for each pulse and for the spike, up = 2 for the spike, dn = 2 for the dip and bias_back_us of at most 10 us, at every corner (cases 33 and 36). In the run of section 2 each row was met at every corner, and bias_back_us read 3.13 (ff_hot) to 7.17 us (ss_cold). The up_bias block bench of the same run puts sg's return at 7.09 us at ss_cold, so the up channels' sg, which the up bias keeps low while the up nodes settle, sets it (section 4.1).
 
 ### 4.4 Benches
 
-The command bench levels (havel/levels.py) finds each bit's threshold at each corner, once with the spike shape and once with the EFT shape, through the 50 ohm fixture. It runs one ngspice deck a corner, in which every bit is searched by eight steps of bisection over the source amplitude within a bracket shared by the bits of one code, and prints the excursion at the pins at each threshold (up0_spike_v to dn2_eft_v) and the source amplitude (up0_spike_source_v and so on). It took 134 to 160 s a corner in the run of section 2, read from the times of its run folder's files. Every other bench prints up_code and dn_code, the highest thermometer value reached after the stress starts (from t = 0 in the idle bench), code_bubble_ns, the longest time that a code is not a thermometer code, and code_clear_us, the time from the stress start until every bit is low again. The power-up bench prints its codes for each ramp, and the train bench counts the rises of up1. The four large stresses also print gate_min_v and gate_max_v over rc and every converter node, and well_reverse_v. The dip and recovery benches are described in section 4.3.
+The command bench levels (havel/levels.py) finds each bit's threshold at each corner, once with the spike shape and once with the EFT shape, through the 50 ohm fixture. It runs one ngspice deck a corner, in which every bit is searched by eight steps of bisection over the source amplitude within a bracket shared by the bits of one code, and prints the excursion at the pins at each threshold (up0_spike_v to dn2_eft_v) and the source amplitude (up0_spike_source_v and so on). It took 114 to 139 s a corner in the run of section 2, read from the times of its run folder's files. Every other bench prints up_code and dn_code, the highest thermometer value reached after the stress starts (from t = 0 in the idle bench), code_bubble_ns, the longest time that a code is not a thermometer code, and code_clear_us, the time from the stress start until every bit is low again. The power-up bench prints its codes for each ramp, and the train bench counts the rises of up1. The four large stresses also print gate_min_v and gate_max_v over rc and every converter node, and well_reverse_v. The dip and recovery benches are described in section 4.3.
 
 ## 5 Layout
 
-layout/havel_layout.py draws the five core blocks with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array and the level converter are not drawn yet. The latch carries vbp as a pin for the converter. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the run of section 2. The table gives the area of each block from the same run.
+layout/havel_layout.py draws the detector's five core blocks and the converter's eight with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array is not drawn yet, and neither is the top level, so the wiring between blocks is still the estimate in cells/havel.spice. The latch carries vbp as a pin for the converter. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the run of section 2. The table gives the area of each block from the same run. The converter's total counts each block as often as the top level places it (three up channels, three dn latches and six code buffers) and leaves out the wiring between blocks.
 
 | Block | Area (um2) |
 |---|---|
@@ -228,19 +230,41 @@ layout/havel_layout.py draws the five core blocks with gdstk, each as its own to
 | havel_input_inv | 51 |
 | havel_latch | 17,416 |
 | havel_buffer | 26 |
-| Total, against the budget of 60,000 | 20,111 |
+| Core total, against the budget of 60,000 | 20,111 |
+| havel_up_bias | 478 |
+| havel_up_divider | 4,214 |
+| havel_up_channel (three placed) | 333 |
+| havel_dn_att0 | 1,922 |
+| havel_dn_att1 | 2,752 |
+| havel_dn_att2 | 2,396 |
+| havel_dn_bias | 526 |
+| havel_dn_latch (three placed) | 304 |
+| Converter total with six code buffers, against the budget of 20,000 | 14,353 |
 
-R_B takes most of the area. It is 18 mm of 0.35 um res_high_po, drawn as 120 straight segments of 150 um in series over an n-well tied to vdd, and fills about 15,700 um2 of the latch. C_T (32 um square) and the driver's 1 pF gate capacitor (22 um square) take most of the rest. In the latch the five MPB units and the two Mp1 units sit in one row in the order D B B A B A B B D (A for Mp1, B for MPB, D a dummy on vdd), so that both share a centroid at the row's centre. Every MOS lies within about 5 um of a substrate or well tap, and the tall ones (the input inverter's 12 um pfet and the 10 um square C_vbp) have a tap column beside them.
+R_B takes most of the core's area. It is 18 mm of 0.35 um res_high_po, drawn as 120 straight segments of 150 um in series over an n-well tied to vdd, and fills about 15,700 um2 of the latch. C_T (32 um square) and the driver's 1 pF gate capacitor (22 um square) take most of the rest. In the latch the five MPB units and the two Mp1 units sit in one row in the order D B B A B A B B D (A for Mp1, B for MPB, D a dummy on vdd), so that both share a centroid at the row's centre. Every MOS lies within about 5 um of a substrate or well tap, and the tall ones (the input inverter's 12 um pfet and the 10 um square C_vbp) have a tap column beside them.
 
-The pictures below show the five blocks, each at its own scale. layout/plot_layout.py draws them from the GDS (`make pictures`).
+In the converter the attenuators take most of the area, more than half of it in their resistor banks of straight res_high_po segments over field oxide, whose body is vss so that no CR node carries a junction. Every attenuator capacitor is a count of one unit, a 2 um square MIM with its top plate on the node, on a met3 bottom plate shared by the units of one rail, so each alpha follows the counts and not the edge, which moves a unit's capacitance by -19 to +22 % over the cap corners. The counts are in section 4 and beside each capacitor in its cell. The two replicas are drawn as fingers of their detector's own width and in its orientation: vref's as eight 2/0.25 um fingers (its length is 0.25 um against the up detector's 0.18 um on purpose, as havel_up_bias says) and vg_dn's as 24 fingers of 32/0.15 um, four times the dn detector's width each. Fingers of the detector's own 8 um made 96 devices, which took about a third of each bench's simulation time (spike deck at tt). The up channel and the dn latch are each one cell with its rails across the whole width, made to be placed three times side by side in one orientation. Each dn detector sits in a p-well of 1.41 by 9.15 um, the hole of an n-well ring on vdd over a deep n-well, tapped to its d node, which is also the detector's source.
 
+Magic extracts that p-well as the detector's body node and carries only a linear 120 aF/um2 from the p-well to the deep n-well (1.55 fF), with no junction device (doc/notes/dn_pwell_extraction.rst, design review, case 32). The benches' fixture carries the rest of the junction on each d net, as section 4.2 describes. layout/pwell_figures.py reads the drawn p-well (12.90 um2 and 21.12 um of edge), takes the kit's pw2dn junction at tt for that area and edge (12.55 fF at zero bias), subtracts what Magic already extracts, and sizes the fixture's pfet drain for the remaining 11.0 fF. The figures are an estimate at zero bias, at tt.
+
+The first picture shows every drawn block at one scale, the core's five and the three up channels and three dn latches in the top row and the rest of the converter below. It is no placement of the macro. The pictures after it show each block at its own scale. layout/plot_layout.py draws them from the GDS (`make pictures`).
+
+![havel_blocks](doc/img/havel_blocks.png)
 ![havel_latch](doc/img/havel_latch.png)
 ![havel_timer](doc/img/havel_timer.png)
 ![havel_clamp_driver](doc/img/havel_clamp_driver.png)
 ![havel_input_inv](doc/img/havel_input_inv.png)
 ![havel_buffer](doc/img/havel_buffer.png)
+![havel_up_bias](doc/img/havel_up_bias.png)
+![havel_up_divider](doc/img/havel_up_divider.png)
+![havel_up_channel](doc/img/havel_up_channel.png)
+![havel_dn_att0](doc/img/havel_dn_att0.png)
+![havel_dn_att1](doc/img/havel_dn_att1.png)
+![havel_dn_att2](doc/img/havel_dn_att2.png)
+![havel_dn_bias](doc/img/havel_dn_bias.png)
+![havel_dn_latch](doc/img/havel_dn_latch.png)
 
-signoff/havel_core.toml checks the drawn blocks on their own. Each block has one row of the project's, from a deck in benches/blocks/ that drives it through a source resistance and loads it with its next stage. The table gives their figures from the run of section 2 on the extracted blocks, at tt, ss_cold and ff_hot.
+signoff/havel_core.toml checks the drawn blocks on their own. Each block has one row of the project's, from a deck in benches/blocks/ that drives it through a source resistance and loads it with its next stage. The attenuator benches load each attenuator with the whole top level and the fixture, so that the detectors, the wiring estimates and the p-well junctions are on its nodes, and the bias benches drive the supply with a copy of the pins' supply in the -6 V pulse. Each converter row's bounds come from what the top level needs of the block (the threshold windows, the burst period, the code bit's span), as the comment above each row says. The table gives their figures from the run of section 2 on the extracted blocks, at tt, ss_cold and ff_hot.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -249,6 +273,14 @@ signoff/havel_core.toml checks the drawn blocks on their own. Each block has one
 | inverter_margin, inverter threshold above the latch's set level | at least 0.1 V | 0.240 V | 0.105 V | 0.459 V |
 | latch_time, q high after the rc pulse of a 1 V spike | 0.3 to 3 us | 2.21 us | 2.48 us | 1.87 us |
 | buffer_delay, q to flag on the set edge | at most 1 ns | 0.18 ns | 0.26 ns | 0.13 ns |
+| up_bias_back, vref and sg back within 10 mV after the -6 V pulse's supply | at most 10 us | 4.80 us | 7.09 us | 3.32 us |
+| up_divider_alpha, alpha of u1 | 0.60 to 0.66 | 0.628 | 0.636 | 0.618 |
+| up_latch_time, up channel's q high after a 2 ns, 1 V pulse on u | 0.3 to 3 us | 1.76 us | 1.76 us | 1.73 us |
+| dn_att0_alpha, alpha of d0 | at least 0.76 | 0.870 | 0.875 | 0.864 |
+| dn_att1_split, alpha of d1 less alpha of g1 | 0.409 to 0.456 | 0.441 | 0.444 | 0.437 |
+| dn_att2_split, alpha of d2 less alpha of g2 | 0.209 to 0.236 | 0.221 | 0.223 | 0.219 |
+| dn_bias_back, vg back within 10 mV after the -6 V pulse's supply | at most 10 us | 0.46 us | 0.51 us | 0.40 us |
+| dn_latch_time, dn channel's q high after a 2 ns pulse of d 1 V below its gate | 0.3 to 3 us | 1.63 us | 2.15 us | 1.24 us |
 
 ## 6 Capture logic
 
@@ -369,12 +401,12 @@ The converter is not modelled yet. The model bench wraps the model in a subcircu
 | Trip level and width | DC sweep of node a with q free into the output buffer, where the flag crosses half supply, and the slope of q there |
 | I_fb and its turn-on | DC sweep of q with node a at the trip level |
 
-The table below gives the main fitted values at each corner from the model bench of the run of section 2 (extracted core, schematic clamp and converter). C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
+The table below gives the main fitted values at each corner from the model bench of the run of section 2 (extracted core and converter, schematic clamp). C_a is node a's whole capacitance, of which the model puts the coupling on vdd and rc.
 
 | Parameter | tt | ss_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|
 | tau (us) | 1.04 | 1.26 | 0.84 | 1.04 | 1.04 |
-| rc coupling | 0.978 | 0.980 | 0.975 | 0.978 | 0.978 |
+| rc coupling | 0.978 | 0.982 | 0.977 | 0.978 | 0.978 |
 | Mn1 threshold (V) | 0.579 | 0.619 | 0.528 | 0.548 | 0.610 |
 | Mn1 strength (mA/V2) | 1.45 | 1.55 | 1.27 | 1.44 | 1.45 |
 | I_P1 (nA) | 21.1 | 14.7 | 29.7 | 20.1 | 22.1 |
@@ -387,19 +419,21 @@ The next table compares the latch time after the 1 V spike and gives the burst c
 
 | Corner | Transistors (us) | Model (us) | latch_err_pct | burst_count, model |
 |---|---|---|---|---|
-| tt | 2.364 | 2.363 | 0.08 | 75 |
-| ss_cold | 2.670 | 2.814 | 5.41 | 75 |
-| ff_hot | 1.969 | 1.865 | 5.28 | 75 |
-| sf | 2.241 | 2.260 | 0.86 | 75 |
-| fs | 2.383 | 2.459 | 3.21 | 75 |
+| tt | 2.344 | 2.362 | 0.80 | 75 |
+| ss_cold | 2.561 | 2.815 | 9.93 | 75 |
+| ff_hot | 1.948 | 1.865 | 4.25 | 75 |
+| sf | 2.221 | 2.260 | 1.75 | 75 |
+| fs | 2.237 | 2.460 | 9.98 | 75 |
+
+With the converter drawn the transistors' latch time fell at every corner (2.670 to 2.561 us at ss_cold and 2.383 to 2.237 us at fs, against the run of e5104ab with the converter as schematic), while the model's fitted blocks, which hold no converter, gave the same model latch time. The error at ss_cold and fs rose from 5.4 and 3.2 % to 9.9 and 10.0 %, within the row's 25 %. The cause was not traced.
 
 Over the 75-pulse burst the capture block counts every flag of the model at every corner. The sticky bit rises 1.05 us into the run, on the first flag after the synchroniser, and still reads 1 at the end of the burst, since no clear is written. These burst figures come from the model only. A 750 us burst on the transistors was not run.
 
-The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 13 to 22 % short (1.87 us against 2.30 us at tt, the run of section 2). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written before the converter was fitted, 2026-12-24). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
+The bench also prints the latch time after the -6 V exponential pulse of the expo_neg bench. The model comes up set there as the transistors do, but its latch time is 12 to 22 % short (1.87 us against 2.29 us at tt, the run of section 2). Node a starts its charge higher in the model (near 0 V against -0.13 V, 0.2 us after the pulse starts, tt, the bench's two decks rerun with node a written before the converter was fitted, 2026-12-24). The likely causes are that the model's coupling of node a to vdd is taken with Mp2 conducting, and that I_P1 is held constant while the bias leg recovers. No row judges this figure.
 
 ## 8 Operating notes
 
-- The thin gates on rc and on the converter's nodes see V(node) - V(vss). In the -6 V pulse that reaches -3.13 V on rc at tt (-3.04 to -3.20 V over the corners), and stays below the 1.98 V rating for 53 to 54 ns. At tt u0 reaches -2.51 V (about 17 ns below -1.98 V), d0 -2.60 V (32 ns), d2 -2.74 V (26 ns) and d1 -1.98 V, and the other converter nodes, g1 and g2 among them, stay within -1.98 V. These figures were read from the expo_neg bench's waveforms of the run of section 2 (time below -1.98 V summed over the solver's steps), and the gate_low rows bound the stress at -3.6 V. Against ground rc swings to -4.43 V. A diode on rc would avoid the stress but discharge C_T and fire the clamp after the pulse (design review, case 5). The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24, the expo_neg deck run alone with rc and the gate written, before the converter was fitted).
+- The thin gates on rc and on the converter's nodes see V(node) - V(vss). In the -6 V pulse that reaches -3.13 V on rc at tt (-3.04 to -3.20 V over the corners, the least of rc and the converter nodes), and stays below the 1.98 V rating for 53 to 54 ns. At tt u0 reaches -2.52 V (about 16 ns below -1.98 V), d0 -2.68 V (33 ns), d2 -2.67 V (24 ns) and d1 -1.98 V (0.2 ns), and the other converter nodes, g1 and g2 among them, stay within -1.98 V. These figures were read from the expo_neg bench's waveforms of the run of section 2 (time below -1.98 V summed over the solver's steps), and the gate_low rows bound the stress at -3.6 V. Against ground rc swings to -4.43 V. A diode on rc would avoid the stress but discharge C_T and fire the clamp after the pulse (design review, case 5). The coupling capacitor takes the clamp gate to -2.2 V in the same pulse (tt, schematic, 2026-12-24, the expo_neg deck run alone with rc and the gate written, before the converter was fitted).
 - The clamp gate is coupled to vdd by about 1 pF, so a fast supply edge turns the array on for its duration. The pin peaks at 3.2 to 3.6 V in the +5 V pulse with a 1 ns rise, where the driver alone let it reach 4.2 to 4.4 V (doc/notes/clamp_driver_ringing.rst).
 - The clamp driver's first stage trips at 0.76 V on a 1.8 V supply and at 1.01 V on 2.8 V (tt, schematic). A 1 V spike lifts rc to about 0.98 V (tt), so the clamp stays off for it and conducts for the +5 V pulse.
 - A fast power-up leaves the main latch set, because C_vbp holds vbp at vdd and only R_B pulls it down until MPB conducts. On a 1 us ramp the flag clears 7.3 to 15.0 us after the source reaches 1.62 V, and V(vdd) - V(vbp) settles within 10 mV of its final value 6.9 to 15.1 us after that point (ff_hot to ss_cold, run of section 2). Until then sg stays low and the up channels are blind, as they are for a few us after the -6 V pulse. The dn latches come up set on the 1 and 10 us ramps, and every code bit is low within 9.3 us of the source reaching 1.62 V. On the 100 us ramp the latch and the converter power up clear.
@@ -418,11 +452,11 @@ Three commands do all the set-up and work. Each installs the pinned Python packa
 | `make check` | what CI runs (`bash .ci/run`): pytest on the measurement, model and gm/ID code, then the sign-off, then prints signoff/pending |
 | `make crossings` | outside CI: runs the spike, step, powerup, leakage and idle benches at each crossing corner of crossings/havel_crossings.toml (about 5 minutes) and writes doc/crossings.rst |
 
-`make logic` runs the capture testbench and reset test, and `make flow` takes the capture block through the OpenROAD flow (about 75 s). Two more targets serve the layout. `make layout` draws the core blocks into build/gds/, and `make pictures` then writes a PNG of each into doc/img/ with KLayout's Python module (the interpreter named by PYTHON_EXE). The PNGs are committed, and only that script writes them.
+`make logic` runs the capture testbench and reset test, and `make flow` takes the capture block through the OpenROAD flow (about 75 s). Two more targets serve the layout. `make layout` draws the thirteen drawn blocks into build/gds/, and `make pictures` then writes a PNG of each, and one of all of them side by side, into doc/img/ with KLayout's Python module (the interpreter named by PYTHON_EXE). The PNGs are committed, and only that script writes them.
 
 `make datasheet`, after `make`, draws the datasheet's plots into doc/img/ and writes its characteristics table and model table in doc/datasheet.md again, from the signoff runs in build/signoff/ (or those of another folder, `make datasheet RUN=folder`).
 
-While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner. The threshold search takes about three minutes a corner (`signoff sim signoff/havel.toml levels --corner tt --samples 0`).
+While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` runs one bench at one corner. The threshold search takes about two minutes a corner (`signoff sim signoff/havel.toml levels --corner tt --samples 0`).
 
 ## 10 Files
 
@@ -444,5 +478,5 @@ While designing, `signoff sim signoff/havel.toml BENCH --corner tt --samples 0` 
 | crossings/ | configuration of the crossing corners, outside signoff/ so that CI leaves it out, and the generator of doc/crossings.rst |
 | tests/ | pytest tests; tests/cases/ holds the generators of known waveforms, tests/faults/ the planted faults |
 | doc/ | datasheet and its plot script, design review, notes on design failures and bench methods, and the crossing table |
-| layout/ | gdstk script of the core blocks and the script that draws their pictures |
+| layout/ | gdstk script of the drawn blocks, the script that draws their pictures, and layout/pwell_figures.py, which prints the p-well junction's figures that benches/fixture.inc carries |
 | doc/img/ | layout pictures, generated by layout/plot_layout.py, and the datasheet's plots, generated by doc/datasheet_plots.py |
