@@ -17,8 +17,8 @@
 * m=N would give the whole capacitor one unit's mismatch (200 seeded AC
 * runs at tt: 0.24 % sigma for m=10 against 0.07 % for ten instances).
 
-* d0: 47 units of 2 um to vdd and 5 to vss, alpha 0.872 at tt
-* and 0.866 to 0.877 over ss_cold and ff_hot (dn_att0 bench, extracted)
+* d0: 47 units of 2 um to vdd and 5 to vss, alpha 0.870 at tt
+* and 0.864 to 0.875 over ss_cold and ff_hot (dn_att0 bench, extracted)
 XCU_1   d0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCU_2   d0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCU_3   d0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2

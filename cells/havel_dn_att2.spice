@@ -21,8 +21,8 @@
 * ---------------------------------------------------------------------------
 * d2
 * ---------------------------------------------------------------------------
-* d2: 42 units of 2 um to vdd and 5 to vss, alpha 0.865 at tt
-* and 0.859 to 0.870 over ss_cold and ff_hot (dn_att2 bench, extracted)
+* d2: 42 units of 2 um to vdd and 5 to vss, alpha 0.863 at tt
+* and 0.857 to 0.868 over ss_cold and ff_hot (dn_att2 bench, extracted)
 XCDU_1   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCDU_2   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCDU_3   d2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -83,7 +83,7 @@ XRD   d2  vss  vss  sky130_fd_pr__res_high_po   w=0.35  l=320
 * ---------------------------------------------------------------------------
 * g2: 33 units of 2 um to vdd and 17 to vss, alpha 0.642 at tt
 * and 0.638 to 0.644 over ss_cold and ff_hot (dn_att2 bench, extracted)
-* alpha of d2 less alpha of g2: 0.223 at tt and 0.221 to 0.225 over ss_cold
+* alpha of d2 less alpha of g2: 0.221 at tt and 0.219 to 0.223 over ss_cold
 * and ff_hot (dn_att2 bench, extracted)
 XCGU_1   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XCGU_2   g2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2

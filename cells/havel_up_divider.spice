@@ -27,8 +27,8 @@
 * ---------------------------------------------------------------------------
 * up0
 * ---------------------------------------------------------------------------
-* up0: 20 units of 2 um to vdd and 1 to vss, alpha 0.881 at tt
-* and 0.867 to 0.891 over ss_cold and ff_hot (up_divider bench, extracted)
+* up0: 20 units of 2 um to vdd and 1 to vss, alpha 0.879 at tt
+* and 0.865 to 0.890 over ss_cold and ff_hot (up_divider bench, extracted)
 XC0U_1   u0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC0U_2   u0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC0U_3   u0  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -55,8 +55,8 @@ XR0    u0   vref  vss  sky130_fd_pr__res_high_po   w=0.35  l=700
 * ---------------------------------------------------------------------------
 * up1
 * ---------------------------------------------------------------------------
-* up1: 13 units of 2 um to vdd and 6 to vss, alpha 0.629 at tt
-* and 0.619 to 0.637 over ss_cold and ff_hot (up_divider bench, extracted)
+* up1: 13 units of 2 um to vdd and 6 to vss, alpha 0.628 at tt
+* and 0.618 to 0.636 over ss_cold and ff_hot (up_divider bench, extracted)
 XC1U_1   u1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC1U_2   u1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC1U_3   u1  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
@@ -82,7 +82,7 @@ XR1    u1   vref  vss  sky130_fd_pr__res_high_po   w=0.35  l=700
 * up2
 * ---------------------------------------------------------------------------
 * up2: 9 units of 2 um to vdd and 10 to vss, alpha 0.436 at tt
-* and 0.429 to 0.442 over ss_cold and ff_hot (up_divider bench, extracted)
+* and 0.429 to 0.441 over ss_cold and ff_hot (up_divider bench, extracted)
 XC2U_1  u2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC2U_2  u2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2
 XC2U_3  u2  vdd  sky130_fd_pr__cap_mim_m3_1  w=2  l=2

@@ -840,26 +840,14 @@ def series(cell, kind, w, l, count, x, y, gate="top"):
 def res_row(cell, x, y, length):
     """res_high_po segment lying along x, body from x to x + length, centred on y.
 
-    The horizontal counterpart of res_segment. Returns the met1 centres of
-    the left and right contact heads.
+    res_segment drawn in a scratch cell and mirrored about the diagonal.
+    Returns the met1 centres of the left and right contact heads.
     """
-    half = RES_WIDTH / 2
-    left, right = x - RES_HEAD, x + length + RES_HEAD
-    rect(cell, POLY, left, y - half, right, y + half)
-    rect(cell, POLY_RES, x, y - half, x + length, y + half)
-    rect(cell, NPC, left - 0.095, y - half - 0.095, right + 0.095, y + half + 0.095)
-    rect(cell, RPM, left - 0.2, y - half - 0.46, right + 0.2, y + half + 0.46)
-    rect(cell, PSDM, left - 0.775, y - half - 0.775, right + 0.775, y + half + 0.775)
-    heads = []
-    for start, sign in ((x, -1), (x + length, 1)):
-        end = start + sign * 2.0
-        rect(cell, LICON, start, y - 0.095, end, y + 0.095)
-        rect(cell, LI, start - sign * 0.08, y - half, end + sign * 0.08, y + half)
-        low, high = sorted((start, end))
-        cut_row(cell, MCON, CONTACT, MCON_PITCH, low, high, y - half, y + half, 0.02, 0)
-        rect(cell, MET1, low - 0.055, y - 0.125, high + 0.05, y + 0.125)
-        heads.append(((low + high) / 2, y))
-    return heads
+    scratch = gdstk.Cell("res_row")
+    heads = res_segment(scratch, y, x, length)
+    for polygon in scratch.polygons:
+        cell.add(gdstk.Polygon(polygon.points[:, ::-1], layer=polygon.layer, datatype=polygon.datatype))
+    return [(head_y, head_x) for head_x, head_y in heads]
 
 
 def rails(cell, width, vss_top, vdd_bottom, vdd_top):

@@ -6,12 +6,8 @@
 * The attenuator is measured inside the top level and the fixture, so that
 * its nodes carry their real loads, the p-well junction estimates included.
 
-* cells that stay schematic
+* the clamp array, not drawn
 .include $ROOT/cells/havel_clamp.spice
-.include $ROOT/cells/havel_up_bias.spice
-.include $ROOT/cells/havel_up_channel.spice
-.include $ROOT/cells/havel_dn_bias.spice
-.include $ROOT/cells/havel_dn_latch.spice
 .include $ROOT/benches/fixture.inc
 
 * stress: a 0.2 V dip with a 0.5 ns edge, held, below every dn threshold

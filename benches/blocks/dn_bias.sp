@@ -2,10 +2,6 @@
 * ---------------------------------------------------------------------------
 * dn_bias.sp  Return of the dn gate level after a supply reversal
 * ---------------------------------------------------------------------------
-.include $ROOT/cells/havel_dn_att0.spice
-.include $ROOT/cells/havel_dn_att1.spice
-.include $ROOT/cells/havel_dn_att2.spice
-.include $ROOT/cells/havel_dn_latch.spice
 
 * the pins' supply in the -6 V pulse, as in the up bias bench
 vdd  vdd  0  pwl(0 {vdd}  1u {vdd}  1.001u -1.34  1.002u -1.41  1.02u -1.04  1.05u -0.48

@@ -2,7 +2,6 @@
 * ---------------------------------------------------------------------------
 * up_bias.sp  Return of the up bias nodes after a supply reversal
 * ---------------------------------------------------------------------------
-.include $ROOT/cells/havel_up_divider.spice
 
 * the pins' supply in the -6 V pulse, as the recovery bench gives it at tt:
 * -1.42 V at the lowest, below vss for 62 ns, back within 0.3 us (the return

@@ -2,7 +2,6 @@
 * ---------------------------------------------------------------------------
 * up_channel.sp  Latch time of one up channel
 * ---------------------------------------------------------------------------
-.include $ROOT/cells/havel_up_divider.spice
 
 * bias from the main latch's leg and the up bias block
 vdd      vdd  0  {vdd}
