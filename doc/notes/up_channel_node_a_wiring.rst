@@ -29,10 +29,12 @@ them. Node a is now a 3 um met1 run from the cascode into Mp1B's drain and a
 0.45 fF to vss). x and f shortened in the same step, to 1.45 and 1.76 fF.
 up1's spike threshold at ss_cold is now 0.805 V (levels bench, same netlists).
 
-The remaining difference from the schematic comes from R_fb. Its six
-segments extract as res_high_po_0p35, which gives 57.6 kohm against 47.6
-kohm for the schematic's res_high_po of the same 48 um (ngspice operating
-point at tt), and each segment adds the capacitance of its two heads. The
+The remaining difference from the schematic comes from R_fb. Drawn as six
+segments of 8 um, it is 53.5 kohm against 48.7 kohm for the schematic's one
+device of 48 um, because each segment carries its own contact head and end
+length (ngspice operating point at tt with the kit's combined models, in
+which res_high_po_0p35, the name Magic extracts, is res_high_po of 0.35 um
+width). Each segment also adds the capacitance of its two heads. The
 lower contest current lowers the EFT thresholds, and the heads' capacitance
 is part of what keeps the spike thresholds above the schematic's.
 

@@ -157,7 +157,7 @@ Device sizes come from the gm/ID tables that havel/gmid.py builds from ngspice s
 
 ## 4 Level converter
 
-The converter grades the peak excursion of V(vdd) - V(vss) from its nominal value at the pins, which is what the digital domain sees. Each bit's threshold must lie in its window at every corner, for the spike shape (0.5 ns edges, 2 ns at half height) and for the EFT shape (5 ns rise, 50 ns decay) alike. Because the windows do not overlap, each code is monotonic in the excursion. Overshoot is graded below about 1.3 V, where the clamp starts to hold the pins.
+The converter grades the peak excursion of V(vdd) - V(vss) from its nominal value at the pins, which is what the digital domain sees. Each bit's threshold must lie in its window at every corner, for the spike shape (0.5 ns edges, 2 ns at half height) and for the EFT shape (5 ns rise, 50 ns decay) alike. Because the windows do not overlap, each code is monotonic in the excursion. Overshoot is graded below about 1.3 V, where the clamp starts to hold the pins. The converter's eight blocks are drawn, 14,353 um2 with its three up channels, three dn latches and six code buffers (section 5), and every figure of this section comes from their extraction, with the estimated wire loads between blocks of cells/havel.spice.
 
 The table gives the windows and the thresholds that the levels bench found in the run of section 2 (extracted core and converter, schematic clamp), as the excursion at the pins, for the spike shape and then the EFT shape.
 
