@@ -39,6 +39,8 @@ units and resistor segments cost 2.3 s and stay, since their counts set the
 ratios.
 
 With the replica redrawn, the clean-clone run passed in 1698 s (spec 929 s,
-faults 722 s, 2026-12-25, on commit 79373a5). With the loads changed as
+faults 722 s, 2026-12-25, on commit 79373a5), a figure that may be high,
+because the fault jobs of the run before it had not all been stopped and
+shared the cores for part of it. With the loads changed as
 well, the clean-clone run of de03f12 passed in 872 s (spec 486 s, faults
 348 s), and the README's results name that run.
