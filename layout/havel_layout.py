@@ -832,6 +832,23 @@ def fingers(cell, kind, count, w, l, x, y):
     return {"s": columns[0::2], "d": columns[1::2], "g": gates, "box": (x, y - GATE_EXT, x + width, bar_high)}
 
 
+def replica_fingers(cell, count, w, l, x, y):
+    """Diode-connected nfet fingers, as the replicas are drawn.
+
+    Sources drop to the vss rail, and drains and gates rise to one met1 line
+    above the gate bar. Returns the fingers and that line's y.
+    """
+    replica = fingers(cell, "n", count, w, l, x, y)
+    for column_x, low, _ in replica["s"]:
+        wire(cell, MET1, column_x, low, column_x, RAIL / 2, 0.23)
+    join_y = replica["g"][0][1] + 0.5
+    for column_x, _, high in replica["d"]:
+        wire(cell, MET1, column_x, high, column_x, join_y, 0.23)
+    for gate_x, gate_y in replica["g"]:
+        wire(cell, MET1, gate_x, gate_y, gate_x, join_y, 0.23)
+    return replica, join_y
+
+
 def series(cell, kind, w, l, count, x, y, gate="top"):
     """count equal MOS in series on one diffusion, each drain the next one's source."""
     return [mos(cell, kind, w, l, x + index * (SD_WIDTH + l), y, gate=gate) for index in range(count)]
@@ -876,14 +893,7 @@ def up_bias():
     wire(cell, MET1, block["g"][0], block["g"][1], feed_x, block["g"][1], 0.23)
 
     # replica, gate on its drains
-    replica = fingers(cell, "n", 8, 2.0, 0.25, 2.8, n_y)
-    for x, low, _ in replica["s"]:
-        wire(cell, MET1, x, low, x, RAIL / 2, 0.23)
-    vref_y = replica["g"][0][1] + 0.5
-    for x, _, high in replica["d"]:
-        wire(cell, MET1, x, high, x, vref_y, 0.23)
-    for x, y in replica["g"]:
-        wire(cell, MET1, x, y, x, vref_y, 0.23)
+    replica, vref_y = replica_fingers(cell, 8, 2.0, 0.25, 2.8, n_y)
     vref_x = block["d"][0]
     wire(cell, MET1, vref_x, block["d"][1], vref_x, vref_y, 0.23)
     wire(cell, MET1, vref_x, vref_y, replica["d"][-1][0], vref_y, 0.3)
@@ -1075,7 +1085,7 @@ def up_channel():
 
 
 # ---------------------------------------------------------------------------
-# Dn bias: vg replica of 96 detector fingers and its feed
+# Dn bias: vg replica of 24 fingers of four detector widths, and its feed
 # ---------------------------------------------------------------------------
 
 def dn_bias():
@@ -1090,14 +1100,7 @@ def dn_bias():
 
     # replica, gate on its drains, a substrate tap column on each side
     rep_x, rep_y, rep_w = 1.5, 1.2, 32.0
-    replica = fingers(cell, "n", 24, rep_w, 0.15, rep_x, rep_y)
-    for x, low, _ in replica["s"]:
-        wire(cell, MET1, x, low, x, RAIL / 2, 0.23)
-    vg_y = replica["g"][0][1] + 0.5
-    for x, _, high in replica["d"]:
-        wire(cell, MET1, x, high, x, vg_y, 0.23)
-    for x, y in replica["g"]:
-        wire(cell, MET1, x, y, x, vg_y, 0.23)
+    replica, vg_y = replica_fingers(cell, 24, rep_w, 0.15, rep_x, rep_y)
     for left in (0.25, replica["box"][2] + 0.45):
         strip = tap_column(cell, "p", left, rep_y, rep_y + rep_w)
         rect(cell, PSDM, left - IMPLANT, RAIL, left + TAP_HEIGHT + IMPLANT, rep_y)

@@ -61,9 +61,10 @@ ss_cold, and dn = 0 on the idle ramp at tt.
 Top level on the extraction
 ---------------------------
 
-With the drawn latch in the three dn channels and the fixture's junctions
-sized from the drawn well, every dn threshold rose (levels bench, one run at
-each corner, schematic converter otherwise, extracted core). The fixture
+With the drawn latch in the three dn channels (one Mp1 unit, before the
+change above) and the fixture's junctions sized from the drawn well, every
+dn threshold rose (levels bench, one run at each corner, schematic
+converter otherwise, extracted core). The fixture
 now carries 12.6 fF on each d net instead of the 22.8 fF of its first
 estimate, which lowers each d node's alpha, and node a carries the wiring
 above. The table gives the spike and EFT thresholds, the earlier figures
