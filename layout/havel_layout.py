@@ -1101,10 +1101,12 @@ def dn_bias():
     # replica, gate on its drains, a substrate tap column on each side
     rep_x, rep_y, rep_w = 1.5, 1.2, 32.0
     replica, vg_y = replica_fingers(cell, 24, rep_w, 0.15, rep_x, rep_y)
+    # a tap piece joins each column to the rail's tap, in its own implant
+    join_y = 0.035 + TAP_HEIGHT
     for left in (0.25, replica["box"][2] + 0.45):
         strip = tap_column(cell, "p", left, rep_y, rep_y + rep_w)
-        rect(cell, PSDM, left - IMPLANT, RAIL, left + TAP_HEIGHT + IMPLANT, rep_y)
-        rect(cell, TAP, left, 0.035 + TAP_HEIGHT, left + TAP_HEIGHT, rep_y)
+        rect(cell, PSDM, left - IMPLANT, join_y - IMPLANT, left + TAP_HEIGHT + IMPLANT, rep_y)
+        rect(cell, TAP, left, join_y, left + TAP_HEIGHT, rep_y)
         wire(cell, MET1, strip, rep_y + 1.0, strip, RAIL / 2, 0.23)
 
     # series nfet, gate on vdd

@@ -221,7 +221,7 @@ The command bench levels (havel/levels.py) finds each bit's threshold at each co
 
 ## 5 Layout
 
-layout/havel_layout.py draws the detector's five core blocks and the converter's eight with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array is not drawn yet, and neither is the top level, so the wiring between blocks is still the estimate in cells/havel.spice. The latch carries vbp as a pin for the converter. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the run of section 2. The table gives the area of each block from the same run. The converter's total counts each block as often as the top level places it (three up channels, three dn latches and six code buffers) and leaves out the wiring between blocks.
+layout/havel_layout.py draws the detector's five core blocks and the converter's eight with gdstk, each as its own top cell in build/gds/ (`make layout`). The clamp array is not drawn yet, and neither is the top level, so the wiring between blocks is still the estimate in cells/havel.spice. The latch carries vbp as a pin for the converter. Every block passes DRC in KLayout and Magic and matches its schematic in netgen, in `signoff run signoff/havel_core.toml` in the run of section 2. The kit's KLayout deck that signoff runs has no rule that diffusion and tap lie under nsdm or psdm (design rule n/psdm.9). In every block's GDS of `make layout` they do, by a KLayout region check (diffusion and tap less both implants) run once on 2026-12-26 outside CI. The run of section 2 took a GDS of havel_dn_bias in which one tap joint, 0.075 by 0.035 um where its left tap column meets the rail's tap, lay outside psdm; `signoff extract` gives the block the same netlist, line for line, with that joint in its implant (2026-12-26), so the figures of that run stand. The table gives the area of each block from the same run. The converter's total counts each block as often as the top level places it (three up channels, three dn latches and six code buffers) and leaves out the wiring between blocks.
 
 | Block | Area (um2) |
 |---|---|

@@ -236,7 +236,7 @@ The flow's own DRC and LVS targets were not run, and signoff does not check the 
 
 ## 7 Layout
 
-The detector's five core blocks and the converter's eight are drawn by layout/havel_layout.py, DRC-clean in KLayout and Magic and LVS-matched by netgen in the sign-off of signoff/havel_core.toml. The clamp array (1000/0.15 um) and the top level that wires the blocks together are not drawn yet. The core's area goes mostly to R_B, the bias leg's 17 Mohm res_high_po resistor in the latch, and the converter's to the attenuators' resistors and their 2 um MIM units. Each dn detector sits in an isolated p-well (1.41 by 9.15 um) inside a deep n-well whose n-well ring is on vdd.
+The detector's five core blocks and the converter's eight are drawn by layout/havel_layout.py, DRC-clean in KLayout and Magic and LVS-matched by netgen in the sign-off of signoff/havel_core.toml. The kit's KLayout deck has no rule for diffusion or tap outside nsdm and psdm (n/psdm.9); README section 5 says how that rule was checked. The clamp array (1000/0.15 um) and the top level that wires the blocks together are not drawn yet. The core's area goes mostly to R_B, the bias leg's 17 Mohm res_high_po resistor in the latch, and the converter's to the attenuators' resistors and their 2 um MIM units. Each dn detector sits in an isolated p-well (1.41 by 9.15 um) inside a deep n-well whose n-well ring is on vdd.
 
 The table gives each block's area as the lvs check of signoff/havel_core.toml measures it, from the sign-off run named in section 4. The project's goals are at most 60,000 um2 for the core's five blocks and at most 20,000 um2 for the converter, whose total counts the up channel and the dn latch three times and the code buffer six times, as the top level places them, and leaves out the wiring between blocks.
 
