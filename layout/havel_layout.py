@@ -203,6 +203,12 @@ def mos(cell, kind, w, l, x, y, gate="top", implant=True):
 # Taps, resistor segments and MIM plates
 # ---------------------------------------------------------------------------
 
+def tap_area(cell, kind, x0, y0, x1, y1):
+    """Tap from (x0, y0) to (x1, y1) in its implant, IMPLANT past it on every side."""
+    rect(cell, TAP, x0, y0, x1, y1)
+    rect(cell, PSDM if kind == "p" else NSDM, x0 - IMPLANT, y0 - IMPLANT, x1 + IMPLANT, y1 + IMPLANT)
+
+
 def tap(cell, kind, x0, x1, y, metal=True):
     """Horizontal tap strip from x0 to x1 with its lower edge at y.
 
@@ -210,8 +216,7 @@ def tap(cell, kind, x0, x1, y, metal=True):
     caller). The li strip is covered by a met1 strip when metal is set.
     """
     top = y + TAP_HEIGHT
-    rect(cell, TAP, x0, y, x1, top)
-    rect(cell, PSDM if kind == "p" else NSDM, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, top + IMPLANT)
+    tap_area(cell, kind, x0, y, x1, top)
     left, low, right, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, x0, x1, y, top, 0.12, 0.12)
     rect(cell, LI, left - 0.08, low, right + 0.08, high)
     if metal:
@@ -226,8 +231,7 @@ def tap_column(cell, kind, x, y0, y1):
     Returns the met1 strip's centre line x.
     """
     right = x + TAP_HEIGHT
-    rect(cell, TAP, x, y0, right, y1)
-    rect(cell, PSDM if kind == "p" else NSDM, x - IMPLANT, y0 - IMPLANT, right + IMPLANT, y1 + IMPLANT)
+    tap_area(cell, kind, x, y0, right, y1)
     left, low, _, high = cut_row(cell, LICON, CONTACT, LICON_PITCH, x, right, y0, y1, 0.12, 0.12)
     rect(cell, LI, left, low - 0.08, left + CONTACT, high + 0.08)
     _, low, _, high = cut_row(cell, MCON, CONTACT, MCON_PITCH, left, left + CONTACT, low - 0.08, high + 0.08, 0, 0)
@@ -686,8 +690,7 @@ def dn_latch():
     # ring tap beside the p-well, down to the vdd rail
     ring_x = hole[2] + 0.3
     strip = tap_column(cell, "n", ring_x, hole[1], hole[3])
-    rect(cell, NSDM, ring_x - IMPLANT, tap_y, ring_x + TAP_HEIGHT + IMPLANT, hole[1])
-    rect(cell, TAP, ring_x, tap_y + TAP_HEIGHT, ring_x + TAP_HEIGHT, hole[1])
+    tap_area(cell, "n", ring_x, tap_y + TAP_HEIGHT, ring_x + TAP_HEIGHT, hole[1])
     wire(cell, MET1, strip, hole[1] + 0.4, strip, rail_y, 0.23)
 
     # d: the p-well tap joins the source
@@ -1101,12 +1104,9 @@ def dn_bias():
     # replica, gate on its drains, a substrate tap column on each side
     rep_x, rep_y, rep_w = 1.5, 1.2, 32.0
     replica, vg_y = replica_fingers(cell, 24, rep_w, 0.15, rep_x, rep_y)
-    # a tap piece joins each column to the rail's tap, in its own implant
-    join_y = 0.035 + TAP_HEIGHT
     for left in (0.25, replica["box"][2] + 0.45):
         strip = tap_column(cell, "p", left, rep_y, rep_y + rep_w)
-        rect(cell, PSDM, left - IMPLANT, join_y - IMPLANT, left + TAP_HEIGHT + IMPLANT, rep_y)
-        rect(cell, TAP, left, join_y, left + TAP_HEIGHT, rep_y)
+        tap_area(cell, "p", left, 0.035 + TAP_HEIGHT, left + TAP_HEIGHT, rep_y)
         wire(cell, MET1, strip, rep_y + 1.0, strip, RAIL / 2, 0.23)
 
     # series nfet, gate on vdd
